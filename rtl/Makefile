@@ -1,0 +1,19 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+BUILD := ../build/logic
+
+.PHONY: netlist clean
+
+netlist: $(BUILD)/calibration.spice
+
+$(BUILD)/calibration.v: calibration.sv synth.tcl
+	mkdir -p $(BUILD)
+	TMPDIR=/tmp SYNTH_OUTPUT=$@ yosys -q -l $(BUILD)/synth.log -c synth.tcl
+
+$(BUILD)/calibration.spice: $(BUILD)/calibration.v spice_netlist.py
+	python3 spice_netlist.py --top calibration --cells $(STDCELL)/spice/sg13g2_stdcell.spice $< $@
+
+clean:
+	rm -rf $(BUILD)
