@@ -1,8 +1,8 @@
 .subckt bias pdh pdhb tail rep ifix iamp ictl idac icmp vcc gnd
 
 * ptat core
-xmp_core_a ptat_n ptat_p vcc vcc sg13_hv_pmos w=4u l=2u ng=1 ; long channel for supply rejection
-xmp_core_b ptat_p ptat_p vcc vcc sg13_hv_pmos w=4u l=2u ng=1 ; matches core_a
+xmp_core_a ptat_n ptat_p vcc vcc sg13_hv_pmos w=2u l=1u ng=1 ; small gate area for a fast start
+xmp_core_b ptat_p ptat_p vcc vcc sg13_hv_pmos w=2u l=1u ng=1 ; matches core_a
 xmn_core_a ptat_n ptat_n gnd gnd sg13_hv_nmos w=20u l=2u ng=1 ; wide for weak inversion at 5 uA
 xmn_core_b1 ptat_p ptat_n ptat_r gnd sg13_hv_nmos w=20u l=2u ng=1 ; eight units for ln(8)
 xmn_core_b2 ptat_p ptat_n ptat_r gnd sg13_hv_nmos w=20u l=2u ng=1 ; eight units for ln(8)
@@ -12,49 +12,53 @@ xmn_core_b5 ptat_p ptat_n ptat_r gnd sg13_hv_nmos w=20u l=2u ng=1 ; eight units 
 xmn_core_b6 ptat_p ptat_n ptat_r gnd sg13_hv_nmos w=20u l=2u ng=1 ; eight units for ln(8)
 xmn_core_b7 ptat_p ptat_n ptat_r gnd sg13_hv_nmos w=20u l=2u ng=1 ; eight units for ln(8)
 xmn_core_b8 ptat_p ptat_n ptat_r gnd sg13_hv_nmos w=20u l=2u ng=1 ; eight units for ln(8)
-xr_core ptat_r gnd gnd rppd w=1u l=69u b=0 ; sets the ptat current, same type as the loads
+xr_core ptat_r gnd gnd rppd w=1u l=69.5u b=0 ; sets the ptat current, same type as the loads
 cw_ptat_p ptat_p gnd 10f ; wire load estimate
 cw_ptat_n ptat_n gnd 10f ; wire load estimate
 
 * start-up
-xmp_kick kick ref_off vcc vcc sg13_hv_pmos w=0.5u l=20u ng=1 ; about 1 uA pull-up
+xmp_kick kick ref_off vcc vcc sg13_hv_pmos w=0.5u l=60u ng=1 ; weak pull-up, well below the core current
 xmn_kick_sense kick ptat_n gnd gnd sg13_hv_nmos w=20u l=2u ng=1 ; core unit, outruns the pull-up
 xmn_kick ptat_p kick ptat_n gnd sg13_hv_nmos w=2u l=0.45u ng=1 ; injects until the core runs
 xmn_kick_off kick ref_off gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1 ; holds the injector off
+cw_kick kick gnd 5f ; wire load estimate
 
 * copies of the core current
-xmp_mirror mirror ptat_p vcc vcc sg13_hv_pmos w=120u l=2u ng=30 ; thirty core units for 150 uA
-xmp_cascode cascode ptat_p vcc vcc sg13_hv_pmos w=8u l=2u ng=2 ; two core units for 10 uA
+xmp_mirror mirror ptat_p vcc vcc sg13_hv_pmos w=60u l=1u ng=30 ; thirty core units for 150 uA
+xmp_cascode cascode ptat_p vcc vcc sg13_hv_pmos w=4u l=1u ng=2 ; two core units for 10 uA
 
 * nmos mirror
 xmn_mirror mirror mirror gnd gnd sg13_hv_nmos w=45u l=1u ng=6 ; six 25 uA fingers
 xmn_tail tail mirror gnd gnd sg13_hv_nmos w=960u l=1u ng=128 ; 128 fingers for 3.2 mA
-xmn_fix fix_d mirror gnd gnd sg13_hv_nmos w=30u l=1u ng=4 ; four fingers for 100 uA
-xmn_rep rep_d mirror gnd gnd sg13_hv_nmos w=22.5u l=1u ng=3 ; three fingers for 75 uA
-xmn_amp amp_d mirror gnd gnd sg13_hv_nmos w=3u l=1u ng=1 ; 10 uA
+cw_tail tail gnd 50f ; wire load estimate
+xmn_fix fix_d mirror gnd gnd sg13_hv_nmos w=30.6u l=1u ng=4 ; four fingers for 100 uA
+xmn_rep rep_d mirror gnd gnd sg13_hv_nmos w=23u l=1u ng=3 ; three fingers for 75 uA
+xmn_amp amp_d mirror gnd gnd sg13_hv_nmos w=2.9u l=1u ng=1 ; 10 uA
 xmn_ctl ctl_d mirror gnd gnd sg13_hv_nmos w=6u l=1u ng=1 ; 20 uA
-xmn_dac dac_d mirror gnd gnd sg13_hv_nmos w=3.3u l=1u ng=1 ; 11 uA
-xmn_cmp cmp_d mirror gnd gnd sg13_hv_nmos w=3u l=1u ng=1 ; 10 uA
+xmn_dac dac_d mirror gnd gnd sg13_hv_nmos w=3.2u l=1u ng=1 ; 11 uA
+xmn_cmp cmp_d mirror gnd gnd sg13_hv_nmos w=2.9u l=1u ng=1 ; 10 uA
 cw_mirror mirror gnd 20f ; wire load estimate
 
 * cascodes
-xmn_cascode_top cascode cascode cascode_low gnd sg13_hv_nmos w=12u l=1u ng=1 ; quarter density sets the mirror drains
+xmn_cascode_top cascode cascode cascode_low gnd sg13_hv_nmos w=12u l=1u ng=1 ; quarter density puts the mirror drains near 0.75 V
 xmn_cascode_low cascode_low cascode_low gnd gnd sg13_hv_nmos w=3u l=1u ng=1 ; mirror density
-xmn_fix_c ifix cascode fix_d gnd sg13_hv_nmos w=30u l=1u ng=4 ; mirror density
-xmn_rep_c rep cascode rep_d gnd sg13_hv_nmos w=22.5u l=1u ng=3 ; mirror density
-xmn_amp_c iamp cascode amp_d gnd sg13_hv_nmos w=3u l=1u ng=1 ; mirror density
+xmn_fix_c ifix cascode fix_d gnd sg13_hv_nmos w=30.6u l=1u ng=4 ; mirror density
+xmn_rep_c rep cascode rep_d gnd sg13_hv_nmos w=23u l=1u ng=3 ; mirror density
+xmn_amp_c iamp cascode amp_d gnd sg13_hv_nmos w=2.9u l=1u ng=1 ; mirror density
 xmn_ctl_c ictl cascode ctl_d gnd sg13_hv_nmos w=6u l=1u ng=1 ; mirror density
-xmn_dac_c idac cascode dac_d gnd sg13_hv_nmos w=3.3u l=1u ng=1 ; mirror density
-xmn_cmp_c icmp cascode cmp_d gnd sg13_hv_nmos w=3u l=1u ng=1 ; mirror density
+xmn_dac_c idac cascode dac_d gnd sg13_hv_nmos w=3.2u l=1u ng=1 ; mirror density
+xmn_cmp_c icmp cascode cmp_d gnd sg13_hv_nmos w=2.9u l=1u ng=1 ; mirror density
 cw_cascode cascode gnd 10f ; wire load estimate
 
 * power-down switches
+* ifix and idac are pulled to vcc when the outputs are off, so the pmos
+* mirrors they feed are cut before the tail stops.
 xmp_core_off ptat_p ref_on vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 ; small, no current path
 xmn_core_off ptat_n ref_off gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 ; small, no current path
 xmn_mirror_off mirror ref_off gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 ; discharges the tail gate
 xmn_cascode_off cascode out_off gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 ; overrides 10 uA
-xmp_fix_off ifix out_on vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 ; turns the pmos sources off fast
-xmp_dac_off idac out_on vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 ; turns the dac off
+xmp_fix_off ifix out_on vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 ; stops the subtractor sources within a nanosecond
+xmp_dac_off idac out_on vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 ; stops the trim dac within a nanosecond
 
 * tail delay
 xmn_local pd_local pdhb gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 ; drives the delay resistor

@@ -16,7 +16,7 @@ xmlb o1 dl vcc vcc sg13_hv_pmos w=2u l=1u ; matched
 
 * second stage
 xm3 gate o1 vcc vcc sg13_hv_pmos w=20u l=1u ; ten times the load density, so no systematic offset at 50 uA
-xcc o1 gc cap_cmim w=18u l=18u ; 0.5 pF miller capacitor
+xcc o1 gc cap_cmim w=11.5u l=11.5u ; 0.2 pF miller capacitor, loop crossing near 3 MHz
 xrz gc gate gnd rppd w=1u l=12u b=0 ; nulling resistor, 3 kohm, moves the zero into the left half plane
 
 * power-down

@@ -1,0 +1,76 @@
+menvar ac gain and bandwidth
+.include cells/menvar.spice
+
+* supplies
+vcc vcc 0 {vdd}
+vddd vddd 0 {vddd}
+
+* 200 ohm differential source at vcc - 1.3 V
+vcm cm 0 {vdd-1.3}
+vsp sp cm dc 0 ac 0.5
+vsn sn cm dc 0 ac -0.5
+rsp sp inp 100
+rsn sn inn 100
+
+* gain control through 1 kohm
+vgc vgcs 0 0.9
+rgc vgcs vgc 1k
+
+* logic levels as the calibration leaves them, mid code
+vlo lo 0 0
+vhi hi 0 {vddd}
+rpd lo pd 1k
+rcal lo cal 1k
+rclk lo clk 1k
+rt6 hi trim6 1k
+rt5 lo trim5 1k
+rt4 lo trim4 1k
+rt3 lo trim3 1k
+rt2 lo trim2 1k
+rt1 lo trim1 1k
+rt0 lo trim0 1k
+
+xdut inp inn outp outn vgc clk pd cal trim6 trim5 trim4 trim3 trim2 trim1 trim0 cmp vcc vddd 0 menvar_analog
+cloadp outp 0 1p
+cloadn outn 0 1p
+
+.control
+save outp outn xdut.nap xdut.xsub.sfp xdut.xsub.vgfix xdut.ctlp xdut.ctln
+op
+let vsd_fixed = v(xdut.xsub.sfp) - v(xdut.nap)
+let vsg_fixed = v(xdut.xsub.sfp) - v(xdut.xsub.vgfix)
+echo "subtractor operating point: vsd $&vsd_fixed V, vsg $&vsg_fixed V"
+ac dec 40 1e5 2e9
+let gdb = db(v(outp) - v(outn))
+meas ac gain_max_db find gdb at=5e6
+let g3 = gain_max_db - 3
+meas ac bw when gdb=g3 fall=1
+let bw_mhz = bw / 1e6
+echo "bw_mhz = $&bw_mhz"
+
+* gain at evenly spaced control steps
+let steps = vector(9)
+let k = 0
+foreach level 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9
+  alter vgc dc = $level
+  ac lin 1 5e6 5e6
+  let steps[k] = db(v(outp) - v(outn))
+  let k = k + 1
+end
+let gain_min_db = steps[0]
+let gain_range_db = gain_max_db - gain_min_db
+let rise = steps[1] - steps[0]
+let j = 1
+while j < 8
+  let d = steps[j + 1] - steps[j]
+  if d < rise
+    let rise = d
+  end
+  let j = j + 1
+end
+print steps
+echo "gain_min_db = $&gain_min_db"
+echo "gain_range_db = $&gain_range_db"
+echo "gain_step_min_db = $&rise"
+.endc
+.end

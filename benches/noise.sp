@@ -1,0 +1,40 @@
+menvar input-referred noise
+.include cells/menvar.spice
+
+vcc vcc 0 {vdd}
+vddd vddd 0 {vddd}
+
+* 200 ohm differential source, its own noise removed
+vcm cm 0 {vdd-1.3}
+vsig sp cm dc 0 ac 1
+rsp sp inp 100 noisy=0
+rsn cm inn 100 noisy=0
+
+vgc vgcs 0 0.9
+rgc vgcs vgc 1k
+
+vlo lo 0 0
+vhi hi 0 {vddd}
+rpd lo pd 1k
+rcal lo cal 1k
+rclk lo clk 1k
+rt6 hi trim6 1k
+rt5 lo trim5 1k
+rt4 lo trim4 1k
+rt3 lo trim3 1k
+rt2 lo trim2 1k
+rt1 lo trim1 1k
+rt0 lo trim0 1k
+
+xdut inp inn outp outn vgc clk pd cal trim6 trim5 trim4 trim3 trim2 trim1 trim0 cmp vcc vddd 0 menvar_analog
+cloadp outp 0 1p
+cloadn outn 0 1p
+
+.control
+noise v(outp, outn) vsig dec 10 1e6 1e8
+setplot noise1
+meas noise vn find inoise_spectrum at=5e6
+let vn_nv = vn * 1e9
+echo "vn_nv = $&vn_nv"
+.endc
+.end

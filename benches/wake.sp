@@ -1,0 +1,105 @@
+menvar wake, calibration and amplification, whole circuit with its logic
+.include cells/menvar.spice
+.include build/logic/calibration.spice
+
+vcc vcc 0 {vdd}
+vddd vddd 0 {vddd}
+
+* 200 ohm differential source, a tone after ready, common mode to vcc - 1.4 V before power-down
+vcm vcc cm pwl(0 1.3 3.40u 1.3 3.45u 1.4)
+vtonep sp1 cm sin(0 5m 5e6 2.15u)
+vstopp sp sp1 sin(0 5m 5e6 2.65u)
+vtonen sn1 cm sin(0 -5m 5e6 2.15u)
+vstopn sn sn1 sin(0 -5m 5e6 2.65u)
+rsp sp inp 100
+rsn sn inn 100
+
+* gain control held at maximum, then swept down through mid gain
+vgc vgcs 0 pwl(0 0.9 2.7u 0.9 3.1u 0.1)
+rgc vgcs vgc 1k
+
+* 20 MHz clock and power-down with 1 ns edges through 200 ohm
+vclk clks 0 pulse(0 {vddd} 25n 1n 1n 24n 50n)
+rclk clks clk 200
+vpd pds 0 pwl(0 {vddd} 0.2u {vddd} 0.201u 0 3.55u 0 3.551u {vddd} 3.57u {vddd} 3.571u 0 3.7u 0 3.701u {vddd})
+rpd pds pd 200
+
+xdut inp inn outp outn vgc clk pd ready vcc vddd 0 menvar
+cloadp outp 0 1p
+cloadn outn 0 1p
+
+.control
+save outp outn ready i(vcc) i(vddd) xdut.trim6 xdut.trim5 xdut.trim4 xdut.trim3 xdut.trim2 xdut.trim1 xdut.trim0
++ xdut.xanalog.nap xdut.xanalog.nan xdut.xanalog.rep xdut.xanalog.xcore.e1p xdut.xanalog.xcore.e1n
++ xdut.xanalog.ctlp xdut.xanalog.ctln xdut.xanalog.xgain.ea xdut.xanalog.xgain.eb vcc vddd
+tran 0.1n 3.9u
+
+* wake time
+let half = vddd[0] / 2
+meas tran t_ready when v(ready)=half rise=1
+let t_ready_us = (t_ready - 0.2e-6) * 1e6
+echo "t_ready_us = $&t_ready_us"
+
+* final trim code
+let code = 0
+let weight = 64
+foreach bit trim6 trim5 trim4 trim3 trim2 trim1 trim0
+  meas tran level_$bit find v(xdut.$bit) at=2.1u
+  if level_$bit > half
+    let code = code + weight
+  end
+  let weight = weight / 2
+end
+echo "code = $&code"
+
+* offsets, averaged over two clock periods
+let vout = v(outp) - v(outn)
+meas tran raw avg vout from=1.0u to=1.1u
+meas tran trimmed avg vout from=2.05u to=2.15u
+meas tran min_gain avg vout from=3.25u to=3.35u
+let offset_raw_mv = abs(raw) * 1e3
+let offset_mv = abs(trimmed) * 1e3
+let offset_min_gain_mv = abs(min_gain) * 1e3
+echo "offset_raw_mv = $&offset_raw_mv"
+echo "offset_mv = $&offset_mv"
+echo "offset_min_gain_mv = $&offset_min_gain_mv"
+
+* supply current after ready, both rails
+let isup = -(i(vcc) + i(vddd))
+meas tran i_active avg isup from=2.05u to=2.15u
+let i_active_ma = i_active * 1e3
+echo "i_active_ma = $&i_active_ma"
+
+* gain of the 5 MHz tone, two whole periods
+let w = 2 * pi * 5e6
+let vc = vout * cos(w * time)
+let vs = vout * sin(w * time)
+meas tran cint integ vc from=2.25u to=2.65u
+meas tran sint integ vs from=2.25u to=2.65u
+let amp = 2 * sqrt(cint * cint + sint * sint) / 0.4e-6
+let gain_db = 20 * log10(amp / 0.01)
+echo "gain_db = $&gain_db"
+
+* largest npn collector-emitter voltage over the whole run
+let vce = vecmax(abs(v(xdut.xanalog.nap) - v(xdut.xanalog.xcore.e1p)))
+let vce = max(vce, vecmax(abs(v(xdut.xanalog.nan) - v(xdut.xanalog.xcore.e1n))))
+let vce = max(vce, vecmax(abs(v(outp) - v(xdut.xanalog.nap))))
+let vce = max(vce, vecmax(abs(v(outn) - v(xdut.xanalog.nan))))
+let vce = max(vce, vecmax(abs(v(vcc) - v(xdut.xanalog.nap))))
+let vce = max(vce, vecmax(abs(v(vcc) - v(xdut.xanalog.nan))))
+let vce = max(vce, vecmax(abs(v(vcc) - v(xdut.xanalog.rep))))
+let vce = max(vce, vecmax(abs(v(xdut.xanalog.ctlp) - v(xdut.xanalog.xgain.ea))))
+let vce = max(vce, vecmax(abs(v(xdut.xanalog.ctln) - v(xdut.xanalog.xgain.eb))))
+echo "vce_max_v = $&vce"
+
+let works = 0
+if t_ready_us <= 2
+  if offset_mv <= 5
+    if gain_db >= 16
+      let works = 1
+    end
+  end
+end
+echo "works = $&works"
+.endc
+.end
