@@ -47,28 +47,34 @@ let g3 = gain_max_db - 3
 meas ac bw when gdb=g3 fall=1
 let bw_mhz = bw / 1e6
 echo "bw_mhz = $&bw_mhz"
+set gain_max = $&gain_max_db
 
 * gain at evenly spaced control steps
-let steps = vector(9)
-let k = 0
+set gains = ( )
 foreach level 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9
   alter vgc dc = $level
   ac lin 1 5e6 5e6
-  let steps[k] = db(v(outp) - v(outn))
+  let g = db(v(outp) - v(outn))
+  set gains = ( $gains $&g )
+end
+echo "gain at vgc 0.1 to 0.9 V in 0.1 V steps: $gains"
+let steps = vector(9)
+let k = 0
+foreach value $gains
+  let steps[k] = $value
   let k = k + 1
 end
 let gain_min_db = steps[0]
-let gain_range_db = gain_max_db - gain_min_db
+let gain_range_db = $gain_max - gain_min_db
 let rise = steps[1] - steps[0]
-let j = 1
-while j < 8
-  let d = steps[j + 1] - steps[j]
+let k = 1
+while k < 8
+  let d = steps[k + 1] - steps[k]
   if d < rise
     let rise = d
   end
-  let j = j + 1
+  let k = k + 1
 end
-print steps
 echo "gain_min_db = $&gain_min_db"
 echo "gain_range_db = $&gain_range_db"
 echo "gain_step_min_db = $&rise"

@@ -20,7 +20,10 @@ rpd pd_source pd 500
 
 xcal clk pd cmp trim6 trim5 trim4 trim3 trim2 trim1 trim0 cal ready vddd 0 calibration
 
-* trim DAC gates and cal and ready routing
+* wire load estimates and the next stages
+cw_clk clk 0 30f
+cw_pd pd 0 20f
+cw_cmp cmp 0 10f
 cw_trim6 trim6 0 20f
 cw_trim5 trim5 0 20f
 cw_trim4 trim4 0 20f
@@ -32,22 +35,27 @@ cw_cal cal 0 50f
 cw_ready ready 0 20f
 
 * comparator model
-* The decision on the code present at a rising edge appears 300 ps later and
-* is held until the next edge, as the latch does.
+* Master and slave sample switches make an ideal latch. The master holds the
+* decision taken at the rising edge, and the slave shows it 300 ps later.
 bcode code 0 v = 64*u(v(trim6)-{vddd/2}) + 32*u(v(trim5)-{vddd/2}) + 16*u(v(trim4)-{vddd/2})
 + + 8*u(v(trim3)-{vddd/2}) + 4*u(v(trim2)-{vddd/2}) + 2*u(v(trim1)-{vddd/2}) + u(v(trim0)-{vddd/2})
-babove above 0 v = u(v(code)-{target}-0.5)
-aadc [above clk] [above_digital clk_digital] adc_model
-alatch above_digital clk_digital NULL NULL decision decision_n latch_model
-adac [decision] [cmp_source] dac_model
+babove above 0 v = {vddd}*u(v(code)-{target}-0.5)
+vsample sample 0 pulse(0 1 25n 100p 100p 25n 50n)
+vtransfer transfer 0 pulse(0 1 25.8n 100p 100p 10n 50n)
+smaster above master 0 sample track_switch
+cmaster master 0 100f
+bslave slave_drive 0 v = v(master)
+sslave slave_drive slave transfer 0 transfer_switch
+cslave slave 0 100f
+bcmp cmp_source 0 v = v(slave)
 rcmp cmp_source cmp 1k
-.model adc_model adc_bridge(in_low=0.45 in_high=0.55 rise_delay=1p fall_delay=1p)
-.model latch_model d_dff(clk_delay=300p set_delay=1n reset_delay=1n)
-.model dac_model dac_bridge(out_low=0 out_high={vddd} t_rise=100p t_fall=100p)
+.model track_switch sw(vt=-0.5 vh=0.1 ron=100 roff=1e12)
+.model transfer_switch sw(vt=0.5 vh=0.1 ron=100 roff=1e12)
 
+* gear and a tight reltol avoid "timestep too small" at the clock edges
 .options method=gear reltol=1e-4
 .save v(pd) v(ready) v(code)
-.tran 50p 2u
+.tran 1n 2u
 
 .meas tran t_pd when v(pd)={vddd/2} fall=1
 .meas tran t_ready when v(ready)={vddd/2} rise=1

@@ -31,10 +31,9 @@ cloadp outp 0 1p
 cloadn outn 0 1p
 
 .control
-noise v(outp, outn) vsig dec 10 1e6 1e8
+noise v(outp, outn) vsig lin 2 5e6 5.01e6
 setplot noise1
-meas noise vn find inoise_spectrum at=5e6
-let vn_nv = vn * 1e9
+let vn_nv = inoise_spectrum[0] * 1e9
 echo "vn_nv = $&vn_nv"
 .endc
 .end

@@ -33,9 +33,11 @@ cloadn outn 0 1p
 save outp outn
 op
 let high = (v(outp) - v(outn)) * 1e3
+set high = $&high
 alter vcode dc = 0
 op
 let low = (v(outp) - v(outn)) * 1e3
+let high = $high
 echo "offset_code0_mv = $&low"
 echo "offset_code127_mv = $&high"
 let span_mv = abs(low)

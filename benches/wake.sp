@@ -32,7 +32,7 @@ cloadn outn 0 1p
 save outp outn ready i(vcc) i(vddd) xdut.trim6 xdut.trim5 xdut.trim4 xdut.trim3 xdut.trim2 xdut.trim1 xdut.trim0
 + xdut.xanalog.nap xdut.xanalog.nan xdut.xanalog.rep xdut.xanalog.xcore.e1p xdut.xanalog.xcore.e1n
 + xdut.xanalog.ctlp xdut.xanalog.ctln xdut.xanalog.xgain.ea xdut.xanalog.xgain.eb vcc vddd
-tran 0.1n 3.9u
+tran 1n 3.9u
 
 * wake time
 let half = vddd[0] / 2

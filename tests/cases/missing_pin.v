@@ -1,0 +1,8 @@
+module missing_pin(a, y);
+  input a;
+  output y;
+  tiny_nand2 _0_ (
+    .A(a),
+    .Y(y)
+  );
+endmodule
