@@ -35,7 +35,7 @@ cloadn outn 0 1p
 save outp outn
 ac lin 1 5e6 5e6
 let gain = mag(v(outp) - v(outn))
-let amp = 0.05 / gain[0]
+let amp = 0.05 / gain
 let ampn = -amp
 alter @vsp[sin] = [ 0 $&amp 5e6 ]
 alter @vsn[sin] = [ 0 $&ampn 5e6 ]

@@ -24,6 +24,9 @@ rclk clks clk 200
 vpd pds 0 pwl(0 {vddd} 0.2u {vddd} 0.201u 0 3.55u 0 3.551u {vddd} 3.57u {vddd} 3.571u 0 3.7u 0 3.701u {vddd})
 rpd pds pd 200
 
+* 1 Tohm from every node to ground gives the powered-down start an operating point
+.options rshunt=1e12
+
 xdut inp inn outp outn vgc clk pd ready vcc vddd 0 menvar
 cloadp outp 0 1p
 cloadn outn 0 1p
@@ -32,6 +35,7 @@ cloadn outn 0 1p
 save outp outn ready i(vcc) i(vddd) xdut.trim6 xdut.trim5 xdut.trim4 xdut.trim3 xdut.trim2 xdut.trim1 xdut.trim0
 + xdut.xanalog.nap xdut.xanalog.nan xdut.xanalog.rep xdut.xanalog.xcore.e1p xdut.xanalog.xcore.e1n
 + xdut.xanalog.ctlp xdut.xanalog.ctln xdut.xanalog.xgain.ea xdut.xanalog.xgain.eb vcc vddd
++ xdut.xanalog.xcmp.xp xdut.xanalog.xcmp.xn xdut.xanalog.xcmp.tail
 tran 1n 3.9u
 
 * wake time
@@ -81,15 +85,14 @@ let gain_db = 20 * log10(amp / 0.01)
 echo "gain_db = $&gain_db"
 
 * largest npn collector-emitter voltage over the whole run
-let vce = vecmax(abs(v(xdut.xanalog.nap) - v(xdut.xanalog.xcore.e1p)))
-let vce = max(vce, vecmax(abs(v(xdut.xanalog.nan) - v(xdut.xanalog.xcore.e1n))))
-let vce = max(vce, vecmax(abs(v(outp) - v(xdut.xanalog.nap))))
-let vce = max(vce, vecmax(abs(v(outn) - v(xdut.xanalog.nan))))
-let vce = max(vce, vecmax(abs(v(vcc) - v(xdut.xanalog.nap))))
-let vce = max(vce, vecmax(abs(v(vcc) - v(xdut.xanalog.nan))))
-let vce = max(vce, vecmax(abs(v(vcc) - v(xdut.xanalog.rep))))
-let vce = max(vce, vecmax(abs(v(xdut.xanalog.ctlp) - v(xdut.xanalog.xgain.ea))))
-let vce = max(vce, vecmax(abs(v(xdut.xanalog.ctln) - v(xdut.xanalog.xgain.eb))))
+let vce_pair = max(vecmax(abs(v(xdut.xanalog.nap) - v(xdut.xanalog.xcore.e1p))), vecmax(abs(v(xdut.xanalog.nan) - v(xdut.xanalog.xcore.e1n))))
+let vce_load = max(vecmax(abs(v(outp) - v(xdut.xanalog.nap))), vecmax(abs(v(outn) - v(xdut.xanalog.nan))))
+let vce_dump = max(vecmax(abs(v(vcc) - v(xdut.xanalog.nap))), vecmax(abs(v(vcc) - v(xdut.xanalog.nan))))
+let vce_replica = vecmax(abs(v(vcc) - v(xdut.xanalog.rep)))
+let vce_control = max(vecmax(abs(v(xdut.xanalog.ctlp) - v(xdut.xanalog.xgain.ea))), vecmax(abs(v(xdut.xanalog.ctln) - v(xdut.xanalog.xgain.eb))))
+let vce_comparator = max(vecmax(abs(v(xdut.xanalog.xcmp.xp) - v(xdut.xanalog.xcmp.tail))), vecmax(abs(v(xdut.xanalog.xcmp.xn) - v(xdut.xanalog.xcmp.tail))))
+echo "npn vce maxima: pair $&vce_pair, quad load $&vce_load, quad dump $&vce_dump, replica $&vce_replica, control pair $&vce_control, comparator $&vce_comparator V"
+let vce = max(max(max(vce_pair, vce_load), max(vce_dump, vce_replica)), max(vce_control, vce_comparator))
 echo "vce_max_v = $&vce"
 
 let works = 0
