@@ -25,10 +25,6 @@ rt2 lo trim2 1k
 rt1 lo trim1 1k
 rt0 lo trim0 1k
 
-* 1 Tohm from every node to ground gives the floating nodes of the powered-down
-* circuit an operating point, and adds a few nA at most to the measured current
-.options rshunt=1e12
-
 xdut inp inn outp outn vgc clk pd cal trim6 trim5 trim4 trim3 trim2 trim1 trim0 cmp vcc vddd 0 menvar_analog
 cloadp outp 0 1p
 cloadn outn 0 1p

@@ -23,9 +23,8 @@ vclk clks 0 pulse(0 {vddd} 25n 1n 1n 24n 50n)
 rclk clks clk 200
 vpd pds 0 pwl(0 {vddd} 0.2u {vddd} 0.201u 0 3.55u 0 3.551u {vddd} 3.57u {vddd} 3.571u 0 3.7u 0 3.701u {vddd})
 rpd pds pd 200
-
-* 1 Tohm from every node to ground gives the powered-down start an operating point
-.options rshunt=1e12
+cwclk clk 0 20f
+cwpd pd 0 20f
 
 xdut inp inn outp outn vgc clk pd ready vcc vddd 0 menvar
 cloadp outp 0 1p

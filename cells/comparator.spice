@@ -192,6 +192,7 @@ xmck1p clkb clk vddd vddd sg13_lv_pmos w=1u l=0.13u ; small input load
 xmck2n clki clkb gnd gnd sg13_lv_nmos w=2u l=0.13u ; drives the latch tail and resets
 xmck2p clki clkb vddd vddd sg13_lv_pmos w=4u l=0.13u ; drives the latch tail and resets
 cw_clki clki gnd 5f ; wire load estimate
+cw_clk clk gnd 30f ; wire load estimate, clock route shared with the logic
 
 * regenerative latch, evaluates while clki is high
 * ln rises with inp, so the ln side falls first and sets the output latch

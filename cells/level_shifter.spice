@@ -18,6 +18,7 @@ xmon out hb gnd gnd sg13_hv_nmos w=2u l=0.45u ; 0.2 pF in about 1 ns
 xmop out hb vcc vcc sg13_hv_pmos w=4u l=0.45u ; 0.2 pF in about 1 ns
 xmobn outb h gnd gnd sg13_hv_nmos w=2u l=0.45u ; 0.2 pF in about 1 ns
 xmobp outb h vcc vcc sg13_hv_pmos w=4u l=0.45u ; 0.2 pF in about 1 ns
+cw_in in gnd 20f ; wire load estimate, route from the logic
 cw_out out gnd 5f ; wire load estimate
 cw_outb outb gnd 5f ; wire load estimate
 

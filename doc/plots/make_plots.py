@@ -1,0 +1,188 @@
+#!/usr/bin/env python3
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+PLOTS = ROOT / "doc" / "plots"
+IMAGES = ROOT / "doc" / "img"
+BUILD = ROOT / "build" / "plots"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+
+CORNERS = {
+    "tt": dict(mos="mos_tt", res="res_typ", cap="cap_typ", hbt="hbt_typ", dio="dio_tt", vdd=3.3, vddd=1.2, temp=27),
+    "ss": dict(mos="mos_ss", res="res_wcs", cap="cap_wcs", hbt="hbt_wcs", dio="dio_ss", vdd=3.0, vddd=1.08, temp=0),
+    "ff": dict(mos="mos_ff", res="res_bcs", cap="cap_bcs", hbt="hbt_bcs", dio="dio_ff", vdd=3.6, vddd=1.32, temp=85),
+}
+CORNER_NAMES = {"tt": "typical", "ss": "slow", "ff": "fast"}
+
+VGC_CURVES = ["0.1", "0.3", "0.5", "0.7", "0.9"]
+TRIM_BITS = 7
+
+
+def corner_label(corner):
+    c = CORNERS[corner]
+    return f"{CORNER_NAMES[corner]} corner ({corner}, {c['vdd']} V, {c['temp']} °C)"
+
+
+def bench_circuit(bench):
+    lines = (ROOT / "benches" / bench).read_text().splitlines()[1:]
+    circuit = []
+    in_control = False
+    for line in lines:
+        word = line.strip().lower()
+        if word.startswith(".control"):
+            in_control = True
+        elif word.startswith(".endc"):
+            in_control = False
+        elif in_control or word == ".end":
+            continue
+        elif word.startswith(".include"):
+            circuit.append(f".include {ROOT / line.split()[1]}")
+        else:
+            circuit.append(line)
+    return circuit
+
+
+def write_deck(name, bench, corner):
+    c = CORNERS[corner]
+    models = KIT / "models"
+    deck = [f"menvar plot {name}, {corner} corner"]
+    deck += [
+        f".lib {models / 'cornerMOSlv.lib'} {c['mos']}",
+        f".lib {models / 'cornerMOShv.lib'} {c['mos']}",
+        f".lib {models / 'cornerRES.lib'} {c['res']}",
+        f".lib {models / 'cornerCAP.lib'} {c['cap']}",
+        f".lib {models / 'cornerHBT.lib'} {c['hbt']}",
+        f".lib {models / 'cornerDIO.lib'} {c['dio']}",
+        f".temp {c['temp']}",
+        f".param vdd={c['vdd']} vddd={c['vddd']}",
+        ".options method=gear reltol=1e-4",
+    ]
+    deck += [f".include {cell}" for cell in sorted((ROOT / "cells").glob("*.spice")) if cell.name != "menvar.spice"]
+    deck += bench_circuit(bench)
+    deck += (PLOTS / f"{name}.sp").read_text().splitlines()
+    deck.append(".end")
+
+    run = BUILD / f"{name}_{corner}"
+    run.mkdir(parents=True, exist_ok=True)
+    (run / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\n"
+        + "".join(f"osdi {KIT / 'osdi' / lib}\n" for lib in ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"])
+    )
+    (run / "deck.sp").write_text("\n".join(deck) + "\n")
+    return run
+
+
+def simulate(run):
+    for old in run.glob("*.dat"):
+        old.unlink()
+    with open(run / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        sys.exit(f"ngspice failed in {run}, see {run / 'run.log'}")
+    return run
+
+
+def load(path):
+    if not path.is_file() or path.stat().st_size == 0:
+        sys.exit(f"missing or empty data file {path}")
+    data = np.loadtxt(path, ndmin=2)
+    if data.size == 0:
+        sys.exit(f"no data in {path}")
+    return data
+
+
+def finish(figure, name):
+    figure.tight_layout()
+    figure.savefig(IMAGES / name, dpi=100)
+    plt.close(figure)
+
+
+def plot_gain(run):
+    figure, axes = plt.subplots(figsize=(8, 5))
+    for level in VGC_CURVES:
+        data = load(run / f"gain_{level}.dat")
+        axes.semilogx(data[:, 0], data[:, 1], label=f"vgc = {level} V")
+    axes.set_xlim(1e5, 1e9)
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("Differential gain (dB)")
+    axes.set_title(f"Gain against frequency, {corner_label('tt')}")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(loc="lower left")
+    finish(figure, "gain.png")
+
+
+def plot_gain_vgc(runs):
+    figure, axes = plt.subplots(figsize=(8, 5))
+    for corner, run in runs.items():
+        data = load(run / "gain_vgc.dat")
+        axes.plot(data[:, 0], data[:, 1], marker="o", markersize=3, label=corner_label(corner))
+    axes.set_xlabel("Gain control voltage vgc (V)")
+    axes.set_ylabel("Differential gain at 5 MHz (dB)")
+    axes.set_title("Gain against control voltage at 5 MHz")
+    axes.grid(True, alpha=0.3)
+    axes.legend(loc="lower right")
+    finish(figure, "gain_vgc.png")
+
+
+def plot_wake(run):
+    data = load(run / "wake.dat")
+    if data.shape[1] != 3 + TRIM_BITS or data[-1, 0] < 3.89e-6:
+        sys.exit(f"incomplete wake data in {run}")
+    time_us = data[:, 0] * 1e6
+    half = CORNERS["tt"]["vddd"] / 2
+    weights = 2 ** np.arange(TRIM_BITS - 1, -1, -1)
+    code = (data[:, 3:] > half).astype(int) @ weights
+
+    figure, axes = plt.subplots(3, 1, figsize=(8, 5), sharex=True, gridspec_kw=dict(height_ratios=[3, 1, 2]))
+    axes[0].plot(time_us, data[:, 1] * 1e3, linewidth=0.8)
+    axes[0].set_ylabel("outp - outn (mV)")
+    axes[1].plot(time_us, data[:, 2], linewidth=0.8)
+    axes[1].set_ylabel("ready (V)")
+    axes[2].step(time_us, code, where="post", linewidth=0.8)
+    axes[2].set_ylabel("trim code")
+    axes[2].set_ylim(-4, 132)
+    axes[2].set_yticks([0, 32, 64, 96, 128])
+    axes[2].set_xlabel("Time (µs)")
+    axes[2].set_xlim(0, time_us[-1])
+    for axis in axes:
+        axis.grid(True, alpha=0.3)
+    axes[0].set_title(f"Wake of the whole circuit, {corner_label('tt')}")
+    finish(figure, "wake.png")
+
+
+def main():
+    subprocess.run(["make", "-C", str(ROOT / "rtl"), "netlist"], check=True)
+    IMAGES.mkdir(parents=True, exist_ok=True)
+
+    # longest run first, two ngspice processes at a time
+    runs = {
+        "wake": write_deck("wake", "wake.sp", "tt"),
+        "gain": write_deck("gain", "ac.sp", "tt"),
+    }
+    for corner in CORNERS:
+        runs[f"gain_vgc_{corner}"] = write_deck("gain_vgc", "ac.sp", corner)
+    if "--plot-only" not in sys.argv:
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            list(pool.map(simulate, runs.values()))
+
+    plot_gain(runs["gain"])
+    plot_gain_vgc({corner: runs[f"gain_vgc_{corner}"] for corner in CORNERS})
+    plot_wake(runs["wake"])
+    (IMAGES / "README.txt").write_text(
+        "The PNG files here are generated by doc/plots/make_plots.py, which runs doc/plots/gain.sp and "
+        "doc/plots/gain_vgc.sp on the circuit of benches/ac.sp and doc/plots/wake.sp on that of benches/wake.sp.\n"
+    )
+
+
+if __name__ == "__main__":
+    main()
