@@ -1,6 +1,5 @@
 * bias start-up time after power-down and after a slow supply ramp
 
-.param vdd=3.3
 
 * wake from power-down at 100 ns, starting with every node at rest
 vcc_wake vcc_wake 0 {vdd}

@@ -10,8 +10,8 @@ xmnb nb nb gnd gnd sg13_hv_nmos w=2u l=2u ; nmos diode, 20 uA
 xmnt tgc nb gnd gnd sg13_hv_nmos w=10u l=2u ; pair tail, 100 uA
 
 * override and mid levels
-xrs1 vovr vmid gnd rppd w=0.5u l=38.9u b=0 ; 20 kohm, vovr is 0.9 V, the vgc = 0.9 V level
-xrs2 vmid gnd gnd rppd w=0.5u l=48.7u b=0 ; 25 kohm, vmid is 0.5 V, centre of the vgc range
+xrs1 vovr vmid gnd rppd w=0.5u l=29.1u b=0 ; 15 kohm, vovr is 0.9 V, the vgc = 0.9 V level
+xrs2 vmid gnd gnd rppd w=0.5u l=58.5u b=0 ; 30 kohm, vmid at 0.6 V keeps vgc = 0.9 V short of full steering, so gain still rises there
 
 * level shift, so the converter conducts from vgc = 0.1 V
 xmf1 d1 vgc nf nf sg13_hv_pmos w=10u l=1u ; follower lifts vgc by about the converter's own vgs
@@ -32,8 +32,8 @@ xra top a gnd rppd w=1u l=22u b=0 ; 5.7 kohm, a - b spans 75 mV each way
 xrb top b gnd rppd w=1u l=22u b=0 ; matched
 
 * control pair
-xqa ctlp a ea gnd npn13G2 Nx=1 ; 50 uA a side
-xqb ctln b eb gnd npn13G2 Nx=1 ; matched
+xqa ctlp a ea gnd npn13G2 Nx=1 selft=0 ; 50 uA a side
+xqb ctln b eb gnd npn13G2 Nx=1 selft=0 ; matched
 xrea ea tgc gnd rppd w=1u l=7.5u b=0 ; 2 kohm degeneration, linear over 65 mV
 xreb eb tgc gnd rppd w=1u l=7.5u b=0 ; matched
 xrcp vcc ctlp gnd rppd w=1u l=27.1u b=0 ; 7 kohm, quad bases at vcc - 0.35 V, 90 mV each way
