@@ -35,7 +35,7 @@ save outp outn ready i(vcc) i(vddd) xdut.trim6 xdut.trim5 xdut.trim4 xdut.trim3 
 + xdut.xanalog.nap xdut.xanalog.nan xdut.xanalog.rep xdut.xanalog.xcore.e1p xdut.xanalog.xcore.e1n
 + xdut.xanalog.ctlp xdut.xanalog.ctln xdut.xanalog.xgain.ea xdut.xanalog.xgain.eb vcc vddd
 + xdut.xanalog.xcmp.xp xdut.xanalog.xcmp.xn xdut.xanalog.xcmp.tail
-tran 1n 3.9u
+tran 1n 3.9u 0 0.5n
 
 * wake time
 let half = vddd[0] / 2
