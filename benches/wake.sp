@@ -37,6 +37,14 @@ save outp outn ready i(vcc) i(vddd) xdut.trim6 xdut.trim5 xdut.trim4 xdut.trim3 
 + xdut.xanalog.xcmp.xp xdut.xanalog.xcmp.xn xdut.xanalog.xcmp.tail
 tran 1n 3.9u 0 0.5n
 
+* a run that stopped early prints no figure
+let last = length(time) - 1
+let tend = time[last]
+if tend < 3.89e-6
+  echo "the transient stopped at $&tend s"
+  quit
+end
+
 * wake time
 let half = vddd[0] / 2
 meas tran t_ready when v(ready)=half rise=1

@@ -32,6 +32,7 @@ xra top a gnd rppd w=1u l=22u b=0 ; 5.7 kohm, a - b spans 75 mV each way
 xrb top b gnd rppd w=1u l=22u b=0 ; matched
 
 * control pair
+* self-heating is off here, because its thermal node stalled the operating point
 xqa ctlp a ea gnd npn13G2 Nx=1 selft=0 ; 50 uA a side
 xqb ctln b eb gnd npn13G2 Nx=1 selft=0 ; matched
 xrea ea tgc gnd rppd w=1u l=7.5u b=0 ; 2 kohm degeneration, linear over 65 mV

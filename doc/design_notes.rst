@@ -12,3 +12,38 @@ Gain range short at the typical corner
 --------------------------------------
 
 With 3.25 kohm converter loads the gain ran from -15.7 dB to +17.7 dB over the vgc range (33.4 dB), because the converter's transconductance is below 1/Rdeg: the NMOS and the follower each take part of the swing. The quad bases moved only 110 mV each way. The loads were raised to 5.7 kohm and the shared drop lowered to 3.3 kohm, which gives 190 to 210 mV each way at the quad bases and 61 dB of range at the typical corner.
+
+Dc loop slow to settle
+----------------------
+
+With a 0.5 pF Miller capacitor the dc loop crossed unity at 1.2 MHz with 90 degrees of margin (loop bench, typical corner). Its time constant of about 130 ns left little of the 0.8 us settle window after the bias start. The capacitor was cut to 0.2 pF, which moves the crossing to 2.9 MHz (1.8 MHz slow, 3.3 MHz fast) with 91 degrees of margin.
+
+Powered-down operating point does not converge
+----------------------------------------------
+
+The pd bench and the powered-down start of the wake bench stopped with "timestep too small" in the operating point, because many nodes float at femtoampere currents. Every simulation now runs with rshunt = 1e12 (1 Tohm from each node to ground), set once in the sign-off configuration. It adds a few nA at most to a measured supply current, which only makes the power-down figure more pessimistic.
+
+Operating point lost at some vgc steps
+--------------------------------------
+
+The ac bench re-solves the operating point at each of nine vgc steps. At the typical corner the step at vgc = 0.6 V failed every homotopy and the run kept the previous step's gain. The node voltages went to NaN through the npn thermal nodes. Self-heating is therefore off (selft = 0) on every npn of the design. With it on, the gain at 5 MHz was 0.09 dB lower at the typical corner. The devices dissipate at most 0.3 mW each.
+
+Gain flat at the top of the vgc range
+-------------------------------------
+
+With the mid level of the converter at vgc = 0.5 V, the quad bases reached 207 mV of difference at vgc = 0.9 V. The quad was then fully steered and the gain rose by only 0.003 dB between 0.8 V and 0.9 V at the slow corner. The mid level was moved to 0.6 V by the resistor string of the override, so that vgc = 0.9 V stops short of full steering (ac bench, slow corner: 0.036 dB smallest step, 72.8 dB range).
+
+Clock node stalls the wake run
+------------------------------
+
+The first whole-circuit wake run stopped with "timestep too small, trouble with node clk". The clock and logic nets had only gate capacitance behind 200 ohm. Estimated wire loads were added on the clock input of the comparator (30 fF), the inputs of the level shifters (20 fF) and the bench's clock and pd wires.
+
+Input pair near 1.5 V while waking
+----------------------------------
+
+In power-down the bleeds hold nap one leakage-level base-emitter drop below the quad bases, which sit at vcc, so nap waits at vcc - 0.55 V. On wake the tail sink came on at the same time as the gain control, and the pair's emitters fell to their active level before nap had left vcc - 0.55 V. A hand-run transient of the analog blocks with the input at vcc - 1.4 V (the lowest common mode of the interface) showed 1.55 V of collector-emitter voltage on the input pair 58 ns after pd fell. The bias now starts the reference and ictl at once, the tail about 100 ns later through a 10 kohm gate resistor, and the subtractor and trim sources about 100 ns after the tail. The peak fell to 1.49 V in the same run. It stays above the design target of 1.35 V, because nap still has to fall 0.35 V after the pair starts to conduct, and the case is on the pending list.
+
+Wake run stalls at a clock edge
+-------------------------------
+
+After the self-heating change, one wake run at the typical corner stopped at 0.775 us, on a rising clock edge, with "timestep too small" in an input pair device. Every node was settled at the time. The transient's largest step is now 0.5 ns, and the same run passes that edge.
