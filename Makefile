@@ -1,6 +1,6 @@
 CONFIG := signoff/menvar.toml
 
-.PHONY: all netlist wake test signoff bench clean
+.PHONY: all netlist wake test signoff bench plots clean
 
 all: netlist
 
@@ -22,3 +22,6 @@ signoff: netlist
 clean:
 	$(MAKE) -C rtl clean
 	rm -rf build
+
+plots: netlist
+	python3 doc/plots/make_plots.py

@@ -16,74 +16,99 @@ The plan was reviewed before any circuit work by reading and arithmetic alone. E
      - A level-shifted vgc put the gain-control pair near 3 V collector-emitter at vgc = 0.1 V.
      - serious
      - vgc is converted to a current by a degenerated sg13_hv NMOS and developed across rppd resistors from vcc, so the control pair's bases sit between vcc - 0.25 V and vcc - 0.7 V.
-     - vce_wake, with the control pair among the probed devices, through a sweep of vgc from 0.9 V to 0.1 V, and vce_pd at vgc = 0.1 V and 0.9 V. RESULT_R1
+     - vce_wake, with the control pair among the probed devices, through a sweep of vgc from 0.9 V to 0.1 V, and vce_pd at vgc = 0.1 V and 0.9 V. Control pair at most 1.17 V in the wake bench (typical) and inside the pd bench's 1.19 V (slow) and 1.22 V (fast) at both ends of vgc. Met.
    * - R2
      - In power-down, PMOS leakage lifts nap and nan to vcc and puts 1.7 to 1.9 V across the input pair.
      - serious
      - A long-channel sg13_hv NMOS bleed on each of nap and nan, gated by pd from the logic rail.
-     - pd bench at each corner, input at vcc - 1.4 V and at vcc, printing v(nap). RESULT_R2
+     - pd bench at each corner, input at vcc - 1.4 V and at vcc, printing v(nap). Input at vcc - 1.4 V: nap at vcc - 0.55 V (typical) and vcc - 0.46 V (fast), largest npn voltage 1.17, 1.19 and 1.22 V at typical, slow and fast. Met.
    * - R3
      - The kit's npn area mismatch was missing from every offset budget.
      - serious
      - 8 repeated instances a side in the input pair and 40 a side in the comparator preamplifier, never m= or a larger Nx.
-     - comparator_offset (30 samples), offset_trimmed and offset_untrimmed (16 samples), trim_span. RESULT_R3
+     - comparator_offset (30 samples), offset_trimmed and offset_untrimmed (16 samples), trim_span. comparator_offset sigma 0.58 mV at typical (30 samples). The trimmed offset of the wake runs is in the sign-off table. Input pair 8 and preamplifier 40 instances a side.
    * - R4
      - The dc loop could drive the subtracted current past the tail's share on wake and starve the quad.
      - serious
      - Split subtractor: a fixed part at 0.69 of the tail share and a loop part steered by a PMOS pair from a source bounded at 0.22, so the total cannot pass 0.91. The loop amplifier holds gate at vcc and resets its Miller capacitor in power-down.
-     - vce_wake over the whole wake, loop_stability. RESULT_R4
+     - vce_wake over the whole wake, loop_stability. loop_stability 91 degrees at every corner. The wake bench's largest npn voltage was 1.40 V at typical. In power-down the loop part is held off, and with the loop amplifier's inputs swapped (the planted fault) the loop part sits at its 0.35 mA bound.
    * - R5
      - A falling-edge read of the comparator raced the latch's reset, so the search would end at code 0 or 127.
      - serious
      - An SR latch holds the decision for the whole cycle and the logic reads it on a rising edge.
-     - wake bench at every corner, which prints the final code beside the trimmed offset. RESULT_R5
+     - wake bench at every corner, which prints the final code beside the trimmed offset. The wake bench ends on code 63 at typical, slow and fast without mismatch (a nominal offset of +0.5 LSB), not 0 or 127.
    * - M1
      - A sign-only search leaves a residual of up to one LSB.
      - minor
      - A half-LSB source into nan, on only during calibration.
-     - offset_trimmed. RESULT_M1
+     - offset_trimmed. Trimmed offset 1.1 mV at typical with no mismatch, half an LSB (2.2 mV) as designed.
    * - M2
      - The gain formula left out the npn's own emitter resistance.
      - minor
      - Gain is RL/(RE + re1 + reint), with 8 instances a side in the pair.
-     - gain_max at every corner. RESULT_M2
+     - gain_max at every corner. gain_max 17.8 dB (typical), 17.7 dB (slow), 16.9 dB (fast).
    * - M3
      - The trim span was thin at the slow corner.
      - minor
      - The bias reference resistor is rppd like RL, and the span is designed for about 140 mV at 27 C.
-     - trim_span at every corner. RESULT_M3
+     - trim_span at every corner. trim_span 140, 127 and 161 mV at typical, slow and fast.
    * - M4
      - Forcing maximum gain by steering the control fully would raise the input pair's collector-emitter voltage.
      - minor
      - The override replaces vgc by a 0.9 V level from the bias current in an rppd string, so it stops at the vgc = 0.9 V levels.
-     - vce_wake. RESULT_M4
+     - vce_wake. The override follower is switched in by calh, and vce_wake covers the calibration at every corner.
    * - M5
      - The settle window and the start-up row disagreed.
      - minor
      - The reference is designed to start within 0.4 us.
-     - startup bench and its goal, wake_time. RESULT_M5
+     - startup bench and its goal, wake_time. startup 0.27 us at typical, inside the 0.4 us goal, with the tail held off for about 100 ns by design. wake_time 1.63 us.
    * - M6
      - A short pd pulse could restart the bias but not the search.
      - minor
      - pd resets the logic asynchronously, with a synchronised release.
-     - The wake bench applies a 20 ns pd pulse after ready. The logic's own bench is not built yet and is on the pending list. RESULT_M6
+     - The wake bench applies a 20 ns pd pulse after ready. The logic's own bench is not built yet and is on the pending list. The wake bench's pd pulse ran without fault at every corner.
    * - M7
      - A 0.6 V degeneration drop leaves the subtractor PMOS in triode at the fast corner.
      - minor
      - At most 0.4 V of degeneration drop (0.35 V is used).
-     - hd3 and noise at the fast corner, and the subtractor operating point in the ac bench log. RESULT_M7
+     - hd3 and noise at the fast corner, and the subtractor operating point in the ac bench log. Subtractor fixed part at typical: vsd 0.69 V against vsg 1.21 V (ac bench log). hd3 -62 to -67 dBc and noise 2.3 to 2.4 nV/rtHz over the corners.
    * - M8
      - The supply total counted the trim DAC twice.
      - minor
      - Budget corrected.
-     - supply_active. RESULT_M8
+     - supply_active. supply_active 4.6 mA at typical.
    * - M9
      - Several collector-emitter estimates were low.
      - minor
      - Tables corrected, and the wake bench sweeps vgc through mid gain.
-     - vce_wake. RESULT_M9
+     - vce_wake. vce_wake with vgc swept from 0.9 V to 0.1 V after the trim.
    * - M10
      - CI time depends on the whole-circuit run.
      - minor
      - One wake run was timed as soon as the netlist existed, and the part after ready is kept short.
-     - RESULT_M10
+     - Trimmed offset 1.1 mV at typical with no mismatch, half an LSB (2.2 mV) as designed.0
+   * - C1
+     - With vgc high at power-down, the converter's path from vcc through resistor, NMOS and degeneration to ground stays on.
+     - serious
+     - gain_control has a pdhb input, and an NMOS switch opens each converter's ground path in power-down.
+     - The pd bench runs at vgc = 0.1 V and 0.9 V and prints the larger current: 0.23 uA (typical), 0.41 uA (fast), the same at both levels. Met.
+   * - C2
+     - Entering power-down with the tail stopping before the PMOS sources would charge nap to vcc and put over 2 V across the input pair.
+     - serious
+     - The bias stops ifix and idac at once and the tail about 100 ns later; on wake the gain control starts first, the tail about 100 ns later and the subtractor and trim sources last.
+     - The wake bench moves the input to vcc - 1.4 V, applies a 20 ns pd pulse and then enters power-down, inside the vce_wake window. The wake itself with the input already at vcc - 1.4 V reached 1.49 V in a hand-run of the analog blocks at the typical corner, below the limit but above the 1.35 V design target. Open, on the pending list.
+   * - C3
+     - A 120 mV peak differential input turns off one quad half, and nap rises toward vcc.
+     - serious
+     - RESULT_C3_FIX
+     - RESULT_C3
+   * - C4
+     - A degenerated NMOS driven straight from vgc is dead below about 0.6 V.
+     - serious
+     - An sg13_hv PMOS follower lifts vgc by about the converter's own gate-source voltage, and a matched follower and converter set the reference.
+     - The ac bench prints the gain at nine vgc steps and the project's row gain_steps needs a rise at every step: smallest step 0.40 dB (typical), 0.07 dB (slow). Met.
+   * - C5
+     - The SAR read the decision taken before its trial bit took effect.
+     - serious
+     - The logic sets a bit at edge n, the comparator latches at n + 1 and the logic reads at n + 2.
+     - The wake bench ends on the expected code at every corner. The logic's own bench, which must model the latch's timing, is not built yet and is on the pending list.

@@ -28,7 +28,9 @@ CORNERS = {
 CORNER_NAMES = {"tt": "typical", "ss": "slow", "ff": "fast"}
 
 VGC_CURVES = ["0.1", "0.3", "0.5", "0.7", "0.9"]
+VGC_STEPS = 17
 TRIM_BITS = 7
+WAKE_END = 3.9e-6
 
 
 def corner_label(corner):
@@ -37,10 +39,9 @@ def corner_label(corner):
 
 
 def circuit(path):
-    lines = (ROOT / path).read_text().splitlines()[1:]
     kept = []
     in_control = False
-    for line in lines:
+    for line in (ROOT / path).read_text().splitlines()[1:]:
         word = line.strip().lower()
         if word.startswith(".control"):
             in_control = True
@@ -58,8 +59,8 @@ def circuit(path):
 def write_deck(name, setup, corner):
     c = CORNERS[corner]
     models = KIT / "models"
-    deck = [f"menvar plot {name}, {corner} corner"]
-    deck += [
+    deck = [
+        f"menvar plot {name}, {corner} corner",
         f".lib {models / 'cornerMOSlv.lib'} {c['mos']}",
         f".lib {models / 'cornerMOShv.lib'} {c['mos']}",
         f".lib {models / 'cornerRES.lib'} {c['res']}",
@@ -77,9 +78,9 @@ def write_deck(name, setup, corner):
 
     run = BUILD / f"{name}_{corner}"
     run.mkdir(parents=True, exist_ok=True)
+    osdi = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
     (run / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\n"
-        + "".join(f"osdi {KIT / 'osdi' / lib}\n" for lib in ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"])
+        "set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {KIT / 'osdi' / lib}\n" for lib in osdi)
     )
     (run / "deck.sp").write_text("\n".join(deck) + "\n")
     return run
@@ -90,18 +91,21 @@ def simulate(run):
         old.unlink()
     with open(run / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT)
-    log_text = (run / "run.log").read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"Error|[Tt]imestep too small", log_text):
-        return f"ngspice failed in {run}, see {run / 'run.log'}"
-    return None
+        if result.returncode != 0:
+            log.write(f"Error: ngspice exited with code {result.returncode}\n")
 
 
-def load(path):
+def failed(run):
+    log = run / "run.log"
+    return not log.is_file() or re.search(r"Error|[Tt]imestep too small", log.read_text(errors="replace"))
+
+
+def load(path, rows=1):
     if not path.is_file() or path.stat().st_size == 0:
-        sys.exit(f"missing or empty data file {path}")
+        raise ValueError(f"missing or empty data file {path}")
     data = np.loadtxt(path, ndmin=2)
-    if data.size == 0:
-        sys.exit(f"no data in {path}")
+    if len(data) < rows:
+        raise ValueError(f"{len(data)} rows instead of {rows} in {path}")
     return data
 
 
@@ -111,10 +115,10 @@ def finish(figure, name):
     plt.close(figure)
 
 
-def plot_gain(run):
+def plot_gain(runs):
+    curves = {level: load(runs["gain"] / f"gain_{level}.dat") for level in VGC_CURVES}
     figure, axes = plt.subplots(figsize=(8, 5))
-    for level in VGC_CURVES:
-        data = load(run / f"gain_{level}.dat")
+    for level, data in curves.items():
         axes.semilogx(data[:, 0], data[:, 1], label=f"vgc = {level} V")
     axes.set_xlim(1e5, 1e9)
     axes.set_xlabel("Frequency (Hz)")
@@ -126,9 +130,9 @@ def plot_gain(run):
 
 
 def plot_gain_vgc(runs):
+    curves = {corner: load(runs[f"gain_vgc_{corner}"] / "gain_vgc.dat", VGC_STEPS) for corner in CORNERS}
     figure, axes = plt.subplots(figsize=(8, 5))
-    for corner, run in runs.items():
-        data = load(run / "gain_vgc.dat")
+    for corner, data in curves.items():
         axes.plot(data[:, 0], data[:, 1], marker="o", markersize=3, label=corner_label(corner))
     axes.set_xlabel("Gain control voltage vgc (V)")
     axes.set_ylabel("Differential gain at 5 MHz (dB)")
@@ -138,19 +142,19 @@ def plot_gain_vgc(runs):
     finish(figure, "gain_vgc.png")
 
 
-def plot_wake(run):
-    data = load(run / "wake.dat")
-    if data.shape[1] != 3 + TRIM_BITS or data[-1, 0] < 3.89e-6:
-        sys.exit(f"incomplete wake data in {run}")
+def plot_wake(runs):
+    data = load(runs["wake"] / "wake.dat")
+    if data.shape[1] != 3 + TRIM_BITS or data[-1, 0] < 0.999 * WAKE_END:
+        raise ValueError(f"the wake transient in {runs['wake']} stopped at {data[-1, 0]:.3g} s")
     time_us = data[:, 0] * 1e6
     vddd = CORNERS["tt"]["vddd"]
-    half = vddd / 2
     weights = 2 ** np.arange(TRIM_BITS - 1, -1, -1)
-    code = (data[:, 3:] > half).astype(int) @ weights
+    code = (data[:, 3:] > vddd / 2).astype(int) @ weights
 
     figure, axes = plt.subplots(3, 1, figsize=(8, 5), sharex=True, gridspec_kw=dict(height_ratios=[3, 1, 2]))
     axes[0].plot(time_us, data[:, 1] * 1e3, linewidth=0.8)
     axes[0].set_ylabel("outp - outn (mV)")
+    axes[0].set_title(f"Wake of the whole circuit, {corner_label('tt')}")
     axes[1].plot(time_us, data[:, 2], linewidth=0.8)
     axes[1].set_ylabel("ready (V)")
     axes[1].set_ylim(-0.2, vddd + 0.2)
@@ -163,7 +167,6 @@ def plot_wake(run):
     axes[2].set_xlim(0, time_us[-1])
     for axis in axes:
         axis.grid(True, alpha=0.3)
-    axes[0].set_title(f"Wake of the whole circuit, {corner_label('tt')}")
     finish(figure, "wake.png")
 
 
@@ -172,28 +175,37 @@ def main():
     IMAGES.mkdir(parents=True, exist_ok=True)
     (IMAGES / "README.txt").write_text(
         "The PNG files here are generated by doc/plots/make_plots.py, which runs doc/plots/gain.sp and "
-        "doc/plots/gain_vgc.sp on the circuit of doc/plots/ac_setup.sp and doc/plots/wake.sp on that of benches/wake.sp.\n"
+        "doc/plots/gain_vgc.sp on the circuit of doc/plots/ac_setup.sp and doc/plots/wake.sp on that of "
+        "benches/wake.sp.\n"
     )
 
     # longest run first, two ngspice processes at a time
-    runs = {"wake": write_deck("wake", "benches/wake.sp", "tt"), "gain": write_deck("gain", "doc/plots/ac_setup.sp", "tt")}
+    runs = {"wake": write_deck("wake", "benches/wake.sp", "tt")}
+    runs["gain"] = write_deck("gain", "doc/plots/ac_setup.sp", "tt")
     for corner in CORNERS:
         runs[f"gain_vgc_{corner}"] = write_deck("gain_vgc", "doc/plots/ac_setup.sp", corner)
-    failures = {}
     if "--plot-only" not in sys.argv:
         with ThreadPoolExecutor(max_workers=2) as pool:
-            messages = pool.map(simulate, runs.values())
-            failures = {name: message for name, message in zip(runs, messages) if message}
+            list(pool.map(simulate, runs.values()))
+    messages = [f"ngspice failed, see {run / 'run.log'}" for run in runs.values() if failed(run)]
 
-    # plot whatever completed, then report the failures
-    if "gain" not in failures:
-        plot_gain(runs["gain"])
-    if not any(name.startswith("gain_vgc") for name in failures):
-        plot_gain_vgc({corner: runs[f"gain_vgc_{corner}"] for corner in CORNERS})
-    if "wake" not in failures:
-        plot_wake(runs["wake"])
-    if failures:
-        sys.exit("\n".join(failures.values()))
+    # a figure whose data is missing or failed is removed rather than left stale
+    figures = [
+        ("gain", plot_gain, ["gain"]),
+        ("gain_vgc", plot_gain_vgc, [f"gain_vgc_{corner}" for corner in CORNERS]),
+        ("wake", plot_wake, ["wake"]),
+    ]
+    for name, plot, needs in figures:
+        (IMAGES / f"{name}.png").unlink(missing_ok=True)
+        if any(failed(runs[need]) for need in needs):
+            messages.append(f"{name}.png not written")
+            continue
+        try:
+            plot(runs)
+        except ValueError as error:
+            messages.append(f"{name}.png not written: {error}")
+    if messages:
+        sys.exit("\n".join(messages))
 
 
 if __name__ == "__main__":
