@@ -79,9 +79,78 @@ The gain control has a pdhb input and the subtractor a pdhb input besides the po
 Performance
 -----------
 
-PERFORMANCE_TABLE
+The rows of the specification, with their figures over the corners and mismatch samples, are in the results table of the README. The figures below are further characteristics of the blocks, each from the bench or hand-run deck named beside it, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Typical
+     - Slow
+     - Fast
+     - Run
+   * - tail current
+     - 3.21 mA
+     - 2.63 mA
+     - 4.24 mA
+     - hand-run operating point of bias
+   * - dc loop unity-gain frequency
+     - 2.8 MHz
+     - 1.8 MHz
+     - 3.4 MHz
+     - loop bench
+   * - dc loop phase margin
+     - 91 deg
+     - 91 deg
+     - 92 deg
+     - loop bench
+   * - bias start, tail within 5%
+     - 0.27 us
+     - 
+     - 
+     - startup bench
+   * - trim LSB at the output
+     - 2.2 mV
+     - 2.0 mV
+     - 2.5 mV
+     - trim bench (span / 63.5)
+   * - comparator decision, 0.5 mV overdrive
+     - 0.72 ns
+     - 1.12 ns
+     - 0.54 ns
+     - hand-run comparator deck
+   * - comparator offset sigma (30 samples)
+     - 0.58 mV
+     - 0.54 mV
+     - 0.69 mV
+     - comparator bench with mismatch
+   * - level shifter delay, 0.2 pF
+     - under 2 ns
+     - 1.5 to 2.5 ns
+     - 0.7 to 2.1 ns
+     - hand-run level shifter deck
+   * - power-down current, analog rail
+     - 0.23 uA
+     - 0.11 uA
+     - 0.41 uA
+     - pd bench
+   * - gain at vgc 0.1, 0.3, 0.5, 0.7, 0.9 V
+     - -67.9, -35.9, -3.5, 15.2, 17.8 dB
+     - -61.9, -26.7, 5.7, 17.1, 17.7 dB
+     - 
+     - steps bench and the plot decks
+
+The bias start figure at the slow and fast corners was taken before the tail was delayed and is not repeated here. The gain steps at the fast corner have no figure, because the operating point at vgc = 0.2 V did not converge there (see the pending list).
 
 Plots
 -----
 
-PLOTS
+Both plots are made by doc/plots/make_plots.py (``make plots``) at the typical corner.
+
+.. image:: img/gain.png
+
+Differential gain from 100 kHz to 1 GHz at five vgc levels, with 1 pF loads.
+
+.. image:: img/wake.png
+
+The whole-circuit wake of the wake bench: pd falls at 0.2 us, the trim code walks from 64 to its final value at two clocks a bit, and ready rises 1.626 us after pd. The 5 MHz tone follows, then the vgc sweep, the pd pulse and power-down.

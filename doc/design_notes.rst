@@ -26,7 +26,7 @@ The pd bench and the powered-down start of the wake bench stopped with "timestep
 Operating point lost at some vgc steps
 --------------------------------------
 
-The ac bench re-solves the operating point at each of nine vgc steps. At the typical corner the step at vgc = 0.6 V failed every homotopy and the run kept the previous step's gain. The node voltages went to NaN through the npn thermal nodes. Self-heating is therefore off (selft = 0) on every npn of the design. With it on, the gain at 5 MHz was 0.09 dB lower at the typical corner. The devices dissipate at most 0.3 mW each.
+The ac bench re-solves the operating point at each of nine vgc steps. At the typical corner the step at vgc = 0.6 V failed every homotopy and the run kept the previous step's gain. The node voltages went to NaN through the npn thermal nodes. Self-heating was first turned off (selft = 0) on every npn, which made the whole-circuit wake run stop at clock edges, so it stays on in the signal path and is off only in the gain-control pair and the comparator preamplifier, which dissipate a few uW. The ac bench now solves a fresh operating point (reset) for each vgc level, and the check of the gain at every 0.1 V step is a bench of its own (steps), so that a failure there cannot void the gain and bandwidth rows.
 
 Gain flat at the top of the vgc range
 -------------------------------------
@@ -46,4 +46,9 @@ In power-down the bleeds hold nap one leakage-level base-emitter drop below the 
 Wake run stalls at a clock edge
 -------------------------------
 
-After the self-heating change, one wake run at the typical corner stopped at 0.775 us, on a rising clock edge, with "timestep too small" in an input pair device. Every node was settled at the time. The transient's largest step is now 0.5 ns, and the same run passes that edge.
+With self-heating off in the signal path, the wake run at the typical corner stopped at 0.775 us, on a rising clock edge, with "timestep too small" in an input pair device, while every node was settled. Self-heating is back on in the signal path, and the transient's largest step is 0.5 ns.
+
+Mismatch wake runs stop at clock edges
+--------------------------------------
+
+In the sign-off run of the clean clone, some of the 16 mismatch wake runs at the typical corner stop with "timestep too small" at a rising clock edge (for example sample 3 at 0.875 us, trouble with node clk). The nominal runs at typical, slow and fast complete. The runs that complete trim to within 2 mV. The cause is numerical, at the instant where the comparator's latch regenerates on the same edge that clocks the 16 flops, and is not yet mended. The offset rows have no figure for those samples, and offset_trimmed stays on the pending list until every sample completes.

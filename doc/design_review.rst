@@ -16,7 +16,7 @@ The plan was reviewed before any circuit work by reading and arithmetic alone. E
      - A level-shifted vgc put the gain-control pair near 3 V collector-emitter at vgc = 0.1 V.
      - serious
      - vgc is converted to a current by a degenerated sg13_hv NMOS and developed across rppd resistors from vcc, so the control pair's bases sit between vcc - 0.25 V and vcc - 0.7 V.
-     - vce_wake, with the control pair among the probed devices, through a sweep of vgc from 0.9 V to 0.1 V, and vce_pd at vgc = 0.1 V and 0.9 V. Control pair at most 1.17 V in the wake bench (typical) and inside the pd bench's 1.19 V (slow) and 1.22 V (fast) at both ends of vgc. Met.
+     - vce_wake, with the control pair among the probed devices, through a sweep of vgc from 0.9 V to 0.1 V, and vce_pd at vgc = 0.1 V and 0.9 V. Control pair at most 1.16 V in the wake bench over the corners and inside the pd bench's 1.19 V (slow) and 1.22 V (fast) at both ends of vgc. Met.
    * - R2
      - In power-down, PMOS leakage lifts nap and nan to vcc and puts 1.7 to 1.9 V across the input pair.
      - serious
@@ -26,32 +26,32 @@ The plan was reviewed before any circuit work by reading and arithmetic alone. E
      - The kit's npn area mismatch was missing from every offset budget.
      - serious
      - 8 repeated instances a side in the input pair and 40 a side in the comparator preamplifier, never m= or a larger Nx.
-     - comparator_offset (30 samples), offset_trimmed and offset_untrimmed (16 samples), trim_span. comparator_offset sigma 0.58 mV at typical (30 samples). The trimmed offset of the wake runs is in the sign-off table. Input pair 8 and preamplifier 40 instances a side.
+     - comparator_offset (30 samples), offset_trimmed and offset_untrimmed (16 samples), trim_span. comparator_offset sigma 0.58 mV at typical (30 samples), met. In the CI sign-off run 13 of the 16 mismatch wake runs completed, with offsets of up to 33.8 mV before the trim and at most 1.99 mV after it. The other three stopped numerically at a clock edge, so offset_trimmed stays on the pending list.
    * - R4
      - The dc loop could drive the subtracted current past the tail's share on wake and starve the quad.
      - serious
      - Split subtractor: a fixed part at 0.69 of the tail share and a loop part steered by a PMOS pair from a source bounded at 0.22, so the total cannot pass 0.91. The loop amplifier holds gate at vcc and resets its Miller capacitor in power-down.
-     - vce_wake over the whole wake, loop_stability. loop_stability 91 degrees at every corner. The wake bench's largest npn voltage was 1.40 V at typical. In power-down the loop part is held off, and with the loop amplifier's inputs swapped (the planted fault) the loop part sits at its 0.35 mA bound.
+     - vce_wake over the whole wake, loop_stability. loop_stability 91 degrees at every corner. The wake bench's largest npn voltage was 1.40 to 1.42 V over the corners. In power-down the loop part is held off, and with the loop amplifier's inputs swapped (the planted fault) the loop part sits at its 0.35 mA bound.
    * - R5
      - A falling-edge read of the comparator raced the latch's reset, so the search would end at code 0 or 127.
      - serious
      - An SR latch holds the decision for the whole cycle and the logic reads it on a rising edge.
-     - wake bench at every corner, which prints the final code beside the trimmed offset. The wake bench ends on code 63 at typical, slow and fast without mismatch (a nominal offset of +0.5 LSB), not 0 or 127.
+     - wake bench at every corner, which prints the final code beside the trimmed offset. The wake bench ends on code 63 at typical, slow and fast without mismatch, and on codes 49 to 73 in the mismatch runs, never 0 or 127. Met.
    * - M1
      - A sign-only search leaves a residual of up to one LSB.
      - minor
      - A half-LSB source into nan, on only during calibration.
-     - offset_trimmed. Trimmed offset 1.1 mV at typical with no mismatch, half an LSB (2.2 mV) as designed.
+     - offset_trimmed. Trimmed offset 1.0 to 1.1 mV at the three corners with no mismatch, half an LSB as designed, and at most 1.99 mV over the 13 completed mismatch runs.
    * - M2
      - The gain formula left out the npn's own emitter resistance.
      - minor
      - Gain is RL/(RE + re1 + reint), with 8 instances a side in the pair.
-     - gain_max at every corner. gain_max 17.8 dB (typical), 17.7 dB (slow), 16.9 dB (fast).
+     - gain_max at every corner. gain_max 17.8 dB (typical), 17.7 dB (slow), 16.8 dB (fast). Met.
    * - M3
      - The trim span was thin at the slow corner.
      - minor
      - The bias reference resistor is rppd like RL, and the span is designed for about 140 mV at 27 C.
-     - trim_span at every corner. trim_span 140, 127 and 161 mV at typical, slow and fast.
+     - trim_span at every corner. trim_span 127 mV worst (slow) and 144 mV at most. Met.
    * - M4
      - Forcing maximum gain by steering the control fully would raise the input pair's collector-emitter voltage.
      - minor
@@ -61,7 +61,7 @@ The plan was reviewed before any circuit work by reading and arithmetic alone. E
      - The settle window and the start-up row disagreed.
      - minor
      - The reference is designed to start within 0.4 us.
-     - startup bench and its goal, wake_time. startup 0.27 us at typical, inside the 0.4 us goal, with the tail held off for about 100 ns by design. wake_time 1.63 us.
+     - startup bench and its goal, wake_time. startup 0.24 to 0.31 us over the corners, inside the 0.4 us goal, with the tail held off for about 100 ns by design. wake_time 1.63 us. Met.
    * - M6
      - A short pd pulse could restart the bias but not the search.
      - minor
@@ -76,17 +76,17 @@ The plan was reviewed before any circuit work by reading and arithmetic alone. E
      - The supply total counted the trim DAC twice.
      - minor
      - Budget corrected.
-     - supply_active. supply_active 4.6 mA at typical.
+     - supply_active. supply_active 4.6 mA at typical. Met.
    * - M9
      - Several collector-emitter estimates were low.
      - minor
      - Tables corrected, and the wake bench sweeps vgc through mid gain.
-     - vce_wake. vce_wake with vgc swept from 0.9 V to 0.1 V after the trim.
+     - vce_wake. vce_wake with vgc swept from 0.9 V to 0.1 V after the trim: 1.42 V worst (fast), met.
    * - M10
      - CI time depends on the whole-circuit run.
      - minor
      - One wake run was timed as soon as the netlist existed, and the part after ready is kept short.
-     - Trimmed offset 1.1 mV at typical with no mismatch, half an LSB (2.2 mV) as designed.0
+     - Trimmed offset 1.0 to 1.1 mV at the three corners with no mismatch, half an LSB as designed, and at most 1.99 mV over the 13 completed mismatch runs.0
    * - C1
      - With vgc high at power-down, the converter's path from vcc through resistor, NMOS and degeneration to ground stays on.
      - serious
@@ -100,8 +100,8 @@ The plan was reviewed before any circuit work by reading and arithmetic alone. E
    * - C3
      - A 120 mV peak differential input turns off one quad half, and nap rises toward vcc.
      - serious
-     - RESULT_C3_FIX
-     - RESULT_C3
+     - None yet. Clamps on nap and nan that stop them rising about 0.1 V above the replica emitter are the intended fix.
+     - No bench applies the overload yet. Open, on the pending list.
    * - C4
      - A degenerated NMOS driven straight from vgc is dead below about 0.6 V.
      - serious

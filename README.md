@@ -18,7 +18,39 @@ The signal path is the improved AGC amplifier (Sansen, "Optimum Design of Integr
 
 ## Results
 
-RESULTS_TABLE
+The table is spec/table.md as written by `signoff run signoff/menvar.toml` in a clean clone of commit b9451ed (the CI run of this change, ngspice 45, 8 cores, 39 minutes for the spec checks). Worst is the worst figure over the typical, slow and fast corners, with the corner that gave it, and Least and Greatest span the corners or mismatch samples. Every figure is from the schematic. Rows shown as not measured are on the pending list with their reasons: the offset rows lose 3 of their 16 mismatch wake runs to a numerical stop at a clock edge (the other 13 trim to 2.0 mV or less, and their offset before the trim reaches 33.8 mV), the vgc step check has no operating point at the fast corner, and the model and the logic's own benches are not built yet.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| wakes, calibrates and amplifies, typical corner | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| wakes, calibrates and amplifies, every corner | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| maximum gain at 5 MHz | at least 16 | 16.82 | dB | fast | 16.82 | 17.794 | met on the schematic |
+| gain range at 5 MHz | at least 36 | 79.617 | dB | slow | 79.617 | 88.293 | met on the schematic |
+| -3 dB bandwidth at maximum gain, 1 pF loads | at least 40 | 133.9 | MHz | slow | 133.9 | 165.64 | met on the schematic |
+| HD3 at 5 MHz, 200 mVpp differential output, maximum gain | at most -50 | -62.399 | dBc | slow | -67.054 | -62.399 | met on the schematic |
+| input-referred noise at 5 MHz, maximum gain, source excluded | at most 5 | 2.4541 | nV/rtHz | fast | 2.2808 | 2.4541 | met on the schematic |
+| wake to calibrated, whole circuit with its logic | at most 2 | 1.626 | us | slow | 1.6257 | 1.626 | met on the schematic |
+| output offset after the start-up trim, maximum gain, worst sample | at most 5 |  | mV |  |  |  | not measured |
+| output offset before the trim, maximum gain, reported | no limit |  | mV |  |  |  | not measured (stretch) |
+| output offset after the trim at minimum gain, reported | no limit |  | mV |  |  |  | not measured (stretch) |
+| active supply current, both rails | at most 6 | 4.5995 | mA | tt | 4.5995 | 4.5995 | met on the schematic |
+| power-down current on the analog rail | at most 2 | 0.41256 | uA | fast | 0.41256 | 0.41256 | met on the schematic |
+| largest npn collector-emitter voltage through wake, calibration and gain steps | at most 1.5 | 1.4164 | V | fast | 1.399 | 1.4164 | met on the schematic |
+| largest npn collector-emitter voltage in power-down | at most 1.5 | 1.2198 | V | fast | 1.1662 | 1.2198 | met on the schematic |
+| comparator input offset, one sigma | at most 1 | 0.57892 | mV | tt, sigma of 30 samples | 0.57892 | 0.57892 | met on the schematic |
+| smaller of the two trim extremes at the output, maximum gain | at least 100 | 127 | mV | slow | 127 | 144.47 | met on the schematic |
+| phase margin of the dc loop | at least 45 | 91.079 | deg | slow | 91.079 | 91.524 | met on the schematic |
+| PTAT reference within 5% of its final current after pd falls | at most 1 | 0.31044 | us | slow | 0.24299 | 0.31044 | met on the schematic |
+| model gain against the transistors across the control range | at most 0.5 |  | dB |  |  |  | not measured |
+| dynamic range in a 5 MHz band at 1% distortion, from the model | at least 50 |  | dB |  |  |  | not measured (stretch) |
+| failures of the self-checking calibration bench | at most 0 |  |  |  |  |  | not measured |
+| outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| routing and DRC violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
+| worst slack at the slow corner with 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst slack at the fast corner with 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| smallest rise of the 5 MHz gain between vgc steps of 0.1 V from 0.1 V to 0.9 V | at least 0.005 |  | dB |  |  |  | not measured |
+
+The whole-circuit wake at the typical corner ends on code 63 with 1.09 mV of offset, ready 1.626 us after pd falls, a 5 MHz gain of 17.9 dB, 4.6 mA from both rails and at most 1.40 V on any npn (wake bench, nominal run). One such run took 555 s of CPU time when it was first timed, before the transient's step was limited to 0.5 ns; in the CI run the wake runs took 12 to 20 minutes each with eight running together.
 
 Every figure comes from a transistor-level simulation of the schematic (no layout is drawn yet), with the kit's models, junction areas and estimated wire loads. The logic runs as the kit's standard-cell transistors in the wake bench. Rows that are not met, and parts that are not built yet, are listed in `signoff/pending`, which CI prints.
 
