@@ -63,7 +63,7 @@ make wake    # whole-circuit wake at the typical corner, printing its figures
 make test    # the netlist writer's tests
 ```
 
-`make bench BENCH=ac CORNER=slow` runs one bench at one corner, and `make plots` remakes the datasheet's plots.
+`make bench BENCH=ac CORNER=slow` runs one bench at one corner. `make plots` remakes the datasheet's two plots at the typical corner; its vgc sweep over the three corners stops at the fast corner, where the operating point at vgc = 0.2 V does not converge, so that plot is not committed.
 
 ## Sign-off
 
