@@ -100,8 +100,8 @@ The plan was reviewed before any circuit work by reading and arithmetic alone. E
    * - C3
      - A 120 mV peak differential input turns off one quad half, and nap rises toward vcc.
      - serious
-     - None yet. Clamps on nap and nan that stop them rising about 0.1 V above the replica emitter are the intended fix.
-     - No bench applies the overload yet. Open, on the pending list.
+     - Not in the cells yet. An sg13_hv NMOS clamp from each of nap and nan to ground, turned on by a sense PMOS referenced one source-gate drop under rep, holds nap about 0.1 V above rep.
+     - Hand-run transients of the analog blocks with a two-period burst of 120 mV peak differential: 1.69 V (typical) and 1.83 V (slow) on the input pair without the clamp, 1.22 to 1.29 V with it, and gain, noise and HD3 unchanged within 0.05 dB. No project bench applies the burst yet. Open, on the pending list.
    * - C4
      - A degenerated NMOS driven straight from vgc is dead below about 0.6 V.
      - serious
