@@ -1,4 +1,4 @@
-.subckt gain_control vgc calh calhb ctlp ctln ibias pdhb vcc gnd
+.subckt gain_control vgc calh calhb ctlp ctln ibias enable vcc gnd
 
 * bias
 xmpb ibias ibias vcc vcc sg13_hv_pmos w=4u l=2u ; diode for the 20 uA reference
@@ -23,10 +23,10 @@ xmf3 gnd vmid nr nr sg13_hv_pmos w=10u l=1u ; reference follower, matched
 * converters
 xmc1 a nf sc1 gnd sg13_hv_nmos w=10u l=1u ; vgs near the follower's vsg at 12 to 53 uA
 xrd1 sc1 g1 gnd rppd w=1u l=78u b=0 ; 20 kohm, sets 40 uA across the vgc range
-xmg1 g1 pdhb gnd gnd sg13_hv_nmos w=4u l=0.5u ; opens the ground path in power-down
+xmg1 g1 enable gnd gnd sg13_hv_nmos w=4u l=0.5u ; opens the ground path in power-down
 xmc3 b nr sc3 gnd sg13_hv_nmos w=10u l=1u ; matched
 xrd3 sc3 g3 gnd rppd w=1u l=78u b=0 ; matched
-xmg3 g3 pdhb gnd gnd sg13_hv_nmos w=4u l=0.5u ; matched
+xmg3 g3 enable gnd gnd sg13_hv_nmos w=4u l=0.5u ; matched
 xrt vcc top gnd rppd w=1u l=12.6u b=0 ; 3.3 kohm, drops the pair's bases to vcc - 0.4 V at mid range
 xra top a gnd rppd w=1u l=22u b=0 ; 5.7 kohm, a - b spans 75 mV each way
 xrb top b gnd rppd w=1u l=22u b=0 ; matched

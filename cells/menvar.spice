@@ -4,10 +4,11 @@
 xcore inp inn outp outn ctlp ctln nap nan rep tail vcc gnd vga_core
 xsub nap nan gate ifix pd pdhb vcc gnd subtractor
 xloop nap nan rep gate iamp pdh vcc gnd loop_amp
-xgain vgc calh calhb ctlp ctln ictl pdhb vcc gnd gain_control
+xgain vgc calh calhb ctlp ctln ictl ctlen vcc gnd gain_control
+xclamp nap nan rep iclref iclamp ctlen vcc gnd overload_clamp
 
 * bias and trim
-xbias pdh pdhb tail rep ifix iamp ictl idac icmp vcc gnd bias
+xbias pdh pdhb tail rep ifix iamp ictl idac icmp iclref iclamp ctlen vcc gnd bias
 xdac t6 t5 t4 t3 t2 t1 t0 tb6 tb5 tb4 tb3 tb2 tb1 tb0 calh nap nan idac vcc gnd trim_dac
 xcmp outp outn clk cmp icmp vcc vddd gnd comparator
 
