@@ -1,11 +1,16 @@
 CONFIG := signoff/menvar.toml
 
-.PHONY: all netlist wake test signoff bench plots clean
+.PHONY: all netlist layout wake test signoff bench plots clean
 
 all: netlist
 
 netlist:
 	$(MAKE) -C rtl netlist
+
+# the PCell library writes its preprocessed code to TMPDIR, so each build gets its own
+layout:
+	mkdir -p build/layout/tmp
+	TMPDIR=build/layout/tmp PYTHONPYCACHEPREFIX=build/layout/pycache $(or $(PYTHON_EXE),python3) layout/vga_core.py build/layout/vga_core.gds
 
 wake: netlist
 	signoff sim $(CONFIG) wake --corner tt --samples 0

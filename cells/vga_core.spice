@@ -45,11 +45,4 @@ xqrd vcc ctln rep gnd npn13G2 Nx=1 ; dump-side twin
 * loads
 xrlp vcc outp gnd rppd w=2u l=5.93u b=0 ; rl of 800 ohm, rppd like the bias reference so the trim span tracks
 xrln vcc outn gnd rppd w=2u l=5.93u b=0 ; matched load
-
-* wire load estimates
-cwoutp outp gnd 20f
-cwoutn outn gnd 20f
-cwnap nap gnd 40f
-cwnan nan gnd 40f
-cwtail tail gnd 30f
 .ends vga_core
