@@ -12,7 +12,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 
 OUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/vga_core.gds"
 
-ACTIV, CONT = (1, 0), (6, 0)
+CONT = (6, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
 CUT, PAD = 0.19, 0.4
@@ -56,7 +56,6 @@ def via(lower, upper, x, y):
 
 
 def contacts(x1, y1, x2, y2):
-    """a row or column of contacts on a substrate ring, with its Metal1"""
     count = int((max(x2 - x1, y2 - y1) - 0.16) / 0.4) + 1
     for index in range(count):
         x = x1 + 0.08 + (index * 0.4 if x2 - x1 > y2 - y1 else 0)
@@ -92,6 +91,11 @@ def ptap(x1, y1, x2, y2):
 # cell's width and height less one ring.
 PITCH_X, PITCH_Y = 5.8, 6.21
 COLUMNS = 10
+
+# npn13G2 pins from the cell's origin: collector and base bars on Metal1, emitter on Metal2
+COLLECTOR_Y, BASE_Y = 1.13, -1.14
+EMITTER_LOW, EMITTER_HIGH = -0.785, 0.77
+M2_SPACE = 0.22
 CENTRE = (COLUMNS - 1) * PITCH_X / 2
 
 DEVICES = {
@@ -121,6 +125,15 @@ BASE_SLOTS = {"inp": 3.65, "inn": 4.3, "ctlp": 3.65, "ctln": 4.3}
 EMITTER_LINES = {"e1p": 0.395, "nap": 0.395, "e1n": -0.445, "nan": -0.445}
 BUS_WIDTH, EMITTER_WIDTH = 0.4, 0.55
 
+# odd rows swap each net's slot with its twin's, so both sides get the same wiring
+TWINS = [("nap", "nan"), ("outp", "outn"), ("inp", "inn"), ("ctlp", "ctln"), ("e1p", "e1n")]
+TWIN = {a: b for pair in TWINS for a, b in (pair, pair[::-1])}
+
+
+def slot_of(slots, net, row):
+    return slots[TWIN.get(net, net) if row % 2 else net]
+
+
 buses = {}
 
 
@@ -140,27 +153,27 @@ for row, pattern in enumerate(ROWS):
             # collector, emitter and base tied together and out to the ring
             vline(1, x, y - 1.2, y + 1.2, 0.7)
             side = -1 if column == 0 else 1
-            hline(1, x, x + side * 2.9, y + 1.13, 0.24)
-            hline(1, x, x + side * 2.9, y - 1.14, 0.24)
+            hline(1, x, x + side * 2.9, y + COLLECTOR_Y, 0.24)
+            hline(1, x, x + side * 2.9, y + BASE_Y, 0.24)
             continue
 
-        # collector up, base down, on Metal2 kept 0.22 um off the emitter's
-        slot = y + COLLECTOR_SLOTS[collector]
-        cut(1, x, y + 1.13)
-        vline(2, x, y + 0.99, slot + 0.2, PAD)
+        # collector up, base down, on Metal2
+        slot = y + slot_of(COLLECTOR_SLOTS, collector, row)
+        cut(1, x, y + COLLECTOR_Y)
+        vline(2, x, y + EMITTER_HIGH + M2_SPACE, slot + 0.2, PAD)
         via(2, 3, x, slot)
         bus(collector, slot, x)
 
-        slot = y - PITCH_Y + BASE_SLOTS[base]
-        cut(1, x, y - 1.14)
-        vline(2, x, slot - 0.2, y - 1.005, PAD)
+        slot = y - PITCH_Y + slot_of(BASE_SLOTS, base, row)
+        cut(1, x, y + BASE_Y)
+        vline(2, x, slot - 0.2, y + EMITTER_LOW - M2_SPACE, PAD)
         via(2, 3, x, slot)
         bus(base, slot, x)
 
         if emitter == "rep":
             via(2, 4, x, y + 0.395)
             continue
-        line = y + EMITTER_LINES[emitter]
+        line = y + slot_of(EMITTER_LINES, emitter, row)
         via(2, 3, x, line)
         bus(emitter, line, x, EMITTER_WIDTH)
 
@@ -247,7 +260,7 @@ for net in ("inp", "inn", "ctlp", "ctln", "nap", "nan", "outp", "outn", "vcc"):
     low, high = reach[net]
     label(4, net, CENTRE + TRUNKS[net], (low + high) / 2)
 
-# replica emitters up to Metal5 above the array
+# replica emitters, at opposite corners of the quad, joined on Metal5 above all
 REP_Y = TOP + 0.8
 for column, row in ((0, 2), (COLUMNS - 1, 3)):
     x = column * PITCH_X

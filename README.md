@@ -52,7 +52,9 @@ The table is spec/table.md as written by `signoff run signoff/menvar.toml` in a 
 
 The whole-circuit wake at the typical corner ends on code 63 with 1.09 mV of offset, ready 1.626 us after pd falls, a 5 MHz gain of 17.9 dB, 4.6 mA from both rails and at most 1.40 V on any npn (wake bench, nominal run). One such run took 555 s of CPU time when it was first timed, before the transient's step was limited to 0.5 ns; in the CI run the wake runs took 12 to 20 minutes each with eight running together.
 
-Every figure comes from a transistor-level simulation of the schematic (no layout is drawn yet), with the kit's models, junction areas and estimated wire loads. The logic runs as the kit's standard-cell transistors in the wake bench. Rows that are not met, and parts that are not built yet, are listed in `signoff/pending`, which CI prints.
+Every figure in the table comes from a transistor-level simulation of the schematic, with the kit's models, junction areas and estimated wire loads. The logic runs as the kit's standard-cell transistors in the wake bench. Rows that are not met, and parts that are not built yet, are listed in `signoff/pending`, which CI prints.
+
+The core (vga_core) is drawn, and `signoff run signoff/vga_core.toml` judges it alone: zero DRC errors in the kit's KLayout deck, an LVS match, 199 fF of extracted wiring capacitance and a -3 dB bandwidth of 178.0 MHz at the slow corner on the extracted layout (181.4 MHz on the schematic), with its neighbours' devices at its ports. The layout is 2,847 um2. The whole-circuit configuration still simulates the core's schematic, which has lost its estimated wire loads.
 
 ## Getting started
 
@@ -63,13 +65,13 @@ make wake    # whole-circuit wake at the typical corner, printing its figures
 make test    # the netlist writer's tests
 ```
 
-`make bench BENCH=ac CORNER=slow` runs one bench at one corner. `make plots` remakes the datasheet's two plots at the typical corner; its vgc sweep over the three corners stops at the fast corner, where the operating point at vgc = 0.2 V does not converge, so that plot is not committed.
+`make layout` writes build/layout/vga_core.gds, which signoff/vga_core.toml reads. `make bench BENCH=ac CORNER=slow` runs one bench at one corner. `make plots` remakes the datasheet's two plots at the typical corner; its vgc sweep over the three corners stops at the fast corner, where the operating point at vgc = 0.2 V does not converge, so that plot is not committed.
 
 ## Sign-off
 
 `signoff` is the project's sign-off tool and must be installed; `signoff run signoff/menvar.toml` runs every check at the typical, slow and fast corners with the mismatch samples. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
-CI (`.ci/run`) builds the logic netlist from source, runs the tests and then `signoff run` on each configuration in `signoff/`. It fails on SIGNOFF FAIL or ERROR.
+CI (`.ci/run`) builds the logic netlist and the core's layout from source, runs the tests and then `signoff run` on each configuration in `signoff/`. It fails on SIGNOFF FAIL or ERROR.
 
 ## Repository
 
@@ -78,7 +80,8 @@ CI (`.ci/run`) builds the logic netlist from source, runs the tests and then `si
 | cells | one SPICE subcircuit a block, and menvar.spice, which wires them with the logic |
 | rtl | calibration.sv, its Yosys script and the SPICE netlist writer |
 | benches | ngspice decks, one a bench of the sign-off configuration |
-| signoff | menvar.toml, the locked limits and the pending list |
+| layout | vga_core.py, the KLayout script that draws the core from the kit's PCells |
+| signoff | menvar.toml, vga_core.toml, the locked limits and the pending list |
 | tests | pytest tests, their cases and the planted faults |
 | doc | datasheet, design review table, design notes and plots |
 
