@@ -16,6 +16,8 @@ CONT = (6, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
 CUT, PAD = 0.19, 0.4
+# cut pitch kept at the wider spacing that large via arrays need
+CUT_PITCH, CUT_MARGIN = 0.48, 0.06
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -55,6 +57,21 @@ def via(lower, upper, x, y):
         metal(level, x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
 
 
+def positions(low, high):
+    count = max(1, int((high - low - 2 * CUT_MARGIN - CUT) / CUT_PITCH) + 1)
+    middle = (low + high) / 2
+    return [middle + (index - (count - 1) / 2) * CUT_PITCH for index in range(count)]
+
+
+def via_array(lower, upper, x1, y1, x2, y2):
+    for level in range(lower, upper):
+        for x in positions(x1, x2):
+            for y in positions(y1, y2):
+                cut(level, x, y)
+    for level in range(lower, upper + 1):
+        metal(level, x1, y1, x2, y2)
+
+
 def contacts(x1, y1, x2, y2):
     count = int((max(x2 - x1, y2 - y1) - 0.16) / 0.4) + 1
     for index in range(count):
@@ -91,12 +108,12 @@ def ptap(x1, y1, x2, y2):
 # cell's width and height less one ring.
 PITCH_X, PITCH_Y = 5.8, 6.21
 COLUMNS = 10
+CENTRE = (COLUMNS - 1) * PITCH_X / 2
 
 # npn13G2 pins from the cell's origin: collector and base bars on Metal1, emitter on Metal2
 COLLECTOR_Y, BASE_Y = 1.13, -1.14
 EMITTER_LOW, EMITTER_HIGH = -0.785, 0.77
 M2_SPACE = 0.22
-CENTRE = (COLUMNS - 1) * PITCH_X / 2
 
 DEVICES = {
     "p": ("nap", "inp", "e1p"),
@@ -118,12 +135,17 @@ ROWS = [
     "d dn dp ln lp lp ln dp dn rd".split(),
 ]
 
-# bus slots in the channel above a row: its collectors low, the next row's bases high
-COLLECTOR_SLOTS = {"nap": 1.6, "nan": 2.25, "outp": 1.6, "outn": 2.25, "vcc": 2.9}
-BASE_SLOTS = {"inp": 3.65, "inn": 4.3, "ctlp": 3.65, "ctln": 4.3}
-# emitter lines through the row's centre
-EMITTER_LINES = {"e1p": 0.395, "nap": 0.395, "e1n": -0.445, "nan": -0.445}
-BUS_WIDTH, EMITTER_WIDTH = 0.4, 0.55
+# Metal3 buses as (centre, width) from the row's origin: collectors in the channel
+# above the row, bases in the channel below, emitters through the row's centre.
+# The pair's collector and emitter buses carry up to 0.6 mA, so they are wider.
+COLLECTOR_SLOTS = {
+    "nap": (1.75, 0.7), "nan": (2.7, 0.7),
+    "outp": (1.6, 0.4), "outn": (2.25, 0.4), "vcc": (2.9, 0.4),
+}
+BASE_SLOTS = {"inp": (3.65 - PITCH_Y, 0.4), "inn": (4.3 - PITCH_Y, 0.4), "ctlp": (3.65 - PITCH_Y, 0.4),
+              "ctln": (4.3 - PITCH_Y, 0.4)}
+EMITTER_SLOTS = {"e1p": (0.66, 0.96), "nap": (0.66, 0.96), "e1n": (-0.54, 0.96), "nan": (-0.54, 0.96)}
+EMITTER_CUT = {0.66: 0.395, -0.54: -0.445}
 
 # odd rows swap each net's slot with its twin's, so both sides get the same wiring
 TWINS = [("nap", "nan"), ("outp", "outn"), ("inp", "inn"), ("ctlp", "ctln"), ("e1p", "e1n")]
@@ -137,7 +159,7 @@ def slot_of(slots, net, row):
 buses = {}
 
 
-def bus(net, y, x, width=BUS_WIDTH):
+def bus(net, y, width, x):
     low, high = buses.get((net, y, width), (x, x))
     buses[(net, y, width)] = (min(low, x), max(high, x))
 
@@ -158,50 +180,58 @@ for row, pattern in enumerate(ROWS):
             continue
 
         # collector up, base down, on Metal2
-        slot = y + slot_of(COLLECTOR_SLOTS, collector, row)
+        slot, width = slot_of(COLLECTOR_SLOTS, collector, row)
         cut(1, x, y + COLLECTOR_Y)
-        vline(2, x, y + EMITTER_HIGH + M2_SPACE, slot + 0.2, PAD)
-        via(2, 3, x, slot)
-        bus(collector, slot, x)
+        vline(2, x, y + EMITTER_HIGH + M2_SPACE, y + slot + 0.2, PAD)
+        via(2, 3, x, y + slot)
+        bus(collector, y + slot, width, x)
 
-        slot = y - PITCH_Y + slot_of(BASE_SLOTS, base, row)
+        slot, width = slot_of(BASE_SLOTS, base, row)
         cut(1, x, y + BASE_Y)
-        vline(2, x, slot - 0.2, y + EMITTER_LOW - M2_SPACE, PAD)
-        via(2, 3, x, slot)
-        bus(base, slot, x)
+        vline(2, x, y + slot - 0.2, y + EMITTER_LOW - M2_SPACE, PAD)
+        via(2, 3, x, y + slot)
+        bus(base, y + slot, width, x)
 
         if emitter == "rep":
-            via(2, 4, x, y + 0.395)
+            via(2, 4, x, y + EMITTER_CUT[0.66])
             continue
-        line = y + slot_of(EMITTER_LINES, emitter, row)
-        via(2, 3, x, line)
-        bus(emitter, line, x, EMITTER_WIDTH)
+        slot, width = slot_of(EMITTER_SLOTS, emitter, row)
+        for offset in (-0.25, 0.25):
+            cut(2, x + offset, y + EMITTER_CUT[slot])
+        bus(emitter, y + slot, width, x)
 
 # trunks on Metal4, mirrored about the centre
 TRUNKS = {
     "vcc": 0.0, "outp": -4.0, "outn": 4.0, "ctlp": -8.0, "ctln": 8.0, "nap": -12.0, "nan": 12.0,
     "e1p": -16.0, "e1n": 16.0, "inp": -20.0, "inn": 20.0,
 }
-TRUNK_WIDTH = {"e1p": 1.6, "e1n": 1.6, "vcc": 1.6}
+TRUNK_WIDTH = {"e1p": 1.6, "e1n": 1.6, "nap": 1.6, "nan": 1.6, "vcc": 1.6}
+reach = {}
+
+
+def tap(net, y, width, low=None, high=None):
+    """a Metal3 line from low to high, run on to the net's trunk and joined to it"""
+    x = CENTRE + TRUNKS[net]
+    half = TRUNK_WIDTH.get(net, 1.0) / 2
+    low, high = min(x, x if low is None else low), max(x, x if high is None else high)
+    hline(3, min(low - 0.5, x - half), max(high + 0.5, x + half), y, width)
+    via_array(3, 4, x - half, y - width / 2, x + half, y + width / 2)
+    bottom, top_end = reach.get(net, (y, y))
+    reach[net] = (min(bottom, y - width / 2), max(top_end, y + width / 2))
+
 
 for (net, y, width), (low, high) in buses.items():
-    trunk = CENTRE + TRUNKS[net]
-    hline(3, min(low, trunk) - 0.3, max(high, trunk) + 0.3, y, width)
-    via(3, 4, trunk, y)
+    tap(net, y, width, low, high)
 
-reach = {}
-for (net, y, width) in buses:
-    low, high = reach.get(net, (y, y))
-    reach[net] = (min(low, y), max(high, y))
-
-RE_Y, RL_Y = -8.5, 25.0
-BOTTOM, TOP = RE_Y - 2.7, RL_Y + 8.0
+RE_Y, RL_Y = -10.4, 25.0
+BOTTOM, TOP = RE_Y - 3.6, RL_Y + 8.0
 RING = 0.78
 
 # emitter legs, split in halves, ABBA with a dummy at each end
+# Each leg carries 1.6 mA, so its lines are 1.6 um wide and its joints via arrays.
 RE_PITCH = 6.0
 RE_ROW = ["d", "e1p", "e1n", "e1n", "e1p", "d"]
-E1_LINES = {"e1p": -3.4, "e1n": -4.3}
+E1_LINES = {"e1p": -3.8, "e1n": -5.7}
 for index, net in enumerate(RE_ROW):
     x = CENTRE + (index - 2.5) * RE_PITCH - 2.5
     place(re_half, x, RE_Y)
@@ -211,24 +241,22 @@ for index, net in enumerate(RE_ROW):
         metal(1, min(side, x + 0.5), RE_Y + 2.93, max(side + 0.4, x + 4.5), RE_Y + 3.23)
         metal(1, side, BOTTOM + 0.4, side + 0.4, RE_Y + 3.23)
         continue
-    via(1, 2, x + 2.5, RE_Y + 3.08)
-    vline(2, x + 2.5, RE_Y + 3.08, E1_LINES[net], PAD)
-    via(2, 3, x + 2.5, E1_LINES[net])
-    reach[net] = (E1_LINES[net], reach[net][1])
+    via_array(1, 2, x + 0.3, RE_Y + 2.93, x + 4.7, RE_Y + 3.23)
+    line = E1_LINES[net]
+    metal(2, x + 1.5, RE_Y + 2.93, x + 3.5, line + 0.8)
+    via_array(2, 3, x + 1.5, line - 0.8, x + 3.5, line + 0.8)
 for net, y in E1_LINES.items():
-    ends = [CENTRE + (i - 2.5) * RE_PITCH for i, n in enumerate(RE_ROW) if n == net] + [CENTRE + TRUNKS[net]]
-    hline(3, min(ends) - 0.3, max(ends) + 0.3, y, 0.6)
-    via(3, 4, CENTRE + TRUNKS[net], y)
+    ends = [CENTRE + (i - 2.5) * RE_PITCH for i, n in enumerate(RE_ROW) if n == net]
+    tap(net, y, 1.6, min(ends) - 1.0, max(ends) + 1.0)
 
-# tail along the legs' lower ends
-tail_low = CENTRE - 1.5 * RE_PITCH - 2.5
-hline(1, tail_low, CENTRE + 1.5 * RE_PITCH + 2.5, RE_Y - 0.28, 0.3)
-label(1, "tail", CENTRE, RE_Y - 0.28, 0.12)
+# tail across the legs' lower ends, 2 um wide for 3.2 mA
+metal(1, CENTRE - 1.5 * RE_PITCH - 2.5, RE_Y - 2.43, CENTRE + 1.5 * RE_PITCH + 2.5, RE_Y - 0.13)
+label(1, "tail", CENTRE, RE_Y - 1.3)
 
 # loads, split in halves, ABBA with a dummy at each end
 RL_PITCH = 3.0
 RL_ROW = ["d", "outp", "outn", "outn", "outp", "d"]
-OUT_LINES = {"outp": 22.6 + 0.3, "outn": 23.5 + 0.3}
+OUT_LINES = {"outp": 22.9, "outn": 23.8}
 for index, net in enumerate(RL_ROW):
     x = CENTRE + (index - 2.5) * RL_PITCH - 0.5
     place(rl_half, x, RL_Y)
@@ -242,19 +270,16 @@ for index, net in enumerate(RL_ROW):
     vline(2, x + 0.5, RL_Y - 0.28, OUT_LINES[net], PAD)
     via(2, 3, x + 0.5, OUT_LINES[net])
 for net, y in OUT_LINES.items():
-    ends = [CENTRE + (i - 2.5) * RL_PITCH for i, n in enumerate(RL_ROW) if n == net] + [CENTRE + TRUNKS[net]]
-    hline(3, min(ends) - 0.3, max(ends) + 0.3, y, 0.6)
-    via(3, 4, CENTRE + TRUNKS[net], y)
-    reach[net] = (reach[net][0], y)
+    ends = [CENTRE + (i - 2.5) * RL_PITCH for i, n in enumerate(RL_ROW) if n == net]
+    tap(net, y, 0.6, min(ends), max(ends))
 
-# vcc across the loads' upper ends
-hline(1, CENTRE - 1.5 * RL_PITCH - 0.5, CENTRE + 1.5 * RL_PITCH + 0.5, RL_Y + 6.21, 0.3)
-via(1, 4, CENTRE, RL_Y + 6.21)
-reach["vcc"] = (reach["vcc"][0], RL_Y + 6.21)
+# vcc across the loads' upper ends, and down to its trunk
+metal(1, CENTRE - 1.5 * RL_PITCH - 0.5, RL_Y + 6.06, CENTRE + 1.5 * RL_PITCH + 0.5, RL_Y + 6.9)
+via_array(1, 4, CENTRE - 0.8, RL_Y + 6.06, CENTRE + 0.8, RL_Y + 6.9)
+reach["vcc"] = (reach["vcc"][0], RL_Y + 6.9)
 
 for net, (low, high) in reach.items():
-    x = CENTRE + TRUNKS[net]
-    vline(4, x, low - 0.5, high + 0.5, TRUNK_WIDTH.get(net, 1.0))
+    vline(4, CENTRE + TRUNKS[net], low, high, TRUNK_WIDTH.get(net, 1.0))
 
 for net in ("inp", "inn", "ctlp", "ctln", "nap", "nan", "outp", "outn", "vcc"):
     low, high = reach[net]

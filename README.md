@@ -54,7 +54,7 @@ The whole-circuit wake at the typical corner ends on code 63 with 1.09 mV of off
 
 Every figure in the table comes from a transistor-level simulation of the schematic, with the kit's models, junction areas and estimated wire loads. The logic runs as the kit's standard-cell transistors in the wake bench. Rows that are not met, and parts that are not built yet, are listed in `signoff/pending`, which CI prints.
 
-The core (vga_core) is drawn, and `signoff run signoff/vga_core.toml` judges it alone: zero DRC errors in the kit's KLayout deck, an LVS match, 199 fF of extracted wiring capacitance and a -3 dB bandwidth of 178.0 MHz at the slow corner on the extracted layout (181.4 MHz on the schematic), with its neighbours' devices at its ports. The layout is 2,847 um2. The whole-circuit configuration still simulates the core's schematic, which has lost its estimated wire loads.
+The core (vga_core) is drawn, and `signoff run signoff/vga_core.toml` judges it alone: zero DRC errors in the kit's KLayout deck, an LVS match, 240 fF of extracted wiring capacitance and a -3 dB bandwidth of 177.9 MHz at the slow corner on the extracted layout (181.4 MHz on the schematic), with its neighbours' devices at its ports. The layout is 62.5 um by 48.3 um (3,022 um2). The whole-circuit configuration still simulates the core's schematic, which has lost its estimated wire loads.
 
 ## Getting started
 
