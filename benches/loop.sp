@@ -34,8 +34,9 @@ rtb0 vcc tb0 1k
 xcore inp inn outp outn ctlp ctln nap nan rep tail vcc 0 vga_core
 xsub nap nan gate_sub ifix pd pdhb vcc 0 subtractor
 xloop nap nan rep gate_amp iamp pdh vcc 0 loop_amp
-xgain vgc calh calhb ctlp ctln ictl pdhb vcc 0 gain_control
-xbias pdh pdhb tail rep ifix iamp ictl idac icmp vcc 0 bias
+xgain vgc calh calhb ctlp ctln ictl ctlen vcc 0 gain_control
+xclamp nap nan rep iclref iclamp ctlen vcc 0 overload_clamp
+xbias pdh pdhb tail rep ifix iamp ictl idac icmp iclref iclamp ctlen vcc 0 bias
 xdac t6 t5 t4 t3 t2 t1 t0 tb6 tb5 tb4 tb3 tb2 tb1 tb0 calh nap nan idac vcc 0 trim_dac
 rcmp vcc icmp 50k
 cloadp outp 0 1.2p

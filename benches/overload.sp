@@ -4,8 +4,9 @@ menvar overload burst at maximum and minimum gain, every npn probed
 vcc vcc 0 {vdd}
 vddd vddd 0 {vddd}
 
-* two periods of 120 mV peak differential at 5 MHz from 200 ohm, from 0.3 us to 0.7 us
-vcm vcc cm 1.3
+* two periods of 120 mV peak differential at 5 MHz from 200 ohm, from 0.3 us to 0.7 us,
+* at the lowest input common mode, where the input pair sees the most
+vcm vcc cm 1.4
 vtonep sp1 cm sin(0 60m 5e6 0.3u)
 vstopp sp sp1 sin(0 60m 5e6 0.7u 0 180)
 vtonen sn1 cm sin(0 -60m 5e6 0.3u)

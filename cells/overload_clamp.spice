@@ -18,8 +18,8 @@ xmkn gn iclamp gnd gnd sg13_hv_nmos w=2u l=2u ng=1 ; matched
 * clamps, mirroring what the sense current has above the threshold
 xmdp gp gp gnd gnd sg13_hv_nmos w=1u l=1u ng=1 ; diode keeps gp low-impedance, so the clamp loop has one slow pole at nap
 xmdn gn gn gnd gnd sg13_hv_nmos w=1u l=1u ng=1 ; matched
-xmcp nap gp gnd gnd sg13_hv_nmos w=16u l=0.5u ng=2 ; about 30 times the diode, 1 mA at 35 uA of sense current
-xmcn nan gn gnd gnd sg13_hv_nmos w=16u l=0.5u ng=2 ; matched
+xmcp nap gp gnd gnd sg13_hv_nmos w=40u l=0.5u ng=4 ; about 80 times the diode, so it can take the whole subtractor current while the pair cannot conduct
+xmcn nan gn gnd gnd sg13_hv_nmos w=40u l=0.5u ng=4 ; matched
 
 * power-down
 * enable follows the reference, so the clamp still holds nap while the tail stops on entry

@@ -22,7 +22,7 @@ xman nan gate sn vcc sg13_hv_pmos w=80u l=0.5u ng=8 ; matched
 xmbn gnd ifix sn vcc sg13_hv_pmos w=80u l=0.5u ng=8 ; matched
 
 * power-down
-xmoff vgfix pdhb vcc vcc sg13_hv_pmos w=16u l=0.45u ; pulls every source off within a nanosecond against the 3 pF of source gates, well before the tail stops
+xmoff vgfix pdhb vcc vcc sg13_hv_pmos w=2u l=0.5u ; pulls every source off at once, before the tail stops
 xmbleedp nap pd gnd gnd sg13_hv_nmos w=0.3u l=40u ; long channel, 0.1 to 0.5 uA from the 1.2 V rail
 xmbleedn nan pd gnd gnd sg13_hv_nmos w=0.3u l=40u ; matched
 
