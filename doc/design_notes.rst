@@ -52,3 +52,28 @@ Mismatch wake runs stop at clock edges
 --------------------------------------
 
 In the sign-off run of the clean clone, some of the 16 mismatch wake runs at the typical corner stop with "timestep too small" at a rising clock edge (for example sample 3 at 0.875 us, trouble with node clk). The nominal runs at typical, slow and fast complete. The runs that complete trim to within 2 mV. The cause is numerical, at the instant where the comparator's latch regenerates on the same edge that clocks the 16 flops, and is not yet mended. The offset rows have no figure for those samples, and offset_trimmed stays on the pending list until every sample completes.
+
+Input pair over 1.35 V on wake at the low input common mode
+-----------------------------------------------------------
+
+With the input at vcc - 1.4 V, a hand-run wake of the analog blocks at the typical corner put 1.495 V across the input pair 150 ns after pd fell. In power-down the bleeds hold nap one leakage-level base-emitter drop below the quad bases, at vcc - 0.56 V, and the tail pulled the pair's emitters down to vcc - 2.09 V within 10 ns, before the pair's collector current had discharged the 2 pF or so at nap. The timing of the tail alone could not cure it, because the peak is set by where nap starts. The overload clamp now holds nap and nan within about 35 mV of rep, and rep and the clamp start with the reference, ahead of the tail, so nap is pulled to its active level before the pair conducts. The same run then peaked at 1.17 V (typical) and 1.22 V (fast), and at 1.20 to 1.25 V at slow, fast and slow at 85 C with the input at either end of its range.
+
+Tail started before the reference had settled
+---------------------------------------------
+
+The tail and source delays were RC timers started by pd, so the tail could start while the reference, and with it ictl and the quad bases, was still rising, and a pd pulse of 100 to 250 ns left the timers part-way. Each delay is now a capacitor charged by a copy of the reference current and emptied by pd, so the tail cannot start before the reference has run for about 100 ns at its full current, and the sources cannot start until the tail has run for about 100 ns.
+
+Quad bases released while the tail still ran
+--------------------------------------------
+
+In the first run of the pulse bench, every pd pulse lifted nap to vcc - 0.40 V with the pair's emitters still at vcc - 2.08 V, 1.68 V across the pair. The reference, and with it ictl, stopped as soon as pd discharged the tail delay, so the quad bases rose toward vcc before the tail sink had stopped. The reference and the gain control's enable now wait for an inverter that senses the tail gate below about 0.5 V, and the tail delay is emptied through a weak device, so the tail stops about 10 ns after the sources.
+
+Clamp too slow, then ringing, then loading the gain
+---------------------------------------------------
+
+The first clamp design, a sense PMOS from nap against a reference one source-gate drop under rep, needed about 0.3 V above rep before its gate rose, and a 120 mV burst at the lowest input common mode reached 1.42 V on the pair (typical). Raising its currents fourfold held 1.24 V, but the sense device's source conductance at nap, 8 uA at rest, took 0.11 dB from the maximum gain. A version with the sense as a gate-driven NMOS pair folded through a PMOS mirror had no such loading, but with two poles inside the clamp loop it rang at about 300 MHz. The kept design senses from nap's source again at 2 uA (0.03 dB of gain), with a 5 uA threshold and a diode-loaded clamp gate, which gives one slow pole at nap.
+
+Clamp too weak while the supply ramps
+-------------------------------------
+
+With pd low during a 5 us supply ramp, the input follows vcc - 1.3 V and is too low for the pair to conduct until vcc passes about 2.3 V, while the subtractor sources are already on. nap then rose to 1.49 V with the pair's emitters at ground. The clamp devices were widened from 16 um to 40 um so that the clamp takes the whole subtractor current in that state, which held 1.34 V. The wider gate slows the clamp, and the burst at minimum gain went from 1.35 V to 1.38 V at the typical corner.

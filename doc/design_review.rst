@@ -30,7 +30,7 @@ The plan was reviewed before any circuit work by reading and arithmetic alone. E
    * - R4
      - The dc loop could drive the subtracted current past the tail's share on wake and starve the quad.
      - serious
-     - Split subtractor: a fixed part at 0.69 of the tail share and a loop part steered by a PMOS pair from a source bounded at 0.22, so the total cannot pass 0.91. The loop amplifier holds gate at vcc and resets its Miller capacitor in power-down.
+     - Split subtractor: a fixed part at 0.69 of the tail share and a loop part steered by a PMOS pair from a source bounded at 0.22, so the subtractor alone cannot pass 0.91. With the trim DAC at mid code (0.05 of the share) the sources into nap reach at most 0.96. The loop amplifier holds gate at vcc and resets its Miller capacitor in power-down.
      - vce_wake over the whole wake, loop_stability. loop_stability 91 degrees at every corner. The wake bench's largest npn voltage was 1.40 to 1.42 V over the corners. In power-down the loop part is held off, and with the loop amplifier's inputs swapped (the planted fault) the loop part sits at its 0.35 mA bound.
    * - R5
      - A falling-edge read of the comparator raced the latch's reset, so the search would end at code 0 or 127.
@@ -86,7 +86,7 @@ The plan was reviewed before any circuit work by reading and arithmetic alone. E
      - CI time depends on the whole-circuit run.
      - minor
      - One wake run was timed as soon as the netlist existed, and the part after ready is kept short.
-     - Trimmed offset 1.0 to 1.1 mV at the three corners with no mismatch, half an LSB as designed, and at most 1.99 mV over the 13 completed mismatch runs.0
+     - The CI log's time for each bench, reported in the README. WAKE_COST_PLACEHOLDER
    * - C1
      - With vgc high at power-down, the converter's path from vcc through resistor, NMOS and degeneration to ground stays on.
      - serious
@@ -106,7 +106,7 @@ The plan was reviewed before any circuit work by reading and arithmetic alone. E
      - A degenerated NMOS driven straight from vgc is dead below about 0.6 V.
      - serious
      - An sg13_hv PMOS follower lifts vgc by about the converter's own gate-source voltage, and a matched follower and converter set the reference.
-     - The ac bench prints the gain at nine vgc steps and the project's row gain_steps needs a rise at every step: smallest step 0.40 dB (typical), 0.07 dB (slow). Met.
+     - The steps bench prints the gain at nine vgc steps and the project's row gain_steps needs a rise at every step: smallest step 0.40 dB (typical), 0.07 dB (slow). Met.
    * - C5
      - The SAR read the decision taken before its trial bit took effect.
      - serious
