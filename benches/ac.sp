@@ -34,28 +34,76 @@ xdut inp inn outp outn vgc clk pd cal trim6 trim5 trim4 trim3 trim2 trim1 trim0 
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-.control
-save outp outn xdut.nap xdut.xsub.sfp xdut.xsub.vgfix xdut.ctlp xdut.ctln
-op
-let vsd_fixed = v(xdut.xsub.sfp) - v(xdut.nap)
-let vsg_fixed = v(xdut.xsub.sfp) - v(xdut.xsub.vgfix)
-echo "subtractor operating point: vsd $&vsd_fixed V, vsg $&vsg_fixed V"
-ac dec 40 1e5 2e9
-let gdb = db(v(outp) - v(outn))
-meas ac gain_max_db find gdb at=5e6
-let g3 = gain_max_db - 3
-meas ac bw when gdb=g3 fall=1
-let bw_mhz = bw / 1e6
-echo "bw_mhz = $&bw_mhz"
-set gain_max = $&gain_max_db
+* Each ac analysis solves its own operating point afresh. Gentler gmin stepping (factor 3,
+* up to 200 iterations a step) converges it, and keepopinfo keeps it for the check below.
+.options itl1=400 itl2=200 gminfactor=3 keepopinfo
 
-* minimum gain, from a fresh operating point
+.control
+set nets = ( outp outn xdut.nap xdut.nan xdut.ctlp xdut.ctln )
+save $nets xdut.xsub.sfp xdut.xsub.vgfix
+
+* reference operating points, a vgc sweep continuing from point to point
+dc vgc 0.9 0.1 -0.05
+set sweep = $curplot
+let last = length(v(outp)) - 1
+set last = "$&last"
+
+* maximum gain and bandwidth, from a freshly loaded circuit
+reset
+set previous = $curplot
+ac dec 40 1e5 2e9
+strcmp same $curplot $previous
+set close = ( )
+if $same = 0
+  echo "no operating point at vgc 0.9 V"
+else
+  foreach net $nets
+    let apart = abs(op1.v($net) - {$sweep}.v($net)[0])
+    if apart < 1e-3
+      set close = ( $close $net )
+    else
+      echo "vgc 0.9 V: $net is $&apart V from the sweep"
+    end
+  end
+end
+if $#close = 6
+  let vsd_fixed = op1.v(xdut.xsub.sfp) - op1.v(xdut.nap)
+  let vsg_fixed = op1.v(xdut.xsub.sfp) - op1.v(xdut.xsub.vgfix)
+  echo "subtractor operating point: vsd $&vsd_fixed V, vsg $&vsg_fixed V"
+  let gdb = db(v(outp) - v(outn))
+  meas ac gain_max_db find gdb at=5e6
+  let g3 = gain_max_db - 3
+  meas ac bw when gdb=g3 fall=1
+  let bw_mhz = bw / 1e6
+  echo "bw_mhz = $&bw_mhz"
+  set gain_max = "$&gain_max_db"
+end
+
+* minimum gain, from a freshly loaded circuit
 reset
 alter vgc dc = 0.1
+set previous = $curplot
 ac lin 1 5e6 5e6
-let gain_min_db = db(v(outp) - v(outn))
-let gain_range_db = $gain_max - gain_min_db
-echo "gain_min_db = $&gain_min_db"
-echo "gain_range_db = $&gain_range_db"
+strcmp same $curplot $previous
+if $same = 0
+  echo "no operating point at vgc 0.1 V"
+else
+  foreach net $nets
+    let apart = abs(op2.v($net) - {$sweep}.v($net)[$last])
+    if apart < 1e-3
+      set close = ( $close $net )
+    else
+      echo "vgc 0.1 V: $net is $&apart V from the sweep"
+    end
+  end
+end
+if $#close = 12
+  let gain_min_db = db(v(outp) - v(outn))
+  let gain_range_db = $gain_max - gain_min_db
+  echo "gain_min_db = $&gain_min_db"
+  echo "gain_range_db = $&gain_range_db"
+else
+  echo "gain range not measured: $#close of 12 nets as in the sweep"
+end
 .endc
 .end

@@ -4,7 +4,7 @@ menvar power-down current and npn voltages
 vcc vcc 0 {vdd}
 vddd vddd 0 {vddd}
 
-* input held by the preceding stage, at vcc - 1.4 V first and at vcc next
+* input held by the preceding stage, from vcc - 1.4 V to vcc
 vcm vcc cm 1.4
 rsp cm inp 100
 rsn cm inn 100
@@ -29,35 +29,52 @@ xdut inp inn outp outn vgc clk pd cal trim6 trim5 trim4 trim3 trim2 trim1 trim0 
 cloadp outp 0 1p
 cloadn outn 0 1p
 
+* Gentler gmin stepping (factor 3, up to 200 iterations a step) for the operating points that
+* the sweep solves afresh: its first point and the return to vcc - 1.4 V at the second vgc level.
+.options itl1=400 itl2=200 gminfactor=3
+
 .control
-let i_worst = 0
-let vce_worst = 0
-foreach drop 1.4 0
-  foreach level 0.1 0.9
-    alter vcm dc = $drop
-    alter vgc dc = $level
-    op
-    let i_now = -i(vcc) * 1e6
-    let nap_now = v(vcc) - v(xdut.nap)
-    let vce = abs(v(xdut.nap) - v(xdut.xcore.e1p))
-    let vce = max(vce, abs(v(xdut.nan) - v(xdut.xcore.e1n)))
-    let vce = max(vce, abs(v(outp) - v(xdut.nap)))
-    let vce = max(vce, abs(v(outn) - v(xdut.nan)))
-    let vce = max(vce, abs(v(vcc) - v(xdut.nap)))
-    let vce = max(vce, abs(v(vcc) - v(xdut.nan)))
-    let vce = max(vce, abs(v(vcc) - v(xdut.rep)))
-    let vce = max(vce, abs(v(xdut.ctlp) - v(xdut.xgain.ea)))
-    let vce = max(vce, abs(v(xdut.ctln) - v(xdut.xgain.eb)))
-    echo "input at vcc - $drop V, vgc $level V: i_vcc $&i_now uA, v(nap) at vcc - $&nap_now V, npn vce $&vce V"
+save vcc cm vgcs outp outn xdut.nap xdut.nan xdut.rep xdut.ctlp xdut.ctln xdut.xcore.e1p xdut.xcore.e1n xdut.xgain.ea xdut.xgain.eb i(vcc)
+
+* The input from vcc - 1.4 V to vcc in 0.1 V steps at each vgc level, every point continuing
+* from the last. The ends of the input range are reported.
+dc vcm 1.4 0 -0.1 vgc 0.1 0.9 0.8
+let i_vcc = -i(vcc) * 1e6
+let vce = abs(v(xdut.nap) - v(xdut.xcore.e1p))
+let vce = max(vce, abs(v(xdut.nan) - v(xdut.xcore.e1n)))
+let vce = max(vce, abs(v(outp) - v(xdut.nap)))
+let vce = max(vce, abs(v(outn) - v(xdut.nan)))
+let vce = max(vce, abs(v(vcc) - v(xdut.nap)))
+let vce = max(vce, abs(v(vcc) - v(xdut.nan)))
+let vce = max(vce, abs(v(vcc) - v(xdut.rep)))
+let vce = max(vce, abs(v(xdut.ctlp) - v(xdut.xgain.ea)))
+let vce = max(vce, abs(v(xdut.ctln) - v(xdut.xgain.eb)))
+let drop = v(vcc) - v(cm)
+let nap_drop = v(vcc) - v(xdut.nap)
+
+* no figure from a sweep that stopped short
+if length(vce) = 30
+  let i_worst = 0
+  let vce_worst = 0
+  foreach point 0 14 15 29
+    let drop_now = drop[$point]
+    let vgc_now = v(vgcs)[$point]
+    let i_now = i_vcc[$point]
+    let nap_now = nap_drop[$point]
+    let vce_now = vce[$point]
+    echo "input at vcc - $&drop_now V, vgc $&vgc_now V: i_vcc $&i_now uA, v(nap) at vcc - $&nap_now V, npn vce $&vce_now V"
     if i_now > i_worst
       let i_worst = i_now
     end
-    if vce > vce_worst
-      let vce_worst = vce
+    if vce_now > vce_worst
+      let vce_worst = vce_now
     end
   end
+  echo "i_pd_ua = $&i_worst"
+  echo "vce_max_v = $&vce_worst"
+else
+  let count = length(vce)
+  echo "power-down sweep stopped after $&count of 30 points"
 end
-echo "i_pd_ua = $&i_worst"
-echo "vce_max_v = $&vce_worst"
 .endc
 .end

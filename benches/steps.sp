@@ -34,35 +34,69 @@ xdut inp inn outp outn vgc clk pd cal trim6 trim5 trim4 trim3 trim2 trim1 trim0 
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-.control
-save outp outn
+* Each ac analysis solves its own operating point afresh. Gentler gmin stepping (factor 3,
+* up to 200 iterations a step) converges it, and keepopinfo keeps it for the check below.
+.options itl1=400 itl2=200 gminfactor=3 keepopinfo
 
-* a fresh operating point at each step, since one that follows another analysis
-* in the same run failed at some levels
+.control
+set nets = ( outp outn xdut.nap xdut.nan xdut.ctlp xdut.ctln )
+save $nets
+
+* reference operating points, a vgc sweep continuing from point to point
+dc vgc 0.1 0.9 0.05
+set sweep = $curplot
+
+* Gain at each step, from a freshly loaded circuit. Each net of its operating point must lie
+* within 1 mV of the sweep's, so a check that cannot be made counts as failed.
 set gains = ( )
-foreach level 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9
+set close = ( )
+foreach step 1 2 3 4 5 6 7 8 9
   reset
+  let value = $step / 10
+  set level = "$&value"
   alter vgc dc = $level
+  set previous = $curplot
   ac lin 1 5e6 5e6
-  let g = db(v(outp) - v(outn))
-  set gains = ( $gains $&g )
+  strcmp same $curplot $previous
+  if $same = 0
+    echo "no operating point at vgc $level V"
+  else
+    let g = db(v(outp) - v(outn))
+    set gains = ( $gains $&g )
+    set solved = op$step
+    let point = 2 * ($step - 1)
+    foreach net $nets
+      let apart = abs({$solved}.v($net) - {$sweep}.v($net)[point])
+      if apart < 1e-3
+        set close = ( $close $net )
+      else
+        echo "vgc $level V: $net is $&apart V from the sweep"
+      end
+    end
+  end
 end
 echo "gain at vgc 0.1 to 0.9 V in 0.1 V steps: $gains"
-let steps = vector(9)
-let k = 0
-foreach value $gains
-  let steps[k] = $value
-  let k = k + 1
-end
-let rise = steps[1] - steps[0]
-let k = 1
-while k < 8
-  let d = steps[k + 1] - steps[k]
-  if d < rise
-    let rise = d
+
+* the figure only when all 9 steps have a gain and all 54 nets agree
+if $#gains = 9 and $#close = 54
+  let steps = vector(9)
+  let k = 0
+  foreach value $gains
+    let steps[k] = $value
+    let k = k + 1
   end
-  let k = k + 1
+  let rise = steps[1] - steps[0]
+  let k = 1
+  while k < 8
+    let d = steps[k + 1] - steps[k]
+    if d < rise
+      let rise = d
+    end
+    let k = k + 1
+  end
+  echo "gain_step_min_db = $&rise"
+else
+  echo "gain steps not measured: $#gains gains, $#close of 54 nets as in the sweep"
 end
-echo "gain_step_min_db = $&rise"
 .endc
 .end

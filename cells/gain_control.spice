@@ -18,6 +18,7 @@ xmf1 d1 vgc nf nf sg13_hv_pmos w=10u l=1u ; follower lifts vgc by about the conv
 xms1 d1 calhb gnd gnd sg13_hv_nmos w=2u l=0.5u ; follower on outside calibration
 xmf2 d2 vovr nf nf sg13_hv_pmos w=10u l=1u ; override follower, matched
 xms2 d2 calh gnd gnd sg13_hv_nmos w=2u l=0.5u ; on during calibration, so the override stops at the 0.9 V level
+xmh2 d2 calh nf nf sg13_hv_pmos w=1u l=0.5u ; ties d2 to nf outside calibration, where it would float on leakage
 xmf3 gnd vmid nr nr sg13_hv_pmos w=10u l=1u ; reference follower, matched
 
 * converters
