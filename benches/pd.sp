@@ -29,10 +29,6 @@ xdut inp inn outp outn vgc clk pd cal trim6 trim5 trim4 trim3 trim2 trim1 trim0 
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-* Gentler gmin stepping (factor 3, up to 200 iterations a step) for the operating points that
-* the sweep solves afresh: its first point and the return to vcc - 1.4 V at the second vgc level.
-.options itl1=400 itl2=200 gminfactor=3
-
 .control
 save vcc cm vgcs outp outn xdut.nap xdut.nan xdut.rep xdut.ctlp xdut.ctln xdut.xcore.e1p xdut.xcore.e1n xdut.xgain.ea xdut.xgain.eb i(vcc)
 

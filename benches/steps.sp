@@ -34,9 +34,8 @@ xdut inp inn outp outn vgc clk pd cal trim6 trim5 trim4 trim3 trim2 trim1 trim0 
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-* Each ac analysis solves its own operating point afresh. Gentler gmin stepping (factor 3,
-* up to 200 iterations a step) converges it, and keepopinfo keeps it for the check below.
-.options itl1=400 itl2=200 gminfactor=3 keepopinfo
+* keepopinfo keeps each ac analysis's own operating point for the check against the sweep
+.options keepopinfo
 
 .control
 set nets = ( outp outn xdut.nap xdut.nan xdut.ctlp xdut.ctln )
