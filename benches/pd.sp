@@ -32,45 +32,49 @@ cloadn outn 0 1p
 .control
 save vcc cm vgcs outp outn xdut.nap xdut.nan xdut.rep xdut.ctlp xdut.ctln xdut.xcore.e1p xdut.xcore.e1n xdut.xgain.ea xdut.xgain.eb i(vcc)
 
-* The input from vcc - 1.4 V to vcc in 0.1 V steps at each vgc level, every point continuing
-* from the last. The ends of the input range are reported.
-dc vcm 1.4 0 -0.1 vgc 0.1 0.9 0.8
-let i_vcc = -i(vcc) * 1e6
-let vce = abs(v(xdut.nap) - v(xdut.xcore.e1p))
-let vce = max(vce, abs(v(xdut.nan) - v(xdut.xcore.e1n)))
-let vce = max(vce, abs(v(outp) - v(xdut.nap)))
-let vce = max(vce, abs(v(outn) - v(xdut.nan)))
-let vce = max(vce, abs(v(vcc) - v(xdut.nap)))
-let vce = max(vce, abs(v(vcc) - v(xdut.nan)))
-let vce = max(vce, abs(v(vcc) - v(xdut.rep)))
-let vce = max(vce, abs(v(xdut.ctlp) - v(xdut.xgain.ea)))
-let vce = max(vce, abs(v(xdut.ctln) - v(xdut.xgain.eb)))
-let drop = v(vcc) - v(cm)
-let nap_drop = v(vcc) - v(xdut.nap)
+* The input from vcc - 1.4 V to vcc in 0.1 V steps, every point continuing from the last.
+* Each vgc level starts from its own operating point, since a jump of vgc between the
+* sweeps' ends did not converge at the fast corner.
+let i_worst = 0
+let vce_worst = 0
+let points = 0
+foreach level 0.9 0.1
+  reset
+  alter vgc dc = $level
+  dc vcm 1.4 0 -0.1
+  let i_vcc = -i(vcc) * 1e6
+  let vce = abs(v(xdut.nap) - v(xdut.xcore.e1p))
+  let vce = max(vce, abs(v(xdut.nan) - v(xdut.xcore.e1n)))
+  let vce = max(vce, abs(v(outp) - v(xdut.nap)))
+  let vce = max(vce, abs(v(outn) - v(xdut.nan)))
+  let vce = max(vce, abs(v(vcc) - v(xdut.nap)))
+  let vce = max(vce, abs(v(vcc) - v(xdut.nan)))
+  let vce = max(vce, abs(v(vcc) - v(xdut.rep)))
+  let vce = max(vce, abs(v(xdut.ctlp) - v(xdut.xgain.ea)))
+  let vce = max(vce, abs(v(xdut.ctln) - v(xdut.xgain.eb)))
+  let drop = v(vcc) - v(cm)
+  let nap_drop = v(vcc) - v(xdut.nap)
+  let count = length(vce)
+  let points = points + count
+  if count = 15
+    foreach point 0 14
+      let drop_now = drop[$point]
+      let i_now = i_vcc[$point]
+      let nap_now = nap_drop[$point]
+      let vce_now = vce[$point]
+      echo "input at vcc - $&drop_now V, vgc $level V: i_vcc $&i_now uA, v(nap) at vcc - $&nap_now V, npn vce $&vce_now V"
+    end
+    let i_worst = max(i_worst, vecmax(i_vcc))
+    let vce_worst = max(vce_worst, vecmax(vce))
+  else
+    echo "power-down sweep at vgc $level V stopped after $&count of 15 points"
+  end
+end
 
 * no figure from a sweep that stopped short
-if length(vce) = 30
-  let i_worst = 0
-  let vce_worst = 0
-  foreach point 0 14 15 29
-    let drop_now = drop[$point]
-    let vgc_now = v(vgcs)[$point]
-    let i_now = i_vcc[$point]
-    let nap_now = nap_drop[$point]
-    let vce_now = vce[$point]
-    echo "input at vcc - $&drop_now V, vgc $&vgc_now V: i_vcc $&i_now uA, v(nap) at vcc - $&nap_now V, npn vce $&vce_now V"
-    if i_now > i_worst
-      let i_worst = i_now
-    end
-    if vce_now > vce_worst
-      let vce_worst = vce_now
-    end
-  end
+if points = 30
   echo "i_pd_ua = $&i_worst"
   echo "vce_max_v = $&vce_worst"
-else
-  let count = length(vce)
-  echo "power-down sweep stopped after $&count of 30 points"
 end
 .endc
 .end

@@ -26,5 +26,6 @@ xmcn nan gn gnd gnd sg13_hv_nmos w=40u l=0.5u ng=4 ; matched
 xmio off enable gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1 ; inverter, no static current
 xmip off enable vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 ; inverter, no static current
 xmop gp off gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 ; holds the clamp off
+xmor iclref enable vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 ; holds the sense devices off, so no node floats
 xmon gn off gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 ; holds the clamp off
 .ends overload_clamp
