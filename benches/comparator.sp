@@ -19,11 +19,15 @@ iref vcc nref 10u
 xmb1 nref nref 0 0 sg13_hv_nmos w=4u l=2u
 xmb2 icmp nref 0 0 sg13_hv_nmos w=4u l=2u
 
-* 20 MHz clock, rising at 5 ns
-vclk ck 0 pulse(0 {vddd} 5n 1n 1n 24n 50n)
+* 20 MHz clock, high in reset and falling at 5 ns to evaluate
+vclk ck 0 pulse({vddd} 0 5n 1n 1n 24n 50n)
 rclk ck clk 100
 
-xdut inp inn clk out icmp vcc vddd 0 comparator
+* awake, pd held low by the logic
+vpd pdl 0 0
+rpd pdl pd 1k
+
+xdut inp inn clk pd out icmp vcc vddd 0 comparator
 
 * logic input and its route
 cout out 0 10f

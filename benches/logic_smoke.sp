@@ -36,12 +36,12 @@ cw_ready ready 0 20f
 
 * comparator model
 * Master and slave sample switches make an ideal latch. The master holds the
-* decision taken at the rising edge, and the slave shows it 300 ps later.
+* decision taken at the falling edge, and the slave shows it 300 ps later.
 bcode code 0 v = 64*u(v(trim6)-{vddd/2}) + 32*u(v(trim5)-{vddd/2}) + 16*u(v(trim4)-{vddd/2})
 + + 8*u(v(trim3)-{vddd/2}) + 4*u(v(trim2)-{vddd/2}) + 2*u(v(trim1)-{vddd/2}) + u(v(trim0)-{vddd/2})
 babove above 0 v = {vddd}*u(v(code)-{target}-0.5)
-vsample sample 0 pulse(0 1 25n 100p 100p 25n 50n)
-vtransfer transfer 0 pulse(0 1 25.8n 100p 100p 10n 50n)
+vsample sample 0 pulse(0 1 50n 100p 100p 25n 50n)
+vtransfer transfer 0 pulse(0 1 50.8n 100p 100p 10n 50n)
 smaster above master 0 sample track_switch
 cmaster master 0 100f
 bslave slave_drive 0 v = v(master)

@@ -65,7 +65,7 @@ echo "code = $&code"
 
 * offsets, averaged over two clock periods
 let vout = v(outp) - v(outn)
-meas tran raw avg vout from=1.0u to=1.1u
+meas tran raw avg vout from=1.2u to=1.3u
 meas tran trimmed avg vout from=2.05u to=2.15u
 meas tran min_gain avg vout from=3.25u to=3.35u
 let offset_raw_mv = abs(raw) * 1e3

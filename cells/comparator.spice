@@ -1,4 +1,4 @@
-.subckt comparator inp inn clk out icmp vcc vddd gnd
+.subckt comparator inp inn clk pd out icmp vcc vddd gnd
 
 * reference, two 5 uA units
 xrr1 vcc sr1 gnd rppd w=0.5u l=76u b=0 ; 0.19 V degeneration at 5 uA
@@ -186,15 +186,21 @@ xqn40 xn inn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
 xmqp xp xp tail gnd sg13_hv_nmos w=5u l=1u ; body effect keeps it off below 0.8 V
 xmqn xn xn tail gnd sg13_hv_nmos w=5u l=1u ; body effect keeps it off below 0.8 V
 
-* clock buffer
-xmck1n clkb clk gnd gnd sg13_lv_nmos w=0.5u l=0.13u ; small input load
-xmck1p clkb clk vddd vddd sg13_lv_pmos w=1u l=0.13u ; small input load
-xmck2n clki clkb gnd gnd sg13_lv_nmos w=2u l=0.13u ; drives the latch tail and resets
-xmck2p clki clkb vddd vddd sg13_lv_pmos w=4u l=0.13u ; drives the latch tail and resets
+* clock gate
+* pd holds clki low, so the latch stays in reset and draws nothing in power-down
+xmck1na clkn clk gnd gnd sg13_lv_nmos w=0.5u l=0.13u ; small input load
+xmck1nb clkn pd gnd gnd sg13_lv_nmos w=0.5u l=0.13u ; minimum
+xmck1pa ck1 clk vddd vddd sg13_lv_pmos w=2u l=0.13u ; two in series, small input load
+xmck1pb clkn pd ck1 vddd sg13_lv_pmos w=2u l=0.13u ; two in series
+xmck2n clkd clkn gnd gnd sg13_lv_nmos w=0.5u l=0.13u ; minimum, drives the last stage
+xmck2p clkd clkn vddd vddd sg13_lv_pmos w=1u l=0.13u ; minimum, drives the last stage
+xmck3n clki clkd gnd gnd sg13_lv_nmos w=2u l=0.13u ; drives the latch tail and resets
+xmck3p clki clkd vddd vddd sg13_lv_pmos w=4u l=0.13u ; drives the latch tail and resets
 cw_clki clki gnd 5f ; wire load estimate
 cw_clk clk gnd 30f ; wire load estimate, clock route shared with the logic
+cw_pd pd gnd 10f ; wire load estimate
 
-* regenerative latch, evaluates while clki is high
+* regenerative latch, evaluates while clki is high (clk low)
 * ln rises with inp, so the ln side falls first and sets the output latch
 xmlt lt clki gnd gnd sg13_lv_nmos w=4u l=0.13u ; tail switch, wide for a fast decision
 xmli1 di1 ln lt gnd sg13_lv_nmos w=4u l=0.3u ; 1.2 um2, offset 0.15 mV input-referred
@@ -217,10 +223,13 @@ xmirn r rb gnd gnd sg13_lv_nmos w=0.5u l=0.13u ; minimum, light load on the latc
 xmirp r rb vddd vddd sg13_lv_pmos w=1u l=0.13u ; minimum, light load on the latch
 
 * output latch, nor pair
-xmsa1 q r ua vddd sg13_lv_pmos w=1u l=0.13u ; two in series
-xmsa2 ua qb vddd vddd sg13_lv_pmos w=1u l=0.13u ; two in series
+* pd clears q, so the latch wakes holding out low instead of balanced at mid-rail
+xmsa1 q r ua vddd sg13_lv_pmos w=1u l=0.13u ; three in series
+xmsa2 ua qb uc vddd sg13_lv_pmos w=1u l=0.13u ; three in series
+xmsa5 uc pd vddd vddd sg13_lv_pmos w=1u l=0.13u ; three in series
 xmsa3 q r gnd gnd sg13_lv_nmos w=0.5u l=0.13u ; minimum
 xmsa4 q qb gnd gnd sg13_lv_nmos w=0.5u l=0.13u ; minimum
+xmsa6 q pd gnd gnd sg13_lv_nmos w=0.5u l=0.13u ; minimum
 xmsb1 qb s ub vddd sg13_lv_pmos w=1u l=0.13u ; two in series
 xmsb2 ub q vddd vddd sg13_lv_pmos w=1u l=0.13u ; two in series
 xmsb3 qb s gnd gnd sg13_lv_nmos w=0.5u l=0.13u ; minimum

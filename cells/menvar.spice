@@ -9,7 +9,7 @@ xgain vgc calh calhb ctlp ctln ictl pdhb vcc gnd gain_control
 * bias and trim
 xbias pdh pdhb tail rep ifix iamp ictl idac icmp vcc gnd bias
 xdac t6 t5 t4 t3 t2 t1 t0 tb6 tb5 tb4 tb3 tb2 tb1 tb0 calh nap nan idac vcc gnd trim_dac
-xcmp outp outn clk cmp icmp vcc vddd gnd comparator
+xcmp outp outn clk pd cmp icmp vcc vddd gnd comparator
 
 * level shifters
 xlspd pd pdh pdhb vcc vddd gnd level_shifter

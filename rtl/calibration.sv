@@ -7,10 +7,13 @@ module calibration (
     output logic       ready
 );
 
+    // The comparator evaluates bit 6 half a clock after the edge where step
+    // reaches SETTLE. Release comes more than one clock after pd falls, so that
+    // evaluation is more than SETTLE + 1.5 clocks (1.075 us at 20 MHz) after pd.
+    localparam logic [4:0] SETTLE = 5'd20;
+    localparam logic [4:0] LAST_READ = SETTLE + 5'd6;
+    localparam logic [4:0] DONE = LAST_READ + 5'd1;
     localparam logic [6:0] MID_CODE = 7'b1000000;
-    localparam logic [4:0] FIRST_DECISION = 5'd17;
-    localparam logic [4:0] LAST_DECISION = 5'd29;
-    localparam logic [4:0] LAST_STEP = 5'd30;
 
     logic [1:0] sync;
     logic       released;
@@ -26,10 +29,11 @@ module calibration (
 
     assign released = sync[1];
 
-    // The comparator latches the code set at one edge on the next edge, so
-    // each bit is read two edges after its trial value was applied.
-    assign decide   = (step >= FIRST_DECISION) && step[0];
-    assign position = 3'((LAST_DECISION - step) >> 1);
+    // The comparator decides on the falling edge after a trial code is set and
+    // holds the decision until the next falling edge, so each bit is read on
+    // the rising edge after its trial was applied.
+    assign decide   = (step >= SETTLE) && (step <= LAST_READ);
+    assign position = 3'(LAST_READ - step);
 
     // settle and successive approximation
     always_ff @(posedge clk or posedge pd) begin
@@ -49,7 +53,7 @@ module calibration (
                     if (position != 3'd0) trim[position - 3'd1] <= 1'b1;
                 end
 
-                if (step == LAST_STEP) begin
+                if (step == DONE) begin
                     cal   <= 1'b0;
                     ready <= 1'b1;
                 end
