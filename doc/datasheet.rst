@@ -6,9 +6,9 @@ Menvar is a variable-gain amplifier for one receive channel of a wearable ultras
 Operation
 ---------
 
-When pd falls, the bias reference and the gain control start at once, the input pair's tail sink about 100 ns later and the subtractor and trim sources about 100 ns after the tail. The calibration logic releases pd through a two-flop synchroniser, forces maximum gain (cal = 1) and holds the trim at mid code for 16 clocks, and then runs a 7-bit successive approximation at two clocks a bit. The comparator latches on every rising clock edge and holds its decision for the whole cycle. The logic sets a trial bit at one edge and reads the decision two edges later, so every decision is taken on the settled trial code. It keeps a bit when outp is below outn. After the last bit, cal falls and ready rises, 33 clocks after pd fell. A half-LSB source into nan is on only while cal is high and centres the residual of the search.
+When pd falls, the bias reference and the gain control start at once, the input pair's tail sink about 100 ns later and the subtractor and trim sources about 100 ns after the tail. The calibration logic releases pd through a two-flop synchroniser, forces maximum gain (cal = 1) and holds the trim at mid code for 20 clocks, and then runs a 7-bit successive approximation at one clock a bit. The logic sets each trial code on a rising clock edge. The comparator evaluates it on the next falling edge, and its output latch holds the decision until the falling edge after, so the logic reads it on the rising edge between. It keeps a bit when outp is below outn. The first evaluation comes 1.075 to 1.125 us after pd falls, depending on the phase of the clock. One clock after the last read, cal falls and ready rises, 29 to 30 clocks after pd fell. A half-LSB source into nan is on only while cal is high and centres the residual of the search.
 
-A pd pulse of any length resets the logic asynchronously, so ready never rises on an interrupted trim. On entry to power-down the subtractor and trim sources stop at once and the tail about 100 ns later, so the pair never sees its collectors pulled up by the PMOS sources.
+A pd pulse of any length resets the logic asynchronously, so ready never rises on an interrupted trim. In power-down the comparator's latch clock is held low, so its regenerative latch stays in reset, and pd clears its output latch, so cmp is low and the logic rail draws no static current. On entry to power-down the subtractor and trim sources stop at once and the tail about 100 ns later, so the pair never sees its collectors pulled up by the PMOS sources.
 
 Ports
 -----
