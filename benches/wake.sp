@@ -5,23 +5,26 @@ menvar wake, calibration and amplification, whole circuit with its logic
 vcc vcc 0 {vdd}
 vddd vddd 0 {vddd}
 
-* 200 ohm differential source, a tone after ready, common mode to vcc - 1.4 V before power-down
-vcm vcc cm pwl(0 1.3 3.40u 1.3 3.45u 1.4)
-vtonep sp1 cm sin(0 5m 5e6 2.15u)
-vstopp sp sp1 sin(0 5m 5e6 2.65u)
-vtonen sn1 cm sin(0 -5m 5e6 2.15u)
-vstopn sn sn1 sin(0 -5m 5e6 2.65u)
+* 200 ohm differential source at the lowest common mode, vcc - 1.4 V, carrying 3 mV of
+* offset from the preceding stage, so the output starts well outside 5 mV at every corner
+* and a trim that does not move fails; a 5 MHz tone after ready
+vcm vcc cm 1.4
+vtonep sp1 cm sin(1.5m 5m 5e6 1.8u)
+vstopp sp sp1 sin(0 5m 5e6 2.3u)
+vtonen sn1 cm sin(-1.5m -5m 5e6 1.8u)
+vstopn sn sn1 sin(0 -5m 5e6 2.3u)
 rsp sp inp 100
 rsn sn inn 100
 
-* gain control held at maximum, then swept down through mid gain
-vgc vgcs 0 pwl(0 0.9 2.7u 0.9 3.1u 0.1)
+* gain control held at maximum, swept down through mid gain and back, so that
+* power-down is entered at maximum gain
+vgc vgcs 0 pwl(0 0.9 2.3u 0.9 2.55u 0.1 2.7u 0.1 2.8u 0.9)
 rgc vgcs vgc 1k
 
-* 20 MHz clock and power-down with 1 ns edges through 200 ohm
+* 20 MHz clock and power-down with 1 ns edges through 200 ohm, a 20 ns pulse after the trim
 vclk clks 0 pulse(0 {vddd} 25n 1n 1n 24n 50n)
 rclk clks clk 200
-vpd pds 0 pwl(0 {vddd} 0.2u {vddd} 0.201u 0 3.55u 0 3.551u {vddd} 3.57u {vddd} 3.571u 0 3.7u 0 3.701u {vddd})
+vpd pds 0 pwl(0 {vddd} 0.2u {vddd} 0.201u 0 2.82u 0 2.821u {vddd} 2.84u {vddd} 2.841u 0 2.9u 0 2.901u {vddd})
 rpd pds pd 200
 cwclk clk 0 20f
 cwpd pd 0 20f
@@ -35,12 +38,12 @@ save outp outn ready i(vcc) i(vddd) xdut.trim6 xdut.trim5 xdut.trim4 xdut.trim3 
 + xdut.xanalog.nap xdut.xanalog.nan xdut.xanalog.rep xdut.xanalog.xcore.e1p xdut.xanalog.xcore.e1n
 + xdut.xanalog.ctlp xdut.xanalog.ctln xdut.xanalog.xgain.ea xdut.xanalog.xgain.eb vcc vddd
 + xdut.xanalog.xcmp.xp xdut.xanalog.xcmp.xn xdut.xanalog.xcmp.tail
-tran 1n 3.9u 0 0.5n
+tran 1n 3.05u 0 0.5n
 
 * a run that stopped early prints no figure
 let last = length(time) - 1
 let tend = time[last]
-if tend < 3.89e-6
+if tend < 3.04e-6
   echo "the transient stopped at $&tend s"
   quit
 end
@@ -55,7 +58,7 @@ echo "t_ready_us = $&t_ready_us"
 let code = 0
 let weight = 64
 foreach bit trim6 trim5 trim4 trim3 trim2 trim1 trim0
-  meas tran level_$bit find v(xdut.$bit) at=2.1u
+  meas tran level_$bit find v(xdut.$bit) at=1.75u
   if level_$bit > half
     let code = code + weight
   end
@@ -63,11 +66,12 @@ foreach bit trim6 trim5 trim4 trim3 trim2 trim1 trim0
 end
 echo "code = $&code"
 
-* offsets, averaged over two clock periods
+* offsets, averaged over two clock periods; the raw offset includes the source's 3 mV
+* times the gain, which is what the trim has to null
 let vout = v(outp) - v(outn)
 meas tran raw avg vout from=1.2u to=1.3u
-meas tran trimmed avg vout from=2.05u to=2.15u
-meas tran min_gain avg vout from=3.25u to=3.35u
+meas tran trimmed avg vout from=1.7u to=1.8u
+meas tran min_gain avg vout from=2.6u to=2.7u
 let offset_raw_mv = abs(raw) * 1e3
 let offset_mv = abs(trimmed) * 1e3
 let offset_min_gain_mv = abs(min_gain) * 1e3
@@ -77,7 +81,7 @@ echo "offset_min_gain_mv = $&offset_min_gain_mv"
 
 * supply current after ready, both rails
 let isup = -(i(vcc) + i(vddd))
-meas tran i_active avg isup from=2.05u to=2.15u
+meas tran i_active avg isup from=1.7u to=1.8u
 let i_active_ma = i_active * 1e3
 echo "i_active_ma = $&i_active_ma"
 
@@ -85,8 +89,8 @@ echo "i_active_ma = $&i_active_ma"
 let w = 2 * pi * 5e6
 let vc = vout * cos(w * time)
 let vs = vout * sin(w * time)
-meas tran cint integ vc from=2.25u to=2.65u
-meas tran sint integ vs from=2.25u to=2.65u
+meas tran cint integ vc from=1.9u to=2.3u
+meas tran sint integ vs from=1.9u to=2.3u
 let amp = 2 * sqrt(cint * cint + sint * sint) / 0.4e-6
 let gain_db = 20 * log10(amp / 0.01)
 echo "gain_db = $&gain_db"
