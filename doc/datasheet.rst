@@ -6,9 +6,11 @@ Menvar is a variable-gain amplifier for one receive channel of a wearable ultras
 Operation
 ---------
 
-When pd falls, the bias reference and the gain control start at once, the input pair's tail sink about 100 ns later and the subtractor and trim sources about 100 ns after the tail. The calibration logic releases pd through a two-flop synchroniser, forces maximum gain (cal = 1) and holds the trim at mid code for 20 clocks, and then runs a 7-bit successive approximation at one clock a bit. The logic sets each trial code on a rising clock edge. The comparator evaluates it on the next falling edge, and its output latch holds the decision until the falling edge after, so the logic reads it on the rising edge between. It keeps a bit when outp is below outn. The first evaluation comes 1.075 to 1.125 us after pd falls, depending on the phase of the clock. One clock after the last read, cal falls and ready rises, 29 to 30 clocks after pd fell. A half-LSB source into nan is on only while cal is high and centres the residual of the search.
+When pd falls, the bias reference, the gain control, the replica sink and the overload clamp start at once, and the clamp pulls nap and nan to their active level before the pair conducts. The input pair's tail sink starts once a copy of the reference current has charged a capacitor for about 100 ns, and the subtractor and trim sources once a second capacitor has charged for about 100 ns after the tail, so neither can start ahead of the reference. The calibration logic releases pd through a two-flop synchroniser, forces maximum gain (cal = 1) and holds the trim at mid code for 20 clocks, and then runs a 7-bit successive approximation at one clock a bit. The logic sets each trial code on a rising clock edge. The comparator evaluates it on the next falling edge, and its output latch holds the decision until the falling edge after, so the logic reads it on the rising edge between. It keeps a bit when outp is below outn. The first evaluation comes 1.075 to 1.125 us after pd falls, depending on the phase of the clock. One clock after the last read, cal falls and ready rises, 29 to 30 clocks after pd fell. A half-LSB source into nan is on only while cal is high and centres the residual of the search.
 
-A pd pulse of any length resets the logic asynchronously, so ready never rises on an interrupted trim. In power-down the comparator's latch clock is held low, so its regenerative latch stays in reset, and pd clears its output latch, so cmp is low and the logic rail draws no static current. On entry to power-down the subtractor and trim sources stop at once and the tail about 100 ns later, so the pair never sees its collectors pulled up by the PMOS sources.
+A pd pulse of any length resets the logic asynchronously, so ready never rises on an interrupted trim. In power-down the comparator's latch clock is held low, so its regenerative latch stays in reset, and pd clears its output latch, so cmp is low and the logic rail draws no static current. On entry to power-down the subtractor and trim sources stop at once, the tail about 10 ns later, and the reference, the gain control and the clamp only once the tail gate has fallen, so the pair never sees its collectors pulled up by the PMOS sources or the quad bases. A pd pulse long enough to stop the tail restarts the whole order, and a shorter one leaves the tail and the quad bases running.
+
+The overload clamp holds nap and nan within about 35 mV of the replica emitter rep whenever a quad half would otherwise turn off, for example under a large input burst or while a supply ramp leaves the input too low for the pair to conduct. It is off in normal operation and takes under 0.03 dB from the gain.
 
 Ports
 -----

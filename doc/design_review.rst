@@ -112,3 +112,43 @@ The plan was reviewed before any circuit work by reading and arithmetic alone. E
      - serious
      - The logic sets a bit at edge n, the comparator latches at n + 1 and the logic reads at n + 2.
      - The wake bench ends on the expected code at every corner. The logic's own bench, which must model the latch's timing, is not built yet and is on the pending list.
+   * - D1
+     - 3 of 16 mismatch wake runs stopped at a clock edge. In power-down the comparator's output latch sat metastable (q = qb = 0.62 V, 78 uA from vddd), and the latch regenerated on the rising edge that clocks the flops.
+     - serious
+     - pd gates the comparator's latch clock and clears its output latch, so every latch has a defined power-down state. The comparator evaluates on the falling edge, half a clock after the trial code is set, and the logic reads on the next rising edge, one clock a bit.
+     - D1_PLACEHOLDER
+   * - D2
+     - The corner wake runs started with 0.5 mV of output offset, so a search stuck at mid code still passed main.
+     - serious
+     - The wake bench's source carries 3 mV of input-referred offset from the preceding stage at every corner, so the output starts near 24 mV and a stuck trim fails the 5 mV test inside works.
+     - D2_PLACEHOLDER
+   * - D3
+     - Waking with the input at vcc - 1.4 V put 1.49 to 1.54 V across the input pair, because nap waited at vcc - 0.56 V while the tail pulled the pair's emitters down.
+     - serious
+     - rep and the overload clamp start with the reference, ahead of the tail, and the clamp pulls nap and nan to within about 35 mV of rep before the pair conducts. The wake bench wakes at vcc - 1.4 V and the pulses bench at vcc - 1.2 V and vcc - 1.4 V.
+     - Hand-run wake of the analog blocks at vcc - 1.4 V: 1.17 V (typical), 1.22 V (fast), 1.20 to 1.25 V at slow, fast and slow at 85 C and 3.0 V, at both ends of the common-mode range. D3_PLACEHOLDER
+   * - D4
+     - pd pulses of about 100 to 250 ns tripped the RC delay chain part-way, so the sources returned before the tail.
+     - serious
+     - Each delay is a capacitor charged by a copy of the reference current and emptied by pd, the reference and gain control stop only once the tail gate has fallen, and the pulses bench applies pulses of 20, 50, 100, 130, 200, 250 and 500 ns at maximum gain with every npn probed, and a 5 us supply ramp with pd low, under the project row vce_pulses.
+     - D4_PLACEHOLDER
+   * - D5
+     - A 120 mV peak differential burst turned a quad half off, and nap rose toward vcc.
+     - serious
+     - The overload clamp cell: a sense PMOS from nap against a level one source-gate drop under rep, a threshold current and a diode-loaded NMOS clamp on each of nap and nan. The overload bench applies the burst at maximum and minimum gain at the lowest input common mode, under the project row vce_overload, and prints the recovery time.
+     - D5_PLACEHOLDER
+   * - D6
+     - The start-up bench judged the current only against its own final value, and the supply-ramp start against nothing.
+     - serious
+     - The bench prints no figure unless both final tail currents lie within 30% of the design value at that temperature (3.2 mA at 27 C, proportional to absolute temperature) and agree within 5%. The ramp start has the project row startup_ramp (at most 10 us from the start of a 10 us ramp).
+     - D6_PLACEHOLDER
+   * - D7
+     - Power-down was entered only at vgc = 0.1 V.
+     - minor
+     - The wake bench sweeps vgc back to 0.9 V before its pd pulse and power-down, and every pulse of the pulses bench enters at vgc = 0.9 V, inside vce_wake and vce_pulses.
+     - D7_PLACEHOLDER
+   * - D8
+     - The steps bench had no operating point at the fast corner, and the pd operating points failed at some crossings.
+     - minor
+     - Every run uses gentler gmin stepping (factor 3, 200 iterations a step) and a gmin of 1e-11 S. The ac and steps benches check each ac analysis's own operating point against a vgc sweep that continues from point to point, and the pd bench sweeps the input from its own operating point at each vgc level. The idle override follower's drain in gain_control is tied, and the clamp's sense gates are held at vcc in power-down.
+     - D8_PLACEHOLDER
