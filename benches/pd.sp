@@ -29,6 +29,10 @@ xdut inp inn outp outn vgc clk pd cal trim6 trim5 trim4 trim3 trim2 trim1 trim0 
 cloadp outp 0 1p
 cloadn outn 0 1p
 
+* the npn junctions at zero current need a gmin of 1e-11 S for the power-down operating
+* point at the fast corner; it adds at most 40 pA a junction to the measured current
+.options gmin=1e-11
+
 .control
 save vcc cm vgcs outp outn xdut.nap xdut.nan xdut.rep xdut.ctlp xdut.ctln xdut.xcore.e1p xdut.xcore.e1n xdut.xgain.ea xdut.xgain.eb i(vcc)
 

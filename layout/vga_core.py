@@ -168,16 +168,12 @@ for row, pattern in enumerate(ROWS):
     y = row * PITCH_Y
     for column, kind in enumerate(pattern):
         x = column * PITCH_X
+        # an npn dummy would sit at zero current with its thermal node, which stalls the
+        # operating point of the extracted core, so its place is left empty
+        if kind == "d":
+            continue
         place(npn, x, y)
         collector, base, emitter = DEVICES[kind]
-
-        if kind == "d":
-            # collector, emitter and base tied together and out to the ring
-            vline(1, x, y - 1.2, y + 1.2, 0.7)
-            side = -1 if column == 0 else 1
-            hline(1, x, x + side * 2.9, y + COLLECTOR_Y, 0.24)
-            hline(1, x, x + side * 2.9, y + BASE_Y, 0.24)
-            continue
 
         # collector up, base down, on Metal2
         slot, width = slot_of(COLLECTOR_SLOTS, collector, row)
@@ -297,11 +293,24 @@ label(5, "rep", CENTRE, REP_Y)
 # substrate contacts on the npn rings: every row boundary and both outer columns
 RING_X = (-2.9, (COLUMNS - 1) * PITCH_X + 2.9)
 RING_Y = [row * PITCH_Y - 2.88 for row in range(len(ROWS) + 1)]
-for y in RING_Y:
-    contacts(RING_X[0] - 0.16, y - 0.08, RING_X[1] + 0.16, y + 0.08)
-for x in RING_X:
-    for low, high in zip(RING_Y, RING_Y[1:]):
-        contacts(x - 0.08, low + 0.4, x + 0.08, high - 0.4)
+# only where a ring is drawn, since the dummies' places are empty
+def occupied(row, column):
+    return 0 <= row < len(ROWS) and ROWS[row][column] != "d"
+
+
+for boundary, y in enumerate(RING_Y):
+    start = None
+    for column in range(COLUMNS + 1):
+        edge = column < COLUMNS and (occupied(boundary - 1, column) or occupied(boundary, column))
+        if edge and start is None:
+            start = column
+        if not edge and start is not None:
+            contacts(start * PITCH_X - 3.06, y - 0.08, (column - 1) * PITCH_X + 3.06, y + 0.08)
+            start = None
+for column, x in ((0, RING_X[0]), (COLUMNS - 1, RING_X[1])):
+    for row, (low, high) in enumerate(zip(RING_Y, RING_Y[1:])):
+        if occupied(row, column):
+            contacts(x - 0.08, low + 0.4, x + 0.08, high - 0.4)
     metal(1, x - 0.15, RING_Y[0], x + 0.15, RING_Y[-1])
 
 # guard ring of ptap around all, with Metal1 over its corners
