@@ -77,3 +77,18 @@ Clamp too weak while the supply ramps
 -------------------------------------
 
 With pd low during a 5 us supply ramp, the input follows vcc - 1.3 V and is too low for the pair to conduct until vcc passes about 2.3 V, while the subtractor sources are already on. nap then rose to 1.49 V with the pair's emitters at ground. The clamp devices were widened from 16 um to 40 um so that the clamp takes the whole subtractor current in that state, which held 1.34 V. The wider gate slows the clamp, and the burst at minimum gain went from 1.35 V to 1.38 V at the typical corner.
+
+Operating points that move with every small change
+--------------------------------------------------
+
+Fresh operating points of the whole analog circuit failed at some corners and vgc levels (steps at the fast corner and vgc = 0.2 V, pd at a crossing), and the failing point moved whenever a device or a bench element changed. Every failure named an npn13G2 with its self-heating node, usually one at zero current, and printed "The temperature limiting function received NaN". Gentler gmin stepping (factor 3, up to 200 iterations a step) cured most of them, and the pd bench sweeps the input from one operating point at each vgc level. The configuration sets both for every run, with up to 400 iterations for the first Newton solve, and the pd bench alone adds a gmin of 1e-11 S (at most 40 pA a junction). When gmin and source stepping still fail, the transient operating point ramps the supplies over 2 us in 10 ns steps, which solved the ac bench at the fast corner (runs l2_ac and l3_ac of signoff sim). A floating drain of the idle override follower in gain_control was tied while tracing these failures.
+
+Shorted npn dummies in the drawn core
+-------------------------------------
+
+The first layout placed shorted npn13G2 dummies at the ends of the pair and quad rows. Extraction keeps them as devices with collector, base and emitter at gnd, so each one sits at zero current with its own thermal node, and the ac bench's operating point at the fast corner failed on exactly such a dummy. Their places are now left empty, and the substrate contacts of the npn rings are drawn only where a ring exists.
+
+Wake run stopped at a clock edge
+--------------------------------
+
+With the comparator's latches given a defined power-down state, wake runs still stopped with "timestep too small" at rising clock edges, naming an input pair or quad npn or node clk (the nominal run at 0.375 us and samples 1, 2 and 5 at typical, in hand runs of the comparator's first fix; the run with the new bias at 1.575 us). The same deck completed with 100 Newton iterations a time point (itl4 = 100) in 523 s of CPU time, so the configuration sets it for every run. KLU for the transient lost the operating point at the start, and trapezoidal integration stopped at 0.275 us, so neither is kept.
