@@ -71,6 +71,8 @@ Blocks
      - 127 unit PMOS sources in binary groups with differential steering, half-LSB source
    * - comparator
      - npn preamplifier (40 a side) folded into rppd loads, sg13_lv latch and SR latch
+   * - overload_clamp
+     - on each of nap and nan, a sense PMOS from the node against a level one source-gate drop under rep, a 5 uA threshold and a diode-loaded sg13_hv NMOS clamp of up to about 2 mA
    * - level_shifter
      - cross-coupled sg13_hv shifter, true and complement outputs, no static current
    * - calibration
@@ -155,4 +157,37 @@ Differential gain from 100 kHz to 1 GHz at five vgc levels, with 1 pF loads.
 
 .. image:: img/wake.png
 
-The whole-circuit wake of the wake bench: pd falls at 0.2 us, the trim code walks from 64 to its final value at two clocks a bit, and ready rises 1.626 us after pd. The 5 MHz tone follows, then the vgc sweep, the pd pulse and power-down.
+The whole-circuit wake of the wake bench as it was before the comparator moved to the falling edge (two clocks a bit, ready 1.626 us after pd). The plot has not been made again, because the plot decks still carry the earlier bench.
+
+.. image:: img/vga_core_layout.png
+
+The drawn core, made by doc/plots/layout_png.py from build/layout/vga_core.gds: the 2 x 8 input pair block, the 2 x 8 quad block with the replica half quad at two of its ends, the emitter legs below and the loads above.
+
+Layout and matching
+-------------------
+
+The core is drawn by layout/vga_core.py from the kit's npn13G2 and rppd PCells, every device in one orientation, with a ptap guard ring and substrate contacts on the npn rings. Each matched group shares one centroid.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Pattern
+     - Shared centroid
+   * - input pair, 8 + 8 npn13G2
+     - checkerboard over two rows (p n p n ... over n p n p ...)
+     - centre of the pair block
+   * - quad, 4 load and 4 dump devices a half
+     - lp ln dp dn dn dp ln lp over dn dp ln lp lp ln dp dn, so each device has a mirrored twin in its own row and one in the other
+     - centre of the quad block
+   * - replica half quad (qrl, qrd)
+     - at two opposite ends of the quad rows
+     - centre of the quad block
+   * - emitter legs (rep, ren)
+     - each split into two parallel halves, ABBA, with a shorted rppd at each end
+     - centre of the leg row
+   * - loads (rlp, rln)
+     - each split into two parallel halves, ABBA, with a shorted rppd at each end
+     - centre of the load row
+
+Odd rows swap each net's bus slot with its twin's, so both sides of every pair see the same wiring. The npn rows have no dummies, because a shorted npn at zero current stalls the extracted core's operating point (see the design notes).
