@@ -92,3 +92,8 @@ Wake run stopped at a clock edge
 --------------------------------
 
 With the comparator's latches given a defined power-down state, wake runs still stopped with "timestep too small" at rising clock edges, naming an input pair or quad npn or node clk (the nominal run at 0.375 us and samples 1, 2 and 5 at typical, in hand runs of the comparator's first fix; the run with the new bias at 1.575 us). The same deck completed with 100 Newton iterations a time point (itl4 = 100) in 523 s of CPU time, so the configuration sets it for every run. KLU for the transient lost the operating point at the start, and trapezoidal integration stopped at 0.275 us, so neither is kept.
+
+Comparator latch metastable in power-down
+-----------------------------------------
+
+In the power-down operating point of the wake bench the comparator's output latch sat at q = qb = 0.62 V with cmp at 0.60 V, and the logic drew about 78 uA from vddd, because with s = r = 0 the NOR pair is symmetric and every dc solve lands on its metastable point. The latch then regenerated on the same rising edge that clocked the 16 flops. pd now gates the latch clock, so the regenerative latch rests in reset, and clears the output latch, so cmp is low in power-down. The comparator evaluates on the falling edge and the logic reads on the rising edge, so the two never switch together, and the search takes one clock a bit.
