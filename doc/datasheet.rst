@@ -146,6 +146,11 @@ The rows of the specification, with their figures over the corners and mismatch 
 
 The bias start figure at the slow and fast corners was taken before the tail was delayed and is not repeated here. The gain steps at the fast corner have no figure, because the operating point at vgc = 0.2 V did not converge there (see the pending list).
 
+Logic-rail current in power-down
+--------------------------------
+
+A transient of the whole circuit held in power-down at the typical corner (hand-run deck, 0.5 us average after 0.5 us) draws 5.96 uA from vddd with the 20 MHz clock running and 0.013 uA with the clock stopped. Nearly all of it is the clock reaching the 16 flops of the calibration logic, which pd holds in reset but does not gate. The comparator's latch clock is gated by pd. Stopping the clock in power-down saves the rest.
+
 Plots
 -----
 
