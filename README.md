@@ -18,29 +18,29 @@ The signal path is the improved AGC amplifier (Sansen, "Optimum Design of Integr
 
 ## Results
 
-The table is spec/table.md as written by `signoff run signoff/menvar.toml` in a clean clone of commit b9451ed (the CI run of this change, ngspice 45, 8 cores, 39 minutes for the spec checks). Worst is the worst figure over the typical, slow and fast corners, with the corner that gave it, and Least and Greatest span the corners or mismatch samples. Every figure is from the schematic. Rows shown as not measured are on the pending list with their reasons: the offset rows lose 3 of their 16 mismatch wake runs to a numerical stop at a clock edge (the other 13 trim to 2.0 mV or less, and their offset before the trim reaches 33.8 mV), the vgc step check has no operating point at the fast corner, and the model and the logic's own benches are not built yet.
+The table is spec/table.md as written by `signoff run signoff/menvar.toml` in a clean clone of commit 6e74db3 with an empty HOME (`.ci/run`, ngspice 45, 8 cores, 34 minutes for the whole run, with a few hand runs beside it). The commits after it change documents, the pending list, the layout picture and a deck that no configuration runs. Worst is the worst figure over the typical, slow and fast corners, with the corner that gave it, and Least and Greatest span the corners or mismatch samples. The core (vga_core) is simulated from its extracted layout (capacitance only) in every bench, and every other block from its schematic, although the tool's status column says "on the schematic" for all. That run ended SIGNOFF FAIL only because the pending list it carried was the earlier one; every item that failed is on the present list.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| wakes, calibrates and amplifies, typical corner | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| wakes, calibrates and amplifies, every corner | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| maximum gain at 5 MHz | at least 16 | 16.82 | dB | fast | 16.82 | 17.794 | met on the schematic |
-| gain range at 5 MHz | at least 36 | 79.617 | dB | slow | 79.617 | 88.293 | met on the schematic |
-| -3 dB bandwidth at maximum gain, 1 pF loads | at least 40 | 133.9 | MHz | slow | 133.9 | 165.64 | met on the schematic |
-| HD3 at 5 MHz, 200 mVpp differential output, maximum gain | at most -50 | -62.399 | dBc | slow | -67.054 | -62.399 | met on the schematic |
-| input-referred noise at 5 MHz, maximum gain, source excluded | at most 5 | 2.4541 | nV/rtHz | fast | 2.2808 | 2.4541 | met on the schematic |
-| wake to calibrated, whole circuit with its logic | at most 2 | 1.626 | us | slow | 1.6257 | 1.626 | met on the schematic |
+| wakes, calibrates and amplifies, typical corner | at least 1 |  |  |  |  |  | not measured |
+| wakes, calibrates and amplifies, every corner | at least 1 |  |  |  |  |  | not measured |
+| maximum gain at 5 MHz | at least 16 | 16.745 | dB | fast | 16.745 | 17.725 | met on the schematic |
+| gain range at 5 MHz | at least 36 | 79.198 | dB | slow | 79.198 | 91.437 | met on the schematic |
+| -3 dB bandwidth at maximum gain, 1 pF loads | at least 40 | 134.35 | MHz | slow | 134.35 | 166.35 | met on the schematic |
+| HD3 at 5 MHz, 200 mVpp differential output, maximum gain | at most -50 | -62.498 | dBc | slow | -67.409 | -62.498 | met on the schematic |
+| input-referred noise at 5 MHz, maximum gain, source excluded | at most 5 | 2.4612 | nV/rtHz | fast | 2.2778 | 2.4612 | met on the schematic |
+| wake to calibrated, whole circuit with its logic | at most 2 |  | us |  |  |  | not measured |
 | output offset after the start-up trim, maximum gain, worst sample | at most 5 |  | mV |  |  |  | not measured |
 | output offset before the trim, maximum gain, reported | no limit |  | mV |  |  |  | not measured (stretch) |
 | output offset after the trim at minimum gain, reported | no limit |  | mV |  |  |  | not measured (stretch) |
-| active supply current, both rails | at most 6 | 4.5995 | mA | tt | 4.5995 | 4.5995 | met on the schematic |
-| power-down current on the analog rail | at most 2 | 0.41256 | uA | fast | 0.41256 | 0.41256 | met on the schematic |
-| largest npn collector-emitter voltage through wake, calibration and gain steps | at most 1.5 | 1.4164 | V | fast | 1.399 | 1.4164 | met on the schematic |
-| largest npn collector-emitter voltage in power-down | at most 1.5 | 1.2198 | V | fast | 1.1662 | 1.2198 | met on the schematic |
-| comparator input offset, one sigma | at most 1 | 0.57892 | mV | tt, sigma of 30 samples | 0.57892 | 0.57892 | met on the schematic |
-| smaller of the two trim extremes at the output, maximum gain | at least 100 | 127 | mV | slow | 127 | 144.47 | met on the schematic |
-| phase margin of the dc loop | at least 45 | 91.079 | deg | slow | 91.079 | 91.524 | met on the schematic |
-| PTAT reference within 5% of its final current after pd falls | at most 1 | 0.31044 | us | slow | 0.24299 | 0.31044 | met on the schematic |
+| active supply current, both rails | at most 6 |  | mA |  |  |  | not measured |
+| power-down current on the analog rail | at most 2 | 0.41709 | uA | fast | 0.41709 | 0.41709 | met on the schematic |
+| largest npn collector-emitter voltage through wake, calibration and gain steps | at most 1.5 |  | V |  |  |  | not measured |
+| largest npn collector-emitter voltage in power-down | at most 1.5 | 1.218 | V | fast | 0.93715 | 1.218 | met on the schematic |
+| comparator input offset, one sigma | at most 1 | 0.57991 | mV | tt, sigma of 30 samples | 0.57991 | 0.57991 | met on the schematic |
+| smaller of the two trim extremes at the output, maximum gain | at least 100 | 125.92 | mV | slow | 125.92 | 143.14 | met on the schematic |
+| phase margin of the dc loop | at least 45 | 91.023 | deg | slow | 91.023 | 91.492 | met on the schematic |
+| PTAT reference within 5% of its final current after pd falls | at most 1 | 0.3598 | us | slow | 0.27803 | 0.3598 | met on the schematic |
 | model gain against the transistors across the control range | at most 0.5 |  | dB |  |  |  | not measured |
 | dynamic range in a 5 MHz band at 1% distortion, from the model | at least 50 |  | dB |  |  |  | not measured (stretch) |
 | failures of the self-checking calibration bench | at most 0 |  |  |  |  |  | not measured |
@@ -49,12 +49,22 @@ The table is spec/table.md as written by `signoff run signoff/menvar.toml` in a 
 | worst slack at the slow corner with 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst slack at the fast corner with 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | smallest rise of the 5 MHz gain between vgc steps of 0.1 V from 0.1 V to 0.9 V | at least 0.005 |  | dB |  |  |  | not measured |
+| PTAT reference within 5% of its final current, from the start of a 10 us supply ramp with pd low | at most 10 | 5.5635 | us | slow | 5.2008 | 5.5635 | met on the schematic |
+| largest npn collector-emitter voltage through pd pulses of 20 to 500 ns at maximum gain, wakes at both ends of the input common mode, and a supply ramp | at most 1.5 | 1.4166 | V | slow | 1.3414 | 1.4166 | met on the schematic |
+| largest npn collector-emitter voltage through a 120 mV peak differential burst at 5 MHz, maximum and minimum gain | at most 1.5 | 1.4398 | V | slow | 1.2825 | 1.4398 | met on the schematic |
+| output back within 10 mV of its value before the burst, reported | no limit | 1.5703 | ns | tt | 0.97231 | 1.5703 | measured on the schematic (stretch) |
 
-The whole-circuit wake at the typical corner ends on code 63 with 1.09 mV of offset, ready 1.626 us after pd falls, a 5 MHz gain of 17.9 dB, 4.6 mA from both rails and at most 1.40 V on any npn (wake bench, nominal run). One such run took 555 s of CPU time when it was first timed, before the transient's step was limited to 0.5 ns; in the CI run the wake runs took 12 to 20 minutes each with eight running together.
+The core alone, from `signoff run signoff/vga_core.toml` in the same run (drawn, DRC clean, LVS matched, 240 fF of extracted wiring):
 
-Every figure in the table comes from a transistor-level simulation of the schematic, with the kit's models, junction areas and estimated wire loads. The logic runs as the kit's standard-cell transistors in the wake bench. Rows that are not met, and parts that are not built yet, are listed in `signoff/pending`, which CI prints.
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| -3 dB bandwidth of the core alone at maximum gain, 200 ohm source, 1 pF loads | at least 40 | 177.89 | MHz | slow | 177.89 | 214.04 | met |
 
-The core (vga_core) is drawn, and `signoff run signoff/vga_core.toml` judges it alone: zero DRC errors in the kit's KLayout deck, an LVS match, 240 fF of extracted wiring capacitance and a -3 dB bandwidth of 177.9 MHz at the slow corner on the extracted layout (181.4 MHz on the schematic), with its neighbours' devices at its ports. The layout is 62.5 um by 48.3 um (3,022 um2). The whole-circuit configuration still simulates the core's schematic, which has lost its estimated wire loads.
+The whole-circuit wake rows have no figure at the typical and fast corners. The wake run stops with "timestep too small" at a rising clock edge (typical, 1.075 us) or loses its first time point (fast), and 5 of the 16 mismatch runs stop the same way. This is the open item of this release, on the pending list with what was tried. The runs that complete show the circuit working: at the slow corner the wake ends on code 75 with 0.62 mV of offset and ready 1.476 us after pd falls, and the 11 completed mismatch runs trim to 2.41 mV or less (sample 8) from 11 to 49 mV before the trim, which includes the 3 mV input-referred offset that the bench's source carries on purpose, with at most 1.36 V on any npn. The first figures for the wake row before this work (code 63, 1.09 mV, ready 1.626 us, 4.6 mA, 1.40 V) came from the earlier circuit and are not repeated here.
+
+One wake run alone at the typical corner took 527 s of CPU time before this work (`time signoff sim signoff/menvar.toml wake --corner tt --samples 0`, 3.9 us of transient) and 523 s after it (3.05 us of transient, one clock a bit, 100 Newton iterations a time point, with the logic netlist of the earlier search). The aim of halving it is not met.
+
+Every figure comes from a transistor-level simulation with the kit's models and junction areas. The logic runs as the kit's standard-cell transistors in the wake bench. Rows that are not met, and parts that are not built yet, are listed in `signoff/pending`, which CI prints. The crossings of the specification's ranges are recorded in doc/crossings.rst.
 
 ## Getting started
 
@@ -65,7 +75,7 @@ make wake    # whole-circuit wake at the typical corner, printing its figures
 make test    # the netlist writer's tests
 ```
 
-`make layout` writes build/layout/vga_core.gds, which signoff/vga_core.toml reads. `make bench BENCH=ac CORNER=slow` runs one bench at one corner. `make plots` remakes the datasheet's two plots at the typical corner; its vgc sweep over the three corners stops at the fast corner, where the operating point at vgc = 0.2 V does not converge, so that plot is not committed.
+`make layout` writes build/layout/vga_core.gds, which both configurations read. `make bench BENCH=ac CORNER=slow` runs one bench at one corner. `make plots` remakes the datasheet's two plots at the typical corner; its vgc sweep over the three corners stops at the fast corner, where one of its operating points does not converge, so that plot is not committed. The plot decks still carry the earlier wake bench.
 
 ## Sign-off
 
@@ -83,6 +93,6 @@ CI (`.ci/run`) builds the logic netlist and the core's layout from source, runs 
 | layout | vga_core.py, the KLayout script that draws the core from the kit's PCells |
 | signoff | menvar.toml, vga_core.toml, the locked limits and the pending list |
 | tests | pytest tests, their cases and the planted faults |
-| doc | datasheet, design review table, design notes and plots |
+| doc | datasheet, design review table, design notes, crossings and plots |
 
 Python 3.11 with pytest runs the tests, and matplotlib makes the plots.
