@@ -86,7 +86,7 @@ The plan was reviewed before any circuit work by reading and arithmetic alone. E
      - CI time depends on the whole-circuit run.
      - minor
      - One wake run was timed as soon as the netlist existed, and the part after ready is kept short.
-     - The CI log's time for each bench, reported in the README. WAKE_COST_PLACEHOLDER
+     - The CI log's time for each bench, reported in the README. One wake run alone at typical took 527 s of CPU time before the second review's fixes and 523 s after them, and the clean-clone run of 6e74db3 took 34 minutes on 8 cores. Open, on the pending list (wake_cost).
    * - C1
      - With vgc high at power-down, the converter's path from vcc through resistor, NMOS and degeneration to ground stays on.
      - serious
@@ -116,39 +116,39 @@ The plan was reviewed before any circuit work by reading and arithmetic alone. E
      - 3 of 16 mismatch wake runs stopped at a clock edge. In power-down the comparator's output latch sat metastable (q = qb = 0.62 V, 78 uA from vddd), and the latch regenerated on the rising edge that clocks the flops.
      - serious
      - pd gates the comparator's latch clock and clears its output latch, so every latch has a defined power-down state. The comparator evaluates on the falling edge, half a clock after the trial code is set, and the logic reads on the next rising edge, one clock a bit.
-     - D1_PLACEHOLDER
+     - Wake bench, 16 mismatch samples at typical, in the clean-clone run of 6e74db3: the power-down latch state is defined, but 5 of 16 runs, and the nominal runs at typical and fast, still stop with "timestep too small" at a rising clock edge, naming node clk or a core npn with its self-heating node. The 11 that complete trim to 2.41 mV or less. Open, on the pending list.
    * - D2
      - The corner wake runs started with 0.5 mV of output offset, so a search stuck at mid code still passed main.
      - serious
      - The wake bench's source carries 3 mV of input-referred offset from the preceding stage at every corner, so the output starts near 24 mV and a stuck trim fails the 5 mV test inside works.
-     - D2_PLACEHOLDER
+     - Wake bench at slow in the same run: 22.8 mV before the trim, code 75, 0.62 mV after it. The typical and fast runs stop before the trim (D1). Met where the run completes.
    * - D3
      - Waking with the input at vcc - 1.4 V put 1.49 to 1.54 V across the input pair, because nap waited at vcc - 0.56 V while the tail pulled the pair's emitters down.
      - serious
      - rep and the overload clamp start with the reference, ahead of the tail, and the clamp pulls nap and nan to within about 35 mV of rep before the pair conducts. The wake bench wakes at vcc - 1.4 V and the pulses bench at vcc - 1.2 V and vcc - 1.4 V.
-     - Hand-run wake of the analog blocks at vcc - 1.4 V: 1.17 V (typical), 1.22 V (fast), 1.20 to 1.25 V at slow, fast and slow at 85 C and 3.0 V, at both ends of the common-mode range. D3_PLACEHOLDER
+     - Hand-run wake of the analog blocks at vcc - 1.4 V: 1.17 V (typical), 1.22 V (fast), 1.20 to 1.25 V at slow, fast and slow at 85 C and 3.0 V, at both ends of the common-mode range. Pulses bench (wakes at vcc - 1.2 V and vcc - 1.4 V) at every corner in the same run: at most 1.42 V (slow), met.
    * - D4
      - pd pulses of about 100 to 250 ns tripped the RC delay chain part-way, so the sources returned before the tail.
      - serious
      - Each delay is a capacitor charged by a copy of the reference current and emptied by pd, the reference and gain control stop only once the tail gate has fallen, and the pulses bench applies pulses of 20, 50, 100, 130, 200, 250 and 500 ns at maximum gain with every npn probed, and a 5 us supply ramp with pd low, under the project row vce_pulses.
-     - D4_PLACEHOLDER
+     - vce_pulses in the same run: 1.35 V (typical), 1.42 V (slow, on the supply ramp), 1.34 V (fast). Met, above the 1.35 V design target on the slow ramp.
    * - D5
      - A 120 mV peak differential burst turned a quad half off, and nap rose toward vcc.
      - serious
      - The overload clamp cell: a sense PMOS from nap against a level one source-gate drop under rep, a threshold current and a diode-loaded NMOS clamp on each of nap and nan. The overload bench applies the burst at maximum and minimum gain at the lowest input common mode, under the project row vce_overload, and prints the recovery time.
-     - D5_PLACEHOLDER
+     - vce_overload in the same run: 1.38 V (typical), 1.44 V (slow), 1.28 V (fast), met; recovery within 10 mV 0.97 to 1.57 ns after the burst. Maximum gain 17.79 to 17.77 dB, noise 2.281 to 2.278 nV/rtHz and HD3 -64.74 to -64.82 dBc at typical, schematic hand runs before and after the clamp, all within 0.1 dB.
    * - D6
      - The start-up bench judged the current only against its own final value, and the supply-ramp start against nothing.
      - serious
      - The bench prints no figure unless both final tail currents lie within 30% of the design value at that temperature (3.2 mA at 27 C, proportional to absolute temperature) and agree within 5%. The ramp start has the project row startup_ramp (at most 10 us from the start of a 10 us ramp).
-     - D6_PLACEHOLDER
+     - Startup bench in the same run: final tail current 3.17, 2.60 and 4.18 mA (typical, slow, fast) inside the window, reference start 0.28 to 0.36 us, ramp start 5.20 to 5.56 us. Met.
    * - D7
      - Power-down was entered only at vgc = 0.1 V.
      - minor
      - The wake bench sweeps vgc back to 0.9 V before its pd pulse and power-down, and every pulse of the pulses bench enters at vgc = 0.9 V, inside vce_wake and vce_pulses.
-     - D7_PLACEHOLDER
+     - vce_pulses (every pulse at vgc = 0.9 V) met at every corner; the wake bench's entry is inside vce_wake, which has a figure only at slow (1.36 V) because of D1.
    * - D8
      - The steps bench had no operating point at the fast corner, and the pd operating points failed at some crossings.
      - minor
      - Every run uses gentler gmin stepping (factor 3, 200 iterations a step) and a gmin of 1e-11 S. The ac and steps benches check each ac analysis's own operating point against a vgc sweep that continues from point to point, and the pd bench sweeps the input from its own operating point at each vgc level. The idle override follower's drain in gain_control is tied, and the clamp's sense gates are held at vcc in power-down.
-     - D8_PLACEHOLDER
+     - Same run: ac, hd3, noise, pd, trim, loop, startup, pulses and overload have figures at every corner. steps has none at the fast corner, where the continuing sweep stops after its first point, so gain_steps stays on the pending list. Crossings in doc/crossings.rst: every block works, x4 power-down listed.
