@@ -136,7 +136,7 @@ The plan was reviewed before any circuit work by reading and arithmetic alone. E
      - A 120 mV peak differential burst turned a quad half off, and nap rose toward vcc.
      - serious
      - The overload clamp cell: a sense PMOS from nap against a level one source-gate drop under rep, a threshold current and a diode-loaded NMOS clamp on each of nap and nan. The overload bench applies the burst at maximum and minimum gain at the lowest input common mode, under the project row vce_overload, and prints the recovery time.
-     - vce_overload in the same run: 1.38 V (typical), 1.44 V (slow), 1.28 V (fast), met; recovery within 10 mV 0.97 to 1.57 ns after the burst. Maximum gain 17.79 to 17.77 dB, noise 2.281 to 2.278 nV/rtHz and HD3 -64.74 to -64.82 dBc at typical, schematic hand runs before and after the clamp, all within 0.1 dB.
+     - vce_overload in the same run: 1.38 V (typical), 1.44 V (slow), 1.28 V (fast), met; recovery within 10 mV 0.97 to 1.57 ns after the burst. Maximum gain 17.79 to 17.77 dB, noise 2.281 to 2.278 nV/rtHz and HD3 -64.74 to -64.82 dBc at typical, schematic hand runs before the clamp and with it at 16 um of clamp width, all within 0.1 dB. The comparison was not repeated with the final 40 um clamp devices.
    * - D6
      - The start-up bench judged the current only against its own final value, and the supply-ramp start against nothing.
      - serious
