@@ -110,7 +110,7 @@ The plan was reviewed before any circuit work by reading and arithmetic alone. E
    * - C5
      - The SAR read the decision taken before its trial bit took effect.
      - serious
-     - The logic sets a bit at edge n, the comparator latches at n + 1 and the logic reads at n + 2.
+     - The logic sets a trial bit on a rising edge, the comparator evaluates on the next falling edge, and the logic reads the held decision on the rising edge after (first at edge n, n + 1 and n + 2 with two clocks a bit, since the second review one clock a bit).
      - The wake bench ends on the expected code at every corner. The logic's own bench, which must model the latch's timing, is not built yet and is on the pending list.
    * - D1
      - 3 of 16 mismatch wake runs stopped at a clock edge. In power-down the comparator's output latch sat metastable (q = qb = 0.62 V, 78 uA from vddd), and the latch regenerated on the rising edge that clocks the flops.
