@@ -36,49 +36,53 @@ cloadn outn 0 1p
 .control
 save vcc cm vgcs outp outn xdut.nap xdut.nan xdut.rep xdut.ctlp xdut.ctln xdut.xcore.e1p xdut.xcore.e1n xdut.xgain.ea xdut.xgain.eb i(vcc)
 
-* The input from vcc - 1.4 V to vcc in 0.1 V steps, every point continuing from the last.
-* Each vgc level starts from its own operating point, since a jump of vgc between the
-* sweeps' ends did not converge at the fast corner.
+* The input from vcc - 1.4 V to vcc in 0.1 V steps, each point solved from a freshly loaded
+* circuit. A sweep is not used: where only the transient operating point converges, ngspice
+* runs the points after it with every source at zero.
 let i_worst = 0
 let vce_worst = 0
 let points = 0
 foreach level 0.9 0.1
-  reset
-  alter vgc dc = $level
-  dc vcm 1.4 0 -0.1
-  let i_vcc = -i(vcc) * 1e6
-  let vce = abs(v(xdut.nap) - v(xdut.xcore.e1p))
-  let vce = max(vce, abs(v(xdut.nan) - v(xdut.xcore.e1n)))
-  let vce = max(vce, abs(v(outp) - v(xdut.nap)))
-  let vce = max(vce, abs(v(outn) - v(xdut.nan)))
-  let vce = max(vce, abs(v(vcc) - v(xdut.nap)))
-  let vce = max(vce, abs(v(vcc) - v(xdut.nan)))
-  let vce = max(vce, abs(v(vcc) - v(xdut.rep)))
-  let vce = max(vce, abs(v(xdut.ctlp) - v(xdut.xgain.ea)))
-  let vce = max(vce, abs(v(xdut.ctln) - v(xdut.xgain.eb)))
-  let drop = v(vcc) - v(cm)
-  let nap_drop = v(vcc) - v(xdut.nap)
-  let count = length(vce)
-  let points = points + count
-  if count = 15
-    foreach point 0 14
-      let drop_now = drop[$point]
-      let i_now = i_vcc[$point]
-      let nap_now = nap_drop[$point]
-      let vce_now = vce[$point]
-      echo "input at vcc - $&drop_now V, vgc $level V: i_vcc $&i_now uA, v(nap) at vcc - $&nap_now V, npn vce $&vce_now V"
+  foreach drop 1.4 1.3 1.2 1.1 1.0 0.9 0.8 0.7 0.6 0.5 0.4 0.3 0.2 0.1 0.0
+    reset
+    alter vgc dc = $level
+    alter vcm dc = $drop
+    let const.solved = 0
+    op
+    * vcc reads 0 or nothing where the solve failed
+    let const.solved = v(vcc)
+    let solved = const.solved
+    if solved > 1
+      let i_now = -i(vcc) * 1e6
+      let vce = abs(v(xdut.nap) - v(xdut.xcore.e1p))
+      let vce = max(vce, abs(v(xdut.nan) - v(xdut.xcore.e1n)))
+      let vce = max(vce, abs(v(outp) - v(xdut.nap)))
+      let vce = max(vce, abs(v(outn) - v(xdut.nan)))
+      let vce = max(vce, abs(v(vcc) - v(xdut.nap)))
+      let vce = max(vce, abs(v(vcc) - v(xdut.nan)))
+      let vce = max(vce, abs(v(vcc) - v(xdut.rep)))
+      let vce = max(vce, abs(v(xdut.ctlp) - v(xdut.xgain.ea)))
+      let vce = max(vce, abs(v(xdut.ctln) - v(xdut.xgain.eb)))
+      let nap_drop = v(vcc) - v(xdut.nap)
+      echo "input at vcc - $drop V, vgc $level V: i_vcc $&i_now uA, v(nap) at vcc - $&nap_drop V, npn vce $&vce V"
+      let const.i_worst = max(const.i_worst, i_now)
+      let const.vce_worst = max(const.vce_worst, vce)
+      let const.points = const.points + 1
+    else
+      echo "no power-down operating point with the input at vcc - $drop V, vgc $level V"
     end
-    let i_worst = max(i_worst, vecmax(i_vcc))
-    let vce_worst = max(vce_worst, vecmax(vce))
-  else
-    echo "power-down sweep at vgc $level V stopped after $&count of 15 points"
   end
 end
 
-* no figure from a sweep that stopped short
+* no figure unless all 30 points were solved
+let i_worst = const.i_worst
+let vce_worst = const.vce_worst
+let points = const.points
 if points = 30
   echo "i_pd_ua = $&i_worst"
   echo "vce_max_v = $&vce_worst"
+else
+  echo "power-down current not measured: $&points of 30 points solved"
 end
 .endc
 .end

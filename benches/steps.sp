@@ -34,17 +34,20 @@ xdut inp inn outp outn vgc clk pd cal trim6 trim5 trim4 trim3 trim2 trim1 trim0 
 cloadp outp 0 1p
 cloadn outn 0 1p
 
+* keepopinfo keeps each ac analysis's own operating point for the check against the sweep
+.options keepopinfo
+
 .control
 set nets = ( outp outn xdut.nap xdut.nan xdut.ctlp xdut.ctln )
 save $nets
 
 * reference operating points, a vgc sweep continuing from point to point
-dc vgc 0.1 0.9 0.05
+dc vgc 0.9 0.1 -0.05
 set sweep = $curplot
 
-* Gain at each step, from a freshly loaded circuit. Each net of the step's operating point,
-* which its ac analysis solves again in the same way, must lie within 1 mV of the sweep's,
-* so a check that cannot be made counts as failed.
+* Gain at each step, from a freshly loaded circuit. Each net of the ac analysis's own
+* operating point (kept as plot op1 to op9) must lie within 1 mV of the sweep's, so a
+* check that cannot be made counts as failed.
 set gains = ( )
 set close = ( )
 foreach step 1 2 3 4 5 6 7 8 9
@@ -53,17 +56,15 @@ foreach step 1 2 3 4 5 6 7 8 9
   set level = "$&value"
   alter vgc dc = $level
   set previous = $curplot
-  op
-  set solved = $curplot
   ac lin 1 5e6 5e6
-  strcmp same $curplot $solved
-  strcmp none $solved $previous
-  if $same = 1 or $none = 1
+  set solved = op$step
+  strcmp same $curplot $previous
+  if $same = 0
     echo "no operating point at vgc $level V"
   else
     let g = db(v(outp) - v(outn))
     set gains = ( $gains $&g )
-    let point = 2 * ($step - 1)
+    let point = 2 * (9 - $step)
     foreach net $nets
       let apart = abs({$solved}.v($net) - {$sweep}.v($net)[point])
       if apart < 1e-3

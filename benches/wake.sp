@@ -21,8 +21,11 @@ rsn sn inn 100
 vgc vgcs 0 pwl(0 0.9 2.3u 0.9 2.55u 0.1 2.7u 0.1 2.8u 0.9)
 rgc vgcs vgc 1k
 
-* 20 MHz clock and power-down with 1 ns edges through 200 ohm, a 20 ns pulse after the trim
-vclk clks 0 pulse(0 {vddd} 25n 1n 1n 24n 50n)
+* 20 MHz clock and power-down with 1 ns edges through 200 ohm, a 20 ns pulse after the trim.
+* The clock is a pulse drawn as a repeated pwl with a corner every 0.25 ns of each edge, so
+* the time step restarts small four times an edge where the logic switches.
+vclk clks 0 pwl(0 0 0.25n {vddd/4} 0.5n {vddd/2} 0.75n {3*vddd/4} 1n {vddd} 25n {vddd}
++ 25.25n {3*vddd/4} 25.5n {vddd/2} 25.75n {vddd/4} 26n 0 50n 0) r=0 td=25n
 rclk clks clk 200
 vpd pds 0 pwl(0 {vddd} 0.2u {vddd} 0.201u 0 2.82u 0 2.821u {vddd} 2.84u {vddd} 2.841u 0 2.9u 0 2.901u {vddd})
 rpd pds pd 200
@@ -30,6 +33,10 @@ cwclk clk 0 20f
 cwpd pd 0 20f
 
 xdut inp inn outp outn vgc clk pd ready vcc vddd 0 menvar
+
+* the npn junctions at zero current need a gmin of 1e-11 S for the power-down operating
+* point at the fast corner; it adds at most 40 pA a junction
+.options gmin=1e-11
 cloadp outp 0 1p
 cloadn outn 0 1p
 
@@ -78,6 +85,11 @@ let offset_min_gain_mv = abs(min_gain) * 1e3
 echo "offset_raw_mv = $&offset_raw_mv"
 echo "offset_mv = $&offset_mv"
 echo "offset_min_gain_mv = $&offset_min_gain_mv"
+
+* logic rail in power-down with the clock running, two clock periods
+meas tran i_pd_logic avg i(vddd) from=0.075u to=0.175u
+let i_pd_logic_ua = -i_pd_logic * 1e6
+echo "i_pd_logic_ua = $&i_pd_logic_ua"
 
 * supply current after ready, both rails
 let isup = -(i(vcc) + i(vddd))

@@ -139,17 +139,17 @@ The rows of the specification, with their figures over the corners and mismatch 
      - 0.41 uA
      - pd bench
    * - gain at vgc 0.1, 0.3, 0.5, 0.7, 0.9 V
-     - -67.9, -35.9, -3.5, 15.2, 17.8 dB
-     - -61.9, -26.7, 5.7, 17.1, 17.7 dB
-     - 
-     - steps bench and the plot decks
+     - -67.3, -35.7, -3.3, 15.1, 17.7 dB
+     - -61.5, -26.5, 5.7, 17.0, 17.7 dB
+     - -74.7, -45.0, -17.6, 6.7, 16.7 dB
+     - steps bench (signoff sim at each corner, extracted core)
 
-The bias start figure at the slow and fast corners was taken before the tail was delayed and is not repeated here. The gain steps at the fast corner have no figure, because the operating point at vgc = 0.2 V did not converge there (see the pending list).
+The bias start figure at the slow and fast corners was taken before the tail was delayed and is not repeated here.
 
 Logic-rail current in power-down
 --------------------------------
 
-A transient of the whole circuit held in power-down at the typical corner (hand-run deck, 0.5 us average after 0.5 us) draws 5.96 uA from vddd with the 20 MHz clock running and 0.013 uA with the clock stopped. Nearly all of it is the clock reaching the 16 flops of the calibration logic, which pd holds in reset but does not gate. The comparator's latch clock is gated by pd. Stopping the clock in power-down saves the rest.
+Before the clock gate was added, a transient of the whole circuit held in power-down at the typical corner (hand-run deck, 0.5 us average after 0.5 us) drew 5.96 uA from vddd with the 20 MHz clock running and 0.013 uA with the clock stopped, nearly all of it the clock reaching the 16 flops of the calibration logic. The flops now take their clock through the kit's integrated clock gate, which pd holds closed. The wake bench averages the logic-rail current over the two clock periods before pd falls: 0.36 uA at typical, 0.20 uA at slow and 1.59 uA at fast (signoff sim of the wake bench at each corner). The remainder was not broken down by device.
 
 Plots
 -----

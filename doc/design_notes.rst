@@ -97,3 +97,13 @@ Comparator latch metastable in power-down
 -----------------------------------------
 
 In the power-down operating point of the wake bench the comparator's output latch sat at q = qb = 0.62 V with cmp at 0.60 V, and the logic drew about 78 uA from vddd, because with s = r = 0 the NOR pair is symmetric and every dc solve lands on its metastable point. The latch then regenerated on the same rising edge that clocked the 16 flops. pd now gates the latch clock, so the regenerative latch rests in reset, and clears the output latch, so cmp is low in power-down. The comparator evaluates on the falling edge and the logic reads on the rising edge, so the two never switch together, and the search takes one clock a bit.
+
+Sweep after a transient operating point runs with the supplies at zero
+----------------------------------------------------------------------
+
+At the fast corner the steps bench's reference sweep started at vgc = 0.1 V, where gmin and source stepping fail and only the transient operating point (optran) converges. The sweep kept that first point, and every later point had vcc, vddd and vgc at 0 V (printed from the sweep in a hand-run copy of the deck). An ac analysis after an op found the same way gave -105 dB at vgc = 0.6 to 0.8 V. Setting the supply ramp to zero between the two analyses did not restore the sources. The steps bench therefore never runs a second analysis on a circuit whose operating point came from the transient fallback: the sweep starts at vgc = 0.9 V, where gmin stepping converges, as in the ac bench, and each step's gain and operating point come from a single ac analysis whose operating point is kept (keepopinfo). The fast corner then gives nine gains and a smallest rise of 3.30 dB (signoff sim of the steps bench at fast). The same trap explains the power-down sweep at the crossing of fast transistors with wcs passives, in which the input sweep reported 5.9 uA and nap above vcc.
+
+Clock running into the logic in power-down
+------------------------------------------
+
+With pd high the 16 flops of the calibration logic are held in reset, but they still took the 20 MHz clock, and the logic rail drew 5.96 uA in power-down against 0.013 uA with the clock stopped. The flops are now clocked through the kit's integrated clock gate (sg13g2_lgcp_1), enabled by the inverse of pd, so the gated clock stays low in power-down and its first edge after release is a whole one. The wake bench prints the logic-rail current over two clock periods in power-down.

@@ -20,9 +20,13 @@ module calibration (
     logic [4:0] step;
     logic       decide;
     logic [2:0] position;
+    logic       clk_gated;
+
+    // the flops take no clock in power-down
+    sg13g2_lgcp_1 clock_gate (.GCLK(clk_gated), .CLK(clk), .GATE(~pd));
 
     // pd release synchroniser
-    always_ff @(posedge clk or posedge pd) begin
+    always_ff @(posedge clk_gated or posedge pd) begin
         if (pd) sync <= 2'b00;
         else    sync <= {sync[0], 1'b1};
     end
@@ -36,7 +40,7 @@ module calibration (
     assign position = 3'(LAST_READ - step);
 
     // settle and successive approximation
-    always_ff @(posedge clk or posedge pd) begin
+    always_ff @(posedge clk_gated or posedge pd) begin
         if (pd) begin
             step  <= '0;
             trim  <= MID_CODE;
