@@ -42,17 +42,19 @@ save vcc cm vgcs outp outn xdut.nap xdut.nan xdut.rep xdut.ctlp xdut.ctln xdut.x
 let i_worst = 0
 let vce_worst = 0
 let points = 0
+let solved = 0
 foreach level 0.9 0.1
   foreach drop 1.4 1.3 1.2 1.1 1.0 0.9 0.8 0.7 0.6 0.5 0.4 0.3 0.2 0.1 0.0
     reset
     alter vgc dc = $level
     alter vcm dc = $drop
     let const.solved = 0
+    setplot const
     op
     * vcc reads 0 or nothing where the solve failed
     let const.solved = v(vcc)
-    let solved = const.solved
-    if solved > 1
+    let solved_now = const.solved
+    if solved_now > 1
       let i_now = -i(vcc) * 1e6
       let vce = abs(v(xdut.nap) - v(xdut.xcore.e1p))
       let vce = max(vce, abs(v(xdut.nan) - v(xdut.xcore.e1n)))

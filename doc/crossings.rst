@@ -44,7 +44,7 @@ Each block's shortest bench was run once, outside CI, at five crossings of the s
      - 0.113, 0.96
      - 0.408, 1.22
      - 0.190, 0.98
-     - 5.93, 1.24 (see below)
+     - 0.29, 1.24 over 28 of 30 points (see below)
      - 0.136, 1.18
    * - startup: reference start (us), ramp start (us), tail current (mA)
      - 0.34, 5.61, 2.67
@@ -77,4 +77,4 @@ Each block's shortest bench was run once, outside CI, at five crossings of the s
      - yes, 0.01
      - yes, 0.01
 
-Every block works at every crossing and meets the rows that its bench carries, with one exception. At x4 the power-down operating point was found only by the transient fallback, and the sweep of the input from vcc - 1.4 V to vcc passed through a point with 5.9 uA from vcc, while both ends of the sweep drew under 0.3 uA and nap sat 0.19 V above vcc with the input at vcc. The specification states the power-down current at 85 C on the fast corner (0.41 uA), so no row is missed, but the case is on the pending list until its operating point is solved directly. The first x4 runs of ac, pd and trim had no operating point with the earlier numerical options and were run again with the configuration's final ones, and the x1 runs of ac, loop, trim and startup used a gmin of 1e-11 S, which moves none of their figures by a visible digit.
+Every block works at every crossing and meets the rows that its bench carries, with one exception. At x4 the earlier pd bench swept the input from one operating point, which only the transient fallback had found, and ngspice ran the points after it with every source at zero, so its figures (5.93 uA, with nap 0.19 V above vcc) are not real. The pd bench now solves each point from a freshly loaded circuit. Run by hand at x4 with the extracted core, it solves 28 of its 30 points (0.29 uA and 1.24 V at most over them), and the two points with the input at vcc - 0.8 V end with NaN node voltages and no operating point, so the bench prints no figure there and the case stays on the pending list. The specification states the power-down current at 85 C on the fast corner (0.42 uA), so no row is missed. The first x4 runs of ac, pd and trim had no operating point with the earlier numerical options and were run again with the configuration's final ones, and the x1 runs of ac, loop, trim and startup used a gmin of 1e-11 S, which moves none of their figures by a visible digit.

@@ -107,3 +107,41 @@ Clock running into the logic in power-down
 ------------------------------------------
 
 With pd high the 16 flops of the calibration logic are held in reset, but they still took the 20 MHz clock, and the logic rail drew 5.96 uA in power-down against 0.013 uA with the clock stopped. The flops are now clocked through the kit's integrated clock gate (sg13g2_lgcp_1), enabled by the inverse of pd, so the gated clock stays low in power-down and its first edge after release is a whole one. The wake bench prints the logic-rail current over two clock periods in power-down.
+
+Newton lost at the middle of a clock edge
+-----------------------------------------
+
+With the latches defined in power-down, the wake run still stopped with "timestep too small" (typical at 1.075 us, fast at 1.475 us, slow at 1.426 us with other options), every time while the rising clock edge was near mid-rail and the logic switched, naming a quad npn or node clk. The time step had been cut to 6e-22 s, so once Newton failed at such a point, smaller steps from the same start did not recover. Self-heating is not the cause: with selft = 0 on every npn the run stopped at the same edge. Each of the options below was run through the whole wake bench at the three corners (signoff sim, seven runs sharing the machine, user CPU seconds a run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options in the wake bench
+     - Completes at
+     - CPU time
+   * - none (1 ns edges)
+     - typical (the only corner run)
+     - 757 s
+   * - gmin 1e-11, abstol 1e-9, 2 ns edges
+     - typical, fast
+     - 683 to 737 s
+   * - gmin 1e-11, trtol 1
+     - all three
+     - 1052 to 1093 s
+   * - gmin 1e-11, abstol 1e-10, trtol 3, 2 ns edges
+     - all three
+     - 891 to 928 s
+   * - gmin 1e-11, trtol 3
+     - typical, fast
+     - 767 to 803 s
+   * - KLU, gmin 1e-11, trtol 1
+     - slow (no operating point at typical and fast)
+     - 750 s
+   * - KLU, gmin 1e-11, abstol 1e-10, trtol 3, 2 ns edges
+     - typical, slow (no operating point at fast)
+     - 600 to 668 s
+   * - gmin 1e-11, clock with a corner every 0.25 ns of each edge
+     - all three
+     - 630 to 666 s
+
+The last one is kept. Its clock is the same 1 ns trapezoid, written as a repeated pwl, and each corner is a breakpoint at which ngspice restarts with a small step, so the step stays short exactly where the logic switches and long elsewhere. The gmin of 1e-11 S is needed for the power-down operating point at the fast corner, where gmin stepping, source stepping and the transient operating point all failed before.

@@ -116,12 +116,12 @@ The plan was reviewed before any circuit work by reading and arithmetic alone. E
      - 3 of 16 mismatch wake runs stopped at a clock edge. In power-down the comparator's output latch sat metastable (q = qb = 0.62 V, 78 uA from vddd), and the latch regenerated on the rising edge that clocks the flops.
      - serious
      - pd gates the comparator's latch clock and clears its output latch, so every latch has a defined power-down state. The comparator evaluates on the falling edge, half a clock after the trial code is set, and the logic reads on the next rising edge, one clock a bit.
-     - Wake bench, 16 mismatch samples at typical, in the clean-clone run of 6e74db3: the power-down latch state is defined, but 5 of 16 runs, and the nominal runs at typical and fast, still stop with "timestep too small" at a rising clock edge, naming node clk or a core npn with its self-heating node. The 11 that complete trim to 2.41 mV or less. Open, on the pending list.
+     - Wake bench, 16 mismatch samples at typical, in the clean-clone run of 6e74db3: the power-down latch state is defined, but 5 of 16 runs, and the nominal runs at typical and fast, still stopped with "timestep too small" in the middle of a rising clock edge. The cause was Newton failing where the logic switches, with no recovery at smaller steps (design notes). With the bench's clock given a breakpoint every 0.25 ns of each edge and a gmin of 1e-11 S, signoff sim of the wake bench with 16 samples at typical completes every run: 0.04 to 2.41 mV after the trim (worst sample 8), 1.7 to 49 mV before it. Met.
    * - D2
      - The corner wake runs started with 0.5 mV of output offset, so a search stuck at mid code still passed main.
      - serious
      - The wake bench's source carries 3 mV of input-referred offset from the preceding stage at every corner, so the output starts near 24 mV and a stuck trim fails the 5 mV test inside works.
-     - Wake bench at slow in the same run: 22.8 mV before the trim, code 75, 0.62 mV after it. The typical and fast runs stop before the trim (D1). Met where the run completes.
+     - signoff sim of the wake bench at each corner: 23.1 mV before the trim, code 74, 0.76 mV after it (typical), 22.8 mV, code 75, 0.62 mV (slow), 23.1 mV, code 73, 0.40 mV (fast). Met.
    * - D3
      - Waking with the input at vcc - 1.4 V put 1.49 to 1.54 V across the input pair, because nap waited at vcc - 0.56 V while the tail pulled the pair's emitters down.
      - serious
@@ -146,9 +146,9 @@ The plan was reviewed before any circuit work by reading and arithmetic alone. E
      - Power-down was entered only at vgc = 0.1 V.
      - minor
      - The wake bench sweeps vgc back to 0.9 V before its pd pulse and power-down, and every pulse of the pulses bench enters at vgc = 0.9 V, inside vce_wake and vce_pulses.
-     - vce_pulses (every pulse at vgc = 0.9 V) met at every corner; the wake bench's entry is inside vce_wake, which has a figure only at slow (1.36 V) because of D1.
+     - vce_pulses (every pulse at vgc = 0.9 V) met at every corner. The wake bench's entry is inside vce_wake: 1.35 V (typical), 1.36 V (slow), 1.34 V (fast) in signoff sim of the wake bench, met.
    * - D8
      - The steps bench had no operating point at the fast corner, and the pd operating points failed at some crossings.
      - minor
-     - Every run uses gentler gmin stepping (factor 3, 200 iterations a step) and a gmin of 1e-11 S. The ac and steps benches check each ac analysis's own operating point against a vgc sweep that continues from point to point, and the pd bench sweeps the input from its own operating point at each vgc level. The idle override follower's drain in gain_control is tied, and the clamp's sense gates are held at vcc in power-down.
-     - Same run: ac, hd3, noise, pd, trim, loop, startup, pulses and overload have figures at every corner. steps has none at the fast corner, where the continuing sweep stops after its first point, so gain_steps stays on the pending list. Crossings in doc/crossings.rst: every block works, x4 power-down listed.
+     - Every run uses gentler gmin stepping (factor 3, 200 iterations a step), and the pd and wake benches a gmin of 1e-11 S. No bench runs a second analysis on a circuit whose operating point came from the transient fallback, because ngspice then runs it with every source at zero. The ac and steps benches sweep vgc down from 0.9 V, where gmin stepping converges, and check the operating point kept from each step's single ac analysis against that sweep. The pd bench solves each of its 30 points from a freshly loaded circuit. The idle override follower's drain in gain_control is tied, and the clamp's sense gates are held at vcc in power-down.
+     - signoff sim of the steps bench: smallest rise 0.41 dB (typical), 0.07 dB (slow), 3.30 dB (fast), met. signoff sim of the pd bench at fast: 0.42 uA, 1.22 V. Crossing x4 by hand with the new pd bench: 28 of 30 points solved, 0.29 uA and 1.24 V over them, the two points with the input at vcc - 0.8 V fail with NaN node voltages and stay listed. Crossings in doc/crossings.rst.
