@@ -86,7 +86,7 @@ The plan was reviewed before any circuit work by reading and arithmetic alone. E
      - CI time depends on the whole-circuit run.
      - minor
      - One wake run was timed as soon as the netlist existed, and the part after ready is kept short.
-     - The CI log's time for each bench, reported in the README. One wake run alone at typical took 527 s of CPU time before the second review's fixes and 523 s after them, and the clean-clone run of 6e74db3 took 34 minutes on 8 cores. Open, on the pending list (wake_cost).
+     - The CI log's time for each bench, reported in the README. One wake run alone at typical took 527 s of CPU time before the second review's fixes and 523 s after them, when runs at some corners and samples still stopped early, and 619 s once every run completes (clock gate and clock-edge breakpoints). Open, on the pending list (wake_cost).
    * - C1
      - With vgc high at power-down, the converter's path from vcc through resistor, NMOS and degeneration to ground stays on.
      - serious
@@ -151,4 +151,4 @@ The plan was reviewed before any circuit work by reading and arithmetic alone. E
      - The steps bench had no operating point at the fast corner, and the pd operating points failed at some crossings.
      - minor
      - Every run uses gentler gmin stepping (factor 3, 200 iterations a step), and the pd and wake benches a gmin of 1e-11 S. No bench runs a second analysis on a circuit whose operating point came from the transient fallback, because ngspice then runs it with every source at zero. The ac and steps benches sweep vgc down from 0.9 V, where gmin stepping converges, and check the operating point kept from each step's single ac analysis against that sweep. The pd bench solves each of its 30 points from a freshly loaded circuit. The idle override follower's drain in gain_control is tied, and the clamp's sense gates are held at vcc in power-down.
-     - signoff sim of the steps bench: smallest rise 0.41 dB (typical), 0.07 dB (slow), 3.30 dB (fast), met. signoff sim of the pd bench at fast: 0.42 uA, 1.22 V. Crossing x4 by hand with the new pd bench: 28 of 30 points solved, 0.29 uA and 1.24 V over them, the two points with the input at vcc - 0.8 V fail with NaN node voltages and stay listed. Crossings in doc/crossings.rst.
+     - signoff sim of the steps bench: smallest rise 0.41 dB (typical), 0.07 dB (slow), 3.30 dB (fast), met. signoff sim of the pd bench at fast: 0.42 uA, 1.22 V. Crossing x4 by hand with the new pd bench: 28 of 30 points solved, 0.29 uA and 1.24 V over them, the two points with the input at vcc - 0.8 V fail with NaN node voltages and stay listed. Crossings in the Crossings document.

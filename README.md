@@ -18,25 +18,25 @@ The signal path is the improved AGC amplifier (Sansen, "Optimum Design of Integr
 
 ## Results
 
-The table is spec/table.md as written by `signoff run signoff/menvar.toml` in a clean clone of commit 6e74db3 with an empty HOME (`.ci/run`, ngspice 45, 8 cores, 34 minutes for the whole run, with a few hand runs beside it). The commits after it change documents, the pending list, the layout picture and a deck that no configuration runs. Worst is the worst figure over the typical, slow and fast corners, with the corner that gave it, and Least and Greatest span the corners or mismatch samples. The core (vga_core) is simulated from its extracted layout (capacitance only) in every bench, and every other block from its schematic, although the tool's status column says "on the schematic" for all. That run ended SIGNOFF FAIL only because the pending list it carried was the earlier one; every item that failed is on the present list.
+The table is spec/table.md as written by `signoff run signoff/menvar.toml` in a clean clone of commit a4e8fb2 with an empty HOME (`.ci/run`, ngspice 45, 8 cores, 41 minutes for the whole run, which ended SIGNOFF OPEN). The commits after it change documents only. Worst is the worst figure over the typical, slow and fast corners, with the corner that gave it, and Least and Greatest span the corners or mismatch samples. The core (vga_core) is simulated from its extracted layout (capacitance only) in every bench, and every other block from its schematic, although the tool's status column says "on the schematic" for all. The rows without a figure belong to the model, the logic's bench, reset test and flow, which are not built yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| wakes, calibrates and amplifies, typical corner | at least 1 |  |  |  |  |  | not measured |
-| wakes, calibrates and amplifies, every corner | at least 1 |  |  |  |  |  | not measured |
+| wakes, calibrates and amplifies, typical corner | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| wakes, calibrates and amplifies, every corner | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | maximum gain at 5 MHz | at least 16 | 16.745 | dB | fast | 16.745 | 17.725 | met on the schematic |
 | gain range at 5 MHz | at least 36 | 79.198 | dB | slow | 79.198 | 91.437 | met on the schematic |
 | -3 dB bandwidth at maximum gain, 1 pF loads | at least 40 | 134.35 | MHz | slow | 134.35 | 166.35 | met on the schematic |
 | HD3 at 5 MHz, 200 mVpp differential output, maximum gain | at most -50 | -62.498 | dBc | slow | -67.409 | -62.498 | met on the schematic |
 | input-referred noise at 5 MHz, maximum gain, source excluded | at most 5 | 2.4612 | nV/rtHz | fast | 2.2778 | 2.4612 | met on the schematic |
-| wake to calibrated, whole circuit with its logic | at most 2 |  | us |  |  |  | not measured |
-| output offset after the start-up trim, maximum gain, worst sample | at most 5 |  | mV |  |  |  | not measured |
-| output offset before the trim, maximum gain, reported | no limit |  | mV |  |  |  | not measured (stretch) |
-| output offset after the trim at minimum gain, reported | no limit |  | mV |  |  |  | not measured (stretch) |
-| active supply current, both rails | at most 6 |  | mA |  |  |  | not measured |
-| power-down current on the analog rail | at most 2 | 0.41709 | uA | fast | 0.41709 | 0.41709 | met on the schematic |
-| largest npn collector-emitter voltage through wake, calibration and gain steps | at most 1.5 |  | V |  |  |  | not measured |
-| largest npn collector-emitter voltage in power-down | at most 1.5 | 1.218 | V | fast | 0.93715 | 1.218 | met on the schematic |
+| wake to calibrated, whole circuit with its logic | at most 2 | 1.4765 | us | slow | 1.4759 | 1.4765 | met on the schematic |
+| output offset after the start-up trim, maximum gain, worst sample | at most 5 | 2.4095 | mV | tt sample 8 | 0.043662 | 2.4095 | met on the schematic |
+| output offset before the trim, maximum gain, reported | no limit | 11.402 | mV | tt sample 1 | 1.7312 | 49.209 | measured on the schematic (stretch) |
+| output offset after the trim at minimum gain, reported | no limit | 0.0045357 | mV | tt sample 1 | 0.0004096 | 0.0081556 | measured on the schematic (stretch) |
+| active supply current, both rails | at most 6 | 4.6658 | mA | tt | 4.6658 | 4.6658 | met on the schematic |
+| power-down current on the analog rail | at most 2 | 0.42106 | uA | fast | 0.42106 | 0.42106 | met on the schematic |
+| largest npn collector-emitter voltage through wake, calibration and gain steps | at most 1.5 | 1.3553 | V | slow | 1.3369 | 1.3553 | met on the schematic |
+| largest npn collector-emitter voltage in power-down | at most 1.5 | 1.2242 | V | fast | 0.93715 | 1.2242 | met on the schematic |
 | comparator input offset, one sigma | at most 1 | 0.57991 | mV | tt, sigma of 30 samples | 0.57991 | 0.57991 | met on the schematic |
 | smaller of the two trim extremes at the output, maximum gain | at least 100 | 125.92 | mV | slow | 125.92 | 143.14 | met on the schematic |
 | phase margin of the dc loop | at least 45 | 91.023 | deg | slow | 91.023 | 91.492 | met on the schematic |
@@ -48,7 +48,7 @@ The table is spec/table.md as written by `signoff run signoff/menvar.toml` in a 
 | routing and DRC violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
 | worst slack at the slow corner with 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst slack at the fast corner with 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| smallest rise of the 5 MHz gain between vgc steps of 0.1 V from 0.1 V to 0.9 V | at least 0.005 |  | dB |  |  |  | not measured |
+| smallest rise of the 5 MHz gain between vgc steps of 0.1 V from 0.1 V to 0.9 V | at least 0.005 | 0.0717 | dB | slow | 0.0717 | 3.3011 | met on the schematic |
 | PTAT reference within 5% of its final current, from the start of a 10 us supply ramp with pd low | at most 10 | 5.5635 | us | slow | 5.2008 | 5.5635 | met on the schematic |
 | largest npn collector-emitter voltage through pd pulses of 20 to 500 ns at maximum gain, wakes at both ends of the input common mode, and a supply ramp | at most 1.5 | 1.4166 | V | slow | 1.3414 | 1.4166 | met on the schematic |
 | largest npn collector-emitter voltage through a 120 mV peak differential burst at 5 MHz, maximum and minimum gain | at most 1.5 | 1.4398 | V | slow | 1.2825 | 1.4398 | met on the schematic |
@@ -60,11 +60,11 @@ The core alone, from `signoff run signoff/vga_core.toml` in the same run (drawn,
 |---|---|---|---|---|---|---|---|
 | -3 dB bandwidth of the core alone at maximum gain, 200 ohm source, 1 pF loads | at least 40 | 177.89 | MHz | slow | 177.89 | 214.04 | met |
 
-The whole-circuit wake rows have no figure at the typical and fast corners. The wake run stops with "timestep too small" at a rising clock edge (typical, 1.075 us) or loses its first time point (fast), and 5 of the 16 mismatch runs stop the same way. This is the open item of this release, on the pending list with what was tried. The runs that complete show the circuit working: at the slow corner the wake ends on code 75 with 0.62 mV of offset and ready 1.476 us after pd falls, and the 11 completed mismatch runs trim to 2.41 mV or less (sample 8) from 11 to 49 mV before the trim, which includes the 3 mV input-referred offset that the bench's source carries on purpose, with at most 1.36 V on any npn. The first figures for the wake row before this work (code 63, 1.09 mV, ready 1.626 us, 4.6 mA, 1.40 V) came from the earlier circuit and are not repeated here.
+Every whole-circuit wake run completes, at the three corners and in the 16 mismatch samples. The wake ends on code 74, 75 and 73 (typical, slow, fast) with 0.76, 0.62 and 0.40 mV of offset, ready 1.476 us after pd falls, and the mismatch samples trim to 2.41 mV or less (sample 8) from 1.7 to 49 mV before the trim, which includes the 3 mV input-referred offset that the bench's source carries on purpose. The logic rail draws 0.30 uA (typical) to 1.22 uA (fast) in power-down with the clock running, through the logic's clock gate (wake bench logs of the same run).
 
-One wake run alone at the typical corner took 527 s of CPU time before this work (`time signoff sim signoff/menvar.toml wake --corner tt --samples 0`, 3.9 us of transient) and 523 s after it (3.05 us of transient, one clock a bit, 100 Newton iterations a time point, with the logic netlist of the earlier search). The aim of halving it is not met.
+One wake run alone at the typical corner took 527 s of CPU time before the corners and mismatch work (`time signoff sim signoff/menvar.toml wake --corner tt --samples 0`, 3.9 us of transient), 523 s with the shorter run and one clock a bit, and 619 s with the logic's clock gate and the breakpoints on the clock edges that carry every run through to the end. The aim of halving it is not met (pending list, wake_cost). The measured effect of each numerical option is in the design notes, section "Newton lost at the middle of a clock edge".
 
-Every figure comes from a transistor-level simulation with the kit's models and junction areas. The logic runs as the kit's standard-cell transistors in the wake bench. Rows that are not met, and parts that are not built yet, are listed in `signoff/pending`, which CI prints. The crossings of the specification's ranges are recorded in doc/crossings.rst.
+Every figure comes from a transistor-level simulation with the kit's models and junction areas. The logic runs as the kit's standard-cell transistors in the wake bench. Rows that are not met, and parts that are not built yet, are listed in `signoff/pending`, which CI prints. The crossings of the specification's ranges are recorded in the Crossings document.
 
 ## Getting started
 
