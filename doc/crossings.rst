@@ -77,4 +77,4 @@ Each block's shortest bench was run once, outside CI, at five crossings of the s
      - yes, 0.01
      - yes, 0.01
 
-Every block works at every crossing and meets the rows that its bench carries, with one exception. At x4 the earlier pd bench swept the input from one operating point, which only the transient fallback had found, and ngspice ran the points after it with every source at zero, so its figures (5.93 uA, with nap 0.19 V above vcc) are not real. The pd bench now solves each point from a freshly loaded circuit. Run by hand at x4 with the extracted core, it solves 28 of its 30 points (0.29 uA and 1.24 V at most over them), and the two points with the input at vcc - 0.8 V end with NaN node voltages and no operating point, so the bench prints no figure there and the case stays on the pending list. The specification states the power-down current at 85 C on the fast corner (0.42 uA), so no row is missed. The first x4 runs of ac, pd and trim had no operating point with the earlier numerical options and were run again with the configuration's final ones, and the x1 runs of ac, loop, trim and startup used a gmin of 1e-11 S, which moves none of their figures by a visible digit.
+Every block works at every crossing and meets the rows that its bench carries, with one exception. At x4 the earlier pd bench swept the input from one operating point, which only the transient fallback had found, and ngspice ran the points after it with every source at zero, so its figures (5.93 uA, with nap 0.19 V above vcc) are not real. The pd bench now solves each point from a freshly loaded circuit. Run by hand at x4 with the extracted core, it solves 28 of its 30 points (0.29 uA and 1.24 V at most over them), and the two points with the input at vcc - 0.8 V end with NaN node voltages and no operating point, so the bench prints no figure there and the case stays on the pending list. A gmin of 1e-10 S or gentler gmin stepping (factor 2, 1000 iterations) did not solve that point, while inputs 10 mV either side of it solve at 0.29 uA (hand runs of the same deck). The specification states the power-down current at 85 C on the fast corner (0.42 uA), so no row is missed. The first x4 runs of ac, pd and trim had no operating point with the earlier numerical options and were run again with the configuration's final ones, and the x1 runs of ac, loop, trim and startup used a gmin of 1e-11 S, which moves none of their figures by a visible digit.
