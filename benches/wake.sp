@@ -33,12 +33,12 @@ cwclk clk 0 20f
 cwpd pd 0 20f
 
 xdut inp inn outp outn vgc clk pd ready vcc vddd 0 menvar
+cloadp outp 0 1p
+cloadn outn 0 1p
 
 * the npn junctions at zero current need a gmin of 1e-11 S for the power-down operating
 * point at the fast corner; it adds at most 40 pA a junction
 .options gmin=1e-11
-cloadp outp 0 1p
-cloadn outn 0 1p
 
 .control
 save outp outn ready i(vcc) i(vddd) xdut.trim6 xdut.trim5 xdut.trim4 xdut.trim3 xdut.trim2 xdut.trim1 xdut.trim0

@@ -51,7 +51,7 @@ With self-heating off in the signal path, the wake run at the typical corner sto
 Mismatch wake runs stop at clock edges
 --------------------------------------
 
-In the sign-off run of the clean clone, some of the 16 mismatch wake runs at the typical corner stop with "timestep too small" at a rising clock edge (for example sample 3 at 0.875 us, trouble with node clk). The nominal runs at typical, slow and fast complete. The runs that complete trim to within 2 mV. The cause is numerical, at the instant where the comparator's latch regenerates on the same edge that clocks the 16 flops, and is not yet mended. The offset rows have no figure for those samples, and offset_trimmed stays on the pending list until every sample completes.
+In the sign-off run of the clean clone, some of the 16 mismatch wake runs at the typical corner stop with "timestep too small" at a rising clock edge (for example sample 3 at 0.875 us, trouble with node clk). The nominal runs at typical, slow and fast complete. The runs that complete trim to within 2 mV. The cause was first taken to be the comparator's latch regenerating on the same edge that clocks the 16 flops. Defining the latches' power-down state did not cure it, and the mend is in "Newton lost at the middle of a clock edge" below.
 
 Input pair over 1.35 V on wake at the low input common mode
 -----------------------------------------------------------
@@ -81,7 +81,7 @@ With pd low during a 5 us supply ramp, the input follows vcc - 1.3 V and is too 
 Operating points that move with every small change
 --------------------------------------------------
 
-Fresh operating points of the whole analog circuit failed at some corners and vgc levels (steps at the fast corner and vgc = 0.2 V, pd at a crossing), and the failing point moved whenever a device or a bench element changed. Every failure named an npn13G2 with its self-heating node, usually one at zero current, and printed "The temperature limiting function received NaN". Gentler gmin stepping (factor 3, up to 200 iterations a step) cured most of them, and the pd bench sweeps the input from one operating point at each vgc level. The configuration sets both for every run, with up to 400 iterations for the first Newton solve, and the pd bench alone adds a gmin of 1e-11 S (at most 40 pA a junction). When gmin and source stepping still fail, the transient operating point ramps the supplies over 2 us in 10 ns steps, which solved the ac bench at the fast corner (runs l2_ac and l3_ac of signoff sim). A floating drain of the idle override follower in gain_control was tied while tracing these failures.
+Fresh operating points of the whole analog circuit failed at some corners and vgc levels (steps at the fast corner and vgc = 0.2 V, pd at a crossing), and the failing point moved whenever a device or a bench element changed. Every failure named an npn13G2 with its self-heating node, usually one at zero current, and printed "The temperature limiting function received NaN". Gentler gmin stepping (factor 3, up to 200 iterations a step) cured most of them. The configuration sets it for every run, with up to 400 iterations for the first Newton solve, and the pd and wake benches add a gmin of 1e-11 S (at most 40 pA a junction). When gmin and source stepping still fail, the transient operating point ramps the supplies over 2 us in 10 ns steps, which solved the ac bench at the fast corner (runs l2_ac and l3_ac of signoff sim). No bench may run a second analysis after such an operating point ("Sweep after a transient operating point runs with the supplies at zero" below). A floating drain of the idle override follower in gain_control was tied while tracing these failures.
 
 Shorted npn dummies in the drawn core
 -------------------------------------
