@@ -149,7 +149,7 @@ The bias start figure at the slow and fast corners was taken before the tail was
 Logic-rail current in power-down
 --------------------------------
 
-Before the clock gate was added, a transient of the whole circuit held in power-down at the typical corner (hand-run deck, 0.5 us average after 0.5 us) drew 5.96 uA from vddd with the 20 MHz clock running and 0.013 uA with the clock stopped, nearly all of it the clock reaching the 16 flops of the calibration logic. The flops now take their clock through the kit's integrated clock gate, which pd holds closed. The wake bench averages the logic-rail current over the two clock periods before pd falls: 0.30 uA at typical, 0.20 uA at slow and 1.22 uA at fast (wake bench logs of the clean-clone run of a4e8fb2). The remainder was not broken down by device.
+Before the clock gate was added, a transient of the whole circuit held in power-down at the typical corner (hand-run deck, 0.5 us average after 0.5 us) drew 5.96 uA from vddd with the 20 MHz clock running and 0.013 uA with the clock stopped, nearly all of it the clock reaching the 16 flops of the calibration logic. The flops now take their clock through the kit's integrated clock gate, which pd holds closed. The wake bench averages the logic-rail current over the two clock periods before pd falls: 0.30 uA at typical, 0.20 uA at slow and 1.22 uA at fast (wake bench logs of the clean-clone run of c5530f2). The remainder was not broken down by device.
 
 Plots
 -----

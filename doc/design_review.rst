@@ -16,7 +16,7 @@ The plan was reviewed before any circuit work by reading and arithmetic alone. E
      - A level-shifted vgc put the gain-control pair near 3 V collector-emitter at vgc = 0.1 V.
      - serious
      - vgc is converted to a current by a degenerated sg13_hv NMOS and developed across rppd resistors from vcc, so the control pair's bases sit between vcc - 0.25 V and vcc - 0.7 V.
-     - vce_wake, with the control pair among the probed devices, through a sweep of vgc from 0.9 V to 0.1 V, and vce_pd at vgc = 0.1 V and 0.9 V. Control pair at most 1.16 V in the wake bench over the corners and inside the pd bench's 1.19 V (slow) and 1.22 V (fast) at both ends of vgc. Met.
+     - vce_wake, with the control pair among the probed devices, through a sweep of vgc from 0.9 V to 0.1 V, and vce_pd at vgc = 0.1 V and 0.9 V. In the clean-clone run of c5530f2: control pair at most 1.15 V in the wake bench over the corners, and inside the pd bench's 1.02 V (typical), 0.94 V (slow) and 1.22 V (fast) at both ends of vgc. Met.
    * - R2
      - In power-down, PMOS leakage lifts nap and nan to vcc and puts 1.7 to 1.9 V across the input pair.
      - serious
@@ -26,22 +26,22 @@ The plan was reviewed before any circuit work by reading and arithmetic alone. E
      - The kit's npn area mismatch was missing from every offset budget.
      - serious
      - 8 repeated instances a side in the input pair and 40 a side in the comparator preamplifier, never m= or a larger Nx.
-     - comparator_offset (30 samples), offset_trimmed and offset_untrimmed (16 samples), trim_span. comparator_offset sigma 0.58 mV at typical (30 samples), met. In the CI sign-off run 13 of the 16 mismatch wake runs completed, with offsets of up to 33.8 mV before the trim and at most 1.99 mV after it. The other three stopped numerically at a clock edge, so offset_trimmed stays on the pending list.
+     - comparator_offset (30 samples), offset_trimmed and offset_untrimmed (16 samples), trim_span. comparator_offset sigma 0.58 mV at typical (30 samples), met. In the clean-clone run of c5530f2 all 16 mismatch wake runs completed, with 1.7 to 49 mV before the trim and at most 2.41 mV after it (sample 8). Met.
    * - R4
      - The dc loop could drive the subtracted current past the tail's share on wake and starve the quad.
      - serious
      - Split subtractor: a fixed part at 0.69 of the tail share and a loop part steered by a PMOS pair from a source bounded at 0.22, so the subtractor alone cannot pass 0.91. With the trim DAC at mid code (0.05 of the share) the sources into nap reach at most 0.96. The loop amplifier holds gate at vcc and resets its Miller capacitor in power-down.
-     - vce_wake over the whole wake, loop_stability. loop_stability 91 degrees at every corner. The wake bench's largest npn voltage was 1.40 to 1.42 V over the corners. In power-down the loop part is held off, and with the loop amplifier's inputs swapped (the planted fault) the loop part sits at its 0.35 mA bound.
+     - vce_wake over the whole wake, loop_stability. loop_stability 91 degrees at every corner. The wake bench's largest npn voltage was 1.34 to 1.36 V over the corners (the clean-clone run of c5530f2). In power-down the loop part is held off, and with the loop amplifier's inputs swapped (the planted fault) the loop part sits at its 0.35 mA bound.
    * - R5
      - A falling-edge read of the comparator raced the latch's reset, so the search would end at code 0 or 127.
      - serious
      - An SR latch holds the decision for the whole cycle and the logic reads it on a rising edge.
-     - wake bench at every corner, which prints the final code beside the trimmed offset. The wake bench ends on code 63 at typical, slow and fast without mismatch, and on codes 49 to 73 in the mismatch runs, never 0 or 127. Met.
+     - wake bench at every corner, which prints the final code beside the trimmed offset. In the clean-clone run of c5530f2 the wake bench ends on codes 74, 75 and 73 at typical, slow and fast without mismatch, and on codes 64 to 86 in the mismatch runs, never 0 or 127. Met.
    * - M1
      - A sign-only search leaves a residual of up to one LSB.
      - minor
      - A half-LSB source into nan, on only during calibration.
-     - offset_trimmed. Trimmed offset 1.0 to 1.1 mV at the three corners with no mismatch, half an LSB as designed, and at most 1.99 mV over the 13 completed mismatch runs.
+     - offset_trimmed. Trimmed offset 0.40 to 0.76 mV at the three corners with no mismatch, under half an LSB, and at most 2.41 mV over the 16 mismatch runs (the clean-clone run of c5530f2). Met.
    * - M2
      - The gain formula left out the npn's own emitter resistance.
      - minor
@@ -61,7 +61,7 @@ The plan was reviewed before any circuit work by reading and arithmetic alone. E
      - The settle window and the start-up row disagreed.
      - minor
      - The reference is designed to start within 0.4 us.
-     - startup bench and its goal, wake_time. startup 0.24 to 0.31 us over the corners, inside the 0.4 us goal, with the tail held off for about 100 ns by design. wake_time 1.63 us. Met.
+     - startup bench and its goal, wake_time. In the clean-clone run of c5530f2: startup 0.28 to 0.36 us over the corners, inside the 0.4 us goal, with the tail held off for about 100 ns by design, and wake_time 1.476 us. Met.
    * - M6
      - A short pd pulse could restart the bias but not the search.
      - minor
@@ -76,12 +76,12 @@ The plan was reviewed before any circuit work by reading and arithmetic alone. E
      - The supply total counted the trim DAC twice.
      - minor
      - Budget corrected.
-     - supply_active. supply_active 4.6 mA at typical. Met.
+     - supply_active. supply_active 4.67 mA at typical (the clean-clone run of c5530f2). Met.
    * - M9
      - Several collector-emitter estimates were low.
      - minor
      - Tables corrected, and the wake bench sweeps vgc through mid gain.
-     - vce_wake. vce_wake with vgc swept from 0.9 V to 0.1 V after the trim: 1.42 V worst (fast), met.
+     - vce_wake. vce_wake with vgc swept from 0.9 V to 0.1 V after the trim: 1.36 V worst (slow, the clean-clone run of c5530f2), met.
    * - M10
      - CI time depends on the whole-circuit run.
      - minor
@@ -96,7 +96,7 @@ The plan was reviewed before any circuit work by reading and arithmetic alone. E
      - Entering power-down with the tail stopping before the PMOS sources would charge nap to vcc and put over 2 V across the input pair.
      - serious
      - The bias stops ifix and idac at once and the tail about 100 ns later; on wake the gain control starts first, the tail about 100 ns later and the subtractor and trim sources last.
-     - The wake bench moves the input to vcc - 1.4 V, applies a 20 ns pd pulse and then enters power-down, inside the vce_wake window. The wake itself with the input already at vcc - 1.4 V reached 1.49 V in a hand-run of the analog blocks at the typical corner, below the limit but above the 1.35 V design target. Open, on the pending list.
+     - The wake bench moves the input to vcc - 1.4 V, applies a 20 ns pd pulse and then enters power-down, inside the vce_wake window. The wake itself with the input already at vcc - 1.4 V reached 1.49 V in a hand-run of the analog blocks at the typical corner before the clamp was started ahead of the tail (D3). In the clean-clone run of c5530f2 the wake bench, which wakes at vcc - 1.4 V, holds every npn at 1.36 V or less (vce_wake). Met.
    * - C3
      - A 120 mV peak differential input turns off one quad half, and nap rises toward vcc.
      - serious
@@ -106,7 +106,7 @@ The plan was reviewed before any circuit work by reading and arithmetic alone. E
      - A degenerated NMOS driven straight from vgc is dead below about 0.6 V.
      - serious
      - An sg13_hv PMOS follower lifts vgc by about the converter's own gate-source voltage, and a matched follower and converter set the reference.
-     - The steps bench prints the gain at nine vgc steps and the project's row gain_steps needs a rise at every step: smallest step 0.40 dB (typical), 0.07 dB (slow). Met.
+     - The steps bench prints the gain at nine vgc steps and the project's row gain_steps needs a rise at every step: smallest step 0.41 dB (typical), 0.07 dB (slow), 3.30 dB (fast) in the clean-clone run of c5530f2. Met.
    * - C5
      - The SAR read the decision taken before its trial bit took effect.
      - serious
@@ -126,22 +126,22 @@ The plan was reviewed before any circuit work by reading and arithmetic alone. E
      - Waking with the input at vcc - 1.4 V put 1.49 to 1.54 V across the input pair, because nap waited at vcc - 0.56 V while the tail pulled the pair's emitters down.
      - serious
      - rep and the overload clamp start with the reference, ahead of the tail, and the clamp pulls nap and nan to within about 35 mV of rep before the pair conducts. The wake bench wakes at vcc - 1.4 V and the pulses bench at vcc - 1.2 V and vcc - 1.4 V.
-     - Hand-run wake of the analog blocks at vcc - 1.4 V: 1.17 V (typical), 1.22 V (fast), 1.20 to 1.25 V at slow, fast and slow at 85 C and 3.0 V, at both ends of the common-mode range. Pulses bench (wakes at vcc - 1.2 V and vcc - 1.4 V) at every corner in the same run: at most 1.42 V (slow), met.
+     - Hand-run wake of the analog blocks at vcc - 1.4 V: 1.17 V (typical), 1.22 V (fast), 1.20 to 1.25 V at slow, fast and slow at 85 C and 3.0 V, at both ends of the common-mode range. Pulses bench (wakes at vcc - 1.2 V and vcc - 1.4 V) at every corner in the clean-clone run of c5530f2: at most 1.42 V (slow), met.
    * - D4
      - pd pulses of about 100 to 250 ns tripped the RC delay chain part-way, so the sources returned before the tail.
      - serious
      - Each delay is a capacitor charged by a copy of the reference current and emptied by pd, the reference and gain control stop only once the tail gate has fallen, and the pulses bench applies pulses of 20, 50, 100, 130, 200, 250 and 500 ns at maximum gain with every npn probed, and a 5 us supply ramp with pd low, under the project row vce_pulses.
-     - vce_pulses in the same run: 1.35 V (typical), 1.42 V (slow, on the supply ramp), 1.34 V (fast). Met, above the 1.35 V design target on the slow ramp.
+     - vce_pulses in the clean-clone run of c5530f2: 1.35 V (typical), 1.42 V (slow, on the supply ramp), 1.34 V (fast). Met, above the 1.35 V design target on the slow ramp.
    * - D5
      - A 120 mV peak differential burst turned a quad half off, and nap rose toward vcc.
      - serious
      - The overload clamp cell: a sense PMOS from nap against a level one source-gate drop under rep, a threshold current and a diode-loaded NMOS clamp on each of nap and nan. The overload bench applies the burst at maximum and minimum gain at the lowest input common mode, under the project row vce_overload, and prints the recovery time.
-     - vce_overload in the same run: 1.38 V (typical), 1.44 V (slow), 1.28 V (fast), met; recovery within 10 mV 0.97 to 1.57 ns after the burst. Maximum gain 17.79 to 17.77 dB, noise 2.281 to 2.278 nV/rtHz and HD3 -64.74 to -64.82 dBc at typical, schematic hand runs before the clamp and with it at 16 um of clamp width, all within 0.1 dB. The comparison was not repeated with the final 40 um clamp devices.
+     - vce_overload in the clean-clone run of c5530f2: 1.38 V (typical), 1.44 V (slow), 1.28 V (fast), met; recovery within 10 mV 0.97 to 1.57 ns after the burst. Maximum gain 17.79 to 17.77 dB, noise 2.281 to 2.278 nV/rtHz and HD3 -64.74 to -64.82 dBc at typical, schematic hand runs before the clamp and with it at 16 um of clamp width, all within 0.1 dB. The comparison was not repeated with the final 40 um clamp devices.
    * - D6
      - The start-up bench judged the current only against its own final value, and the supply-ramp start against nothing.
      - serious
      - The bench prints no figure unless both final tail currents lie within 30% of the design value at that temperature (3.2 mA at 27 C, proportional to absolute temperature) and agree within 5%. The ramp start has the project row startup_ramp (at most 10 us from the start of a 10 us ramp).
-     - Startup bench in the same run: final tail current 3.17, 2.60 and 4.18 mA (typical, slow, fast) inside the window, reference start 0.28 to 0.36 us, ramp start 5.20 to 5.56 us. Met.
+     - Startup bench in the clean-clone run of c5530f2: final tail current 3.17, 2.60 and 4.18 mA (typical, slow, fast) inside the window, reference start 0.28 to 0.36 us, ramp start 5.20 to 5.56 us. Met.
    * - D7
      - Power-down was entered only at vgc = 0.1 V.
      - minor

@@ -18,7 +18,7 @@ The signal path is the improved AGC amplifier (Sansen, "Optimum Design of Integr
 
 ## Results
 
-The table is spec/table.md as written by `signoff run signoff/menvar.toml` in a clean clone of commit a4e8fb2 with an empty HOME (`.ci/run`, ngspice 45, 8 cores, 41 minutes for the whole run, which ended SIGNOFF OPEN). The commits after it change documents only. Worst is the worst figure over the typical, slow and fast corners, with the corner that gave it, and Least and Greatest span the corners or mismatch samples. The core (vga_core) is simulated from its extracted layout (capacitance only) in every bench, and every other block from its schematic, although the tool's status column says "on the schematic" for all. The rows without a figure belong to the model, the logic's bench, reset test and flow, which are not built yet.
+The table is spec/table.md as written by `signoff run signoff/menvar.toml` in a clean clone of commit c5530f2 (`CI=true bash .ci/run` with the shared folder beside it, ngspice 45, 8 cores, 39 minutes for the whole run, which ended SIGNOFF OPEN). The commits after it change documents only. Worst is the worst figure over the typical, slow and fast corners, with the corner that gave it, and Least and Greatest span the corners or mismatch samples. The core (vga_core) is simulated from its extracted layout (capacitance only) in every bench, and every other block from its schematic, although the tool's status column says "on the schematic" for all. The rows without a figure belong to the model, the logic's bench, reset test and flow, which are not built yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
