@@ -28,5 +28,11 @@ clean:
 	$(MAKE) -C rtl clean
 	rm -rf build
 
-plots: netlist
-	python3 doc/plots/make_plots.py
+# curves from the run folders of a sign-off run (RUN) and of the datasheet's own sweeps;
+# SOURCE names that run under each plot
+RUN ?= build/signoff/menvar/spec
+plots: netlist layout
+	test -n "$(SOURCE)" || { echo "plots: give SOURCE, the run named under each plot"; exit 1; }
+	signoff sim doc/plots/plots.toml hd3_sweep --corner tt,slow,fast -j 3 --out build/plots
+	python3 doc/plots/make_plots.py --run $(RUN) --sweeps build/plots/spec --source "$(SOURCE)"
+	$(or $(PYTHON_EXE),python3) doc/plots/layout_png.py

@@ -76,6 +76,7 @@ if $#close = 6
   let bw_mhz = bw / 1e6
   echo "bw_mhz = $&bw_mhz"
   set gain_max = "$&gain_max_db"
+  wrdata gain_response gdb
 end
 
 * minimum gain, from a freshly loaded circuit

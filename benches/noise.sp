@@ -31,9 +31,18 @@ cloadp outp 0 1p
 cloadn outn 0 1p
 
 .control
-noise v(outp, outn) vsig lin 2 5e6 5.01e6
+* ten points a decade from 0.5 MHz, so that point 10 is exactly 5 MHz
+noise v(outp, outn) vsig dec 10 5e5 5e8
 setplot noise1
-let vn_nv = inoise_spectrum[0] * 1e9
-echo "vn_nv = $&vn_nv"
+let f_check = abs(frequency[10] / 5e6 - 1)
+if f_check < 1e-9
+  let vn_nv = inoise_spectrum[10] * 1e9
+  echo "vn_nv = $&vn_nv"
+else
+  echo "noise not measured: point 10 is not 5 MHz"
+end
+
+* curve for the datasheet
+wrdata noise_spectrum inoise_spectrum
 .endc
 .end

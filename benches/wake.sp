@@ -10,15 +10,15 @@ vddd vddd 0 {vddd}
 * and a trim that does not move fails; a 5 MHz tone after ready
 vcm vcc cm 1.4
 vtonep sp1 cm sin(1.5m 5m 5e6 1.8u)
-vstopp sp sp1 sin(0 5m 5e6 2.3u)
+vstopp sp sp1 sin(0 5m 5e6 2.1u)
 vtonen sn1 cm sin(-1.5m -5m 5e6 1.8u)
-vstopn sn sn1 sin(0 -5m 5e6 2.3u)
+vstopn sn sn1 sin(0 -5m 5e6 2.1u)
 rsp sp inp 100
 rsn sn inn 100
 
 * gain control held at maximum, swept down through mid gain and back, so that
 * power-down is entered at maximum gain
-vgc vgcs 0 pwl(0 0.9 2.3u 0.9 2.55u 0.1 2.7u 0.1 2.8u 0.9)
+vgc vgcs 0 pwl(0 0.9 2.1u 0.9 2.35u 0.1 2.5u 0.1 2.6u 0.9)
 rgc vgcs vgc 1k
 
 * 20 MHz clock and power-down with 1 ns edges through 200 ohm, a 20 ns pulse after the trim.
@@ -27,7 +27,7 @@ rgc vgcs vgc 1k
 vclk clks 0 pwl(0 0 0.25n {vddd/4} 0.5n {vddd/2} 0.75n {3*vddd/4} 1n {vddd} 25n {vddd}
 + 25.25n {3*vddd/4} 25.5n {vddd/2} 25.75n {vddd/4} 26n 0 50n 0) r=0 td=25n
 rclk clks clk 200
-vpd pds 0 pwl(0 {vddd} 0.2u {vddd} 0.201u 0 2.82u 0 2.821u {vddd} 2.84u {vddd} 2.841u 0 2.9u 0 2.901u {vddd})
+vpd pds 0 pwl(0 {vddd} 0.2u {vddd} 0.201u 0 2.62u 0 2.621u {vddd} 2.64u {vddd} 2.641u 0 2.7u 0 2.701u {vddd})
 rpd pds pd 200
 cwclk clk 0 20f
 cwpd pd 0 20f
@@ -45,15 +45,21 @@ save outp outn ready i(vcc) i(vddd) xdut.trim6 xdut.trim5 xdut.trim4 xdut.trim3 
 + xdut.xanalog.nap xdut.xanalog.nan xdut.xanalog.rep xdut.xanalog.xcore.e1p xdut.xanalog.xcore.e1n
 + xdut.xanalog.ctlp xdut.xanalog.ctln xdut.xanalog.xgain.ea xdut.xanalog.xgain.eb vcc vddd
 + xdut.xanalog.xcmp.xp xdut.xanalog.xcmp.xn xdut.xanalog.xcmp.tail
-tran 1n 3.05u 0 0.5n
+tran 2n 2.85u 0 2n
 
 * a run that stopped early prints no figure
 let last = length(time) - 1
 let tend = time[last]
-if tend < 3.04e-6
+if tend < 2.84e-6
   echo "the transient stopped at $&tend s"
   quit
 end
+
+* waveforms for the datasheet
+set wr_singlescale
+set wr_vecnames
+let vout = v(outp) - v(outn)
+wrdata wake_waveform vout v(ready) v(xdut.trim6) v(xdut.trim5) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
 
 * wake time
 let half = vddd[0] / 2
@@ -75,10 +81,9 @@ echo "code = $&code"
 
 * offsets, averaged over two clock periods; the raw offset includes the source's 3 mV
 * times the gain, which is what the trim has to null
-let vout = v(outp) - v(outn)
 meas tran raw avg vout from=1.2u to=1.3u
 meas tran trimmed avg vout from=1.7u to=1.8u
-meas tran min_gain avg vout from=2.6u to=2.7u
+meas tran min_gain avg vout from=2.4u to=2.5u
 let offset_raw_mv = abs(raw) * 1e3
 let offset_mv = abs(trimmed) * 1e3
 let offset_min_gain_mv = abs(min_gain) * 1e3
@@ -97,13 +102,13 @@ meas tran i_active avg isup from=1.7u to=1.8u
 let i_active_ma = i_active * 1e3
 echo "i_active_ma = $&i_active_ma"
 
-* gain of the 5 MHz tone, two whole periods
+* gain of the 5 MHz tone, one whole period
 let w = 2 * pi * 5e6
 let vc = vout * cos(w * time)
 let vs = vout * sin(w * time)
-meas tran cint integ vc from=1.9u to=2.3u
-meas tran sint integ vs from=1.9u to=2.3u
-let amp = 2 * sqrt(cint * cint + sint * sint) / 0.4e-6
+meas tran cint integ vc from=1.9u to=2.1u
+meas tran sint integ vs from=1.9u to=2.1u
+let amp = 2 * sqrt(cint * cint + sint * sint) / 0.2e-6
 let gain_db = 20 * log10(amp / 0.01)
 echo "gain_db = $&gain_db"
 
