@@ -1,6 +1,6 @@
 CONFIG := signoff/menvar.toml
 
-.PHONY: all netlist layout wake test signoff bench plots clean
+.PHONY: all netlist layout wake test signoff bench logic plots clean
 
 all: netlist
 
@@ -17,6 +17,11 @@ wake: netlist
 
 bench: netlist
 	signoff sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt) --samples 0
+
+# the calibration logic's testbench and reset test in Icarus, RTL and netlist
+logic: netlist
+	bash benches/logic/run.sh bench
+	bash benches/logic/run.sh reset
 
 test: netlist
 	python3 -m pytest -q tests
