@@ -16,6 +16,15 @@ mkdir -p "$work"
 for tool in iverilog vvp; do
     command -v "$tool" >/dev/null || { echo "missing tool: $tool" >&2; exit 1; }
 done
+
+# Icarus 12 leaves the delayed signals of the cell models' timing checks undriven,
+# so the netlist's flops neither reset nor switch
+version=$(iverilog -V 2>/dev/null | head -n 1 | sed -n 's/^Icarus Verilog version \([0-9][0-9]*\)\..*/\1/p' || true)
+if [ "${version:-0}" -lt 13 ]; then
+    echo "Icarus Verilog 13 or later is needed, found: $(iverilog -V 2>/dev/null | head -n 1 || true)" >&2
+    exit 1
+fi
+
 for file in $sources rtl/calibration.sv build/logic/calibration.v "$cells/sg13g2_stdcell.v" "$cells/sg13g2_udp.v"; do
     [ -f "$file" ] || { echo "missing file: $file (make netlist builds the gate-level netlist)" >&2; exit 1; }
 done
