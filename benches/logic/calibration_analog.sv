@@ -21,11 +21,13 @@ module calibration_analog (
     real settle_ns = 900.0;
     real trim_delay_ns = 5.0;
     real decision_delay_ns = 1.0;
+    real flip_after_rise_ns = 0.0;
 
     logic [6:0]  trim_seen;
     logic        cal_seen;
     realtime     wake_time = 0;
     int unsigned epoch = 0;
+    int unsigned landings = 0;
     logic        held = 1'bx;
 
     // level shifters and dac settling
@@ -64,13 +66,38 @@ module calibration_analog (
 
     task automatic land(input int unsigned tag, input logic value);
         #(decision_delay_ns);
-        if (tag == epoch && !pd) held = value;
+        if (tag == epoch && !pd) begin
+            held = value;
+            landings = landings + 1;
+        end
     endtask
 
     always @(posedge evaluate) begin
         fork
             land(epoch, decision());
         join_none
+    end
+
+    // The testbench can flip cmp for a few nanoseconds just after each rising
+    // edge, which a logic that reads on that edge must not see.
+    task automatic flip(input int unsigned tag);
+        logic kept;
+        int unsigned mark;
+        #(flip_after_rise_ns);
+        kept = held;
+        mark = landings;
+        if (tag != epoch || pd) return;
+        held = !kept;
+        #5;
+        if (tag == epoch && landings == mark && !pd) held = kept;
+    endtask
+
+    always @(posedge clk) begin
+        if (flip_after_rise_ns > 0.0) begin
+            fork
+                flip(epoch);
+            join_none
+        end
     end
 
     assign cmp = held;

@@ -154,6 +154,7 @@ module tb_calibration;
         analog.comparator_mv = comparator;
         analog.trim_delay_ns = 5.0;
         analog.decision_delay_ns = 1.0;
+        analog.flip_after_rise_ns = 0.0;
         if (threshold_margin_lsb() < 0.25) fail("offset sits on a code threshold");
     endtask
 
@@ -244,7 +245,8 @@ module tb_calibration;
     real pulse_widths[4] = '{2.0, 5.0, 30.0, 65.0};
     int stop_edges[8] = '{1, 2, 10, 22, 23, 26, 29, 30};
     real trim_delays[4] = '{1.0, 5.0, 12.0, 20.0};
-    real decision_delays[4] = '{0.54, 1.12, 10.0, 22.0};
+    real decision_delays[5] = '{0.54, 1.12, 10.0, 22.0, 24.5};
+    real flip_delays[3] = '{0.1, 0.5, 2.0};
 
     initial begin
         int ideal;
@@ -302,6 +304,14 @@ module tb_calibration;
             set_model(offset_for(code, 2.2, -0.5), 2.2, -0.5);
             analog.decision_delay_ns = decision_delays[index];
             run_wake(3.0 + 10.0 * index);
+        end
+
+        foreach (flip_delays[index]) begin
+            code = 9 + 45 * index;
+            begin_case($sformatf("cmp_flipped_%0.1fns_after_rising_edges", flip_delays[index]));
+            set_model(offset_for(code, 2.2, 0.7), 2.2, 0.7);
+            analog.flip_after_rise_ns = flip_delays[index];
+            run_wake(24.0 + 10.0 * index);
         end
 
         // the code held over many clocks after ready
