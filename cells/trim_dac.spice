@@ -3,11 +3,6 @@ xr vcc source gnd rhigh w=0.5u l=74u b=0 ; 0.3 V of degeneration at one lsb
 xm drain gate source vcc sg13_hv_pmos w=1u l=2u ng=1 ; small gate for a fast wake, 270 Mohm output
 .ends trim_unit
 
-.subckt trim_half drain gate vcc gnd
-xr vcc source gnd rhigh w=0.5u l=148u b=0 ; twice the unit resistance
-xm drain gate source vcc sg13_hv_pmos w=1u l=3.9u ng=1 ; half the unit current
-.ends trim_half
-
 .subckt trim_dac t6 t5 t4 t3 t2 t1 t0 tb6 tb5 tb4 tb3 tb2 tb1 tb0 calh nap nan idac vcc gnd
 
 * reference diode
@@ -179,8 +174,9 @@ xu0_1 bit0 idac vcc gnd trim_unit ; unit 1 of 1
 xmp_nap0 nap tb0 bit0 vcc sg13_hv_pmos w=1u l=0.45u ng=1 ; tiny drop
 xmp_nan0 nan t0 bit0 vcc sg13_hv_pmos w=1u l=0.45u ng=1 ; tiny drop
 
-* half lsb, into nan during calibration
-xhalf half idac vcc gnd trim_half ; half lsb
+* half lsb, into nan during calibration: a code step moves one unit from nan to nap, so
+* one unit on nan alone shifts the output by half a step
+xhalf half idac vcc gnd trim_unit ; half lsb at the output
 xmp_half_nan nan calh_b half vcc sg13_hv_pmos w=1u l=0.45u ng=1 ; tiny drop
 xmp_half_gnd gnd calh half vcc sg13_hv_pmos w=1u l=0.45u ng=1 ; tiny drop
 xmn_calh calh_b calh gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 ; logic

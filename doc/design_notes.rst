@@ -146,7 +146,7 @@ With the latches defined in power-down, the wake run still stopped with "timeste
 
 The last one is kept. Its clock is the same 1 ns trapezoid, written as a repeated pwl, and each corner is a breakpoint at which ngspice restarts with a small step, so the step stays short exactly where the logic switches and long elsewhere. The gmin of 1e-11 S is needed for the power-down operating point at the fast corner, where gmin stepping, source stepping and the transient operating point all failed before.
 
-Half-LSB source is a quarter of a code step
--------------------------------------------
+Half-LSB source was a quarter of a code step
+--------------------------------------------
 
-The calibration's half-LSB source in trim_dac puts half a unit current into nan while cal is high. A code step moves a whole unit from nan to nap, which changes the difference between the two by two units, so the source shifts the output by a quarter of a code step instead of a half. Three operating points of the analog blocks on the schematic at the typical corner (hand-run deck with the trim held at codes 64 and 65 and cal low, then code 64 with cal high) gave a code step of 2.180 mV and a shift of -0.537 mV with cal high, 0.246 of a step. The search then leaves the output between -0.75 and +0.25 of a step from the comparator's threshold once cal falls, instead of within half a step either side. A whole unit current in place of the half unit would centre it, which also moves the wake bench's figures, and that change is not made yet. The logic's testbench models the source as it is drawn.
+The calibration's half-LSB source in trim_dac put half a unit current into nan while cal was high. A code step moves a whole unit from nan to nap, which changes the difference between the two by two units, so the source shifted the output by a quarter of a code step instead of a half. Three operating points of the analog blocks on the schematic at the typical corner (hand-run deck with the trim held at codes 64 and 65 and cal low, then code 64 with cal high) gave a code step of 2.180 mV and a shift of -0.537 mV with cal high, 0.246 of a step. The search then left the output between -0.75 and +0.25 of a step from the comparator's threshold once cal fell, instead of within half a step either side. The source is now one whole unit, so it shifts the output by half a step, and the logic's testbench models it so.

@@ -8,10 +8,8 @@ module calibration_analog (
     output logic       cmp
 );
 
-    // The half-LSB source puts half a unit current into nan, while a code step
-    // moves a whole unit from nan to nap, so it lowers outp - outn by a quarter
-    // of a code step (0.246 in an operating point at the typical corner).
-    localparam real HALF_SOURCE_STEPS = 0.25;
+    // the half-LSB source lowers outp - outn by half a code step while cal is high
+    localparam real HALF_SOURCE_STEPS = 0.5;
 
     // Set by the testbench. The settle time stands for the bias and dc loop
     // start, which must fit in the 0.8 us after the synchroniser.

@@ -145,7 +145,7 @@ module tb_calibration;
 
     // offset that puts the comparator's threshold midway between two codes
     function automatic real offset_for(input int code, input real lsb, input real comparator);
-        return comparator - lsb * (code - 63.25);
+        return comparator - lsb * (code - 64.0 + analog.HALF_SOURCE_STEPS);
     endfunction
 
     task automatic set_model(input real offset, input real lsb, input real comparator);
