@@ -1,6 +1,6 @@
 CONFIG := signoff/menvar.toml
 
-.PHONY: all netlist layout wake test signoff bench plots clean
+.PHONY: all netlist layout wake test signoff bench flow plots clean
 
 all: netlist
 
@@ -17,6 +17,9 @@ wake: netlist
 
 bench: netlist
 	signoff sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt) --samples 0
+
+flow:
+	flow/run build/flow
 
 test: netlist
 	python3 -m pytest -q tests

@@ -145,3 +145,8 @@ With the latches defined in power-down, the wake run still stopped with "timeste
      - 630 to 666 s
 
 The last one is kept. Its clock is the same 1 ns trapezoid, written as a repeated pwl, and each corner is a breakpoint at which ngspice restarts with a small step, so the step stays short exactly where the logic switches and long elsewhere. The gmin of 1e-11 S is needed for the power-down operating point at the fast corner, where gmin stepping, source stepping and the transient operating point all failed before.
+
+Slow tail on the trim step at the slow corner
+---------------------------------------------
+
+The first constraints of the calibration logic allowed 10 ns after the rising clock edge for a trial code to pass the level shifters and settle at the outputs. In hand runs of flow/delays.sp (ss and ff, 0 C and 85 C) the outputs came within 0.5 mV of their final value 4.4 to 5.9 ns after bit 6 switched, except at ss and 85 C, where the step that clears bit 6 took 11.1 ns because the fast part of the step is followed by a tail of about 0.5 mV that decays with a time constant of some 40 ns. At the falling edge where the comparator evaluates, 0.31 mV of it was left. The cause of the tail was not traced. The output delay of trim and cal in flow/calibration.sdc is now 15 ns, which leaves 8.7 ns of setup slack on those ports at the slow corner.
