@@ -1,6 +1,6 @@
 CONFIG := signoff/menvar.toml
 
-.PHONY: all netlist layout wake test signoff bench logic plots clean
+.PHONY: all netlist layout wake test signoff bench logic flow plots clean
 
 all: netlist
 
@@ -22,6 +22,9 @@ bench: netlist
 logic: netlist
 	bash benches/logic/run.sh bench
 	bash benches/logic/run.sh reset
+
+flow:
+	flow/run build/flow
 
 test: netlist
 	python3 -m pytest -q tests

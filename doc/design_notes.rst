@@ -150,3 +150,8 @@ Half-LSB source was a quarter of a code step
 --------------------------------------------
 
 The calibration's half-LSB source in trim_dac put half a unit current into nan while cal was high. A code step moves a whole unit from nan to nap, which changes the difference between the two by two units, so the source shifted the output by a quarter of a code step instead of a half. Three operating points of the analog blocks on the schematic at the typical corner (hand-run deck with the trim held at codes 64 and 65 and cal low, then code 64 with cal high) gave a code step of 2.180 mV and a shift of -0.537 mV with cal high, 0.246 of a step. The search then left the output between -0.75 and +0.25 of a step from the comparator's threshold once cal fell, instead of within half a step either side. The source is now one whole unit, so it shifts the output by half a step, and the logic's testbench models it so.
+
+Slow tail on the trim step at the slow corner
+---------------------------------------------
+
+The first constraints of the calibration logic allowed 10 ns after the rising clock edge for a trial code to pass the level shifters and settle at the outputs. In hand runs of flow/delays.sp (ss and ff, 0 C and 85 C) the outputs came within 0.5 mV of their final value 4.4 to 5.9 ns after bit 6 switched, except at ss and 85 C, where the step that clears bit 6 took 11.1 ns because the fast part of the step is followed by a tail of about 0.5 mV that decays with a time constant of some 40 ns. At the falling edge where the comparator evaluates, 0.31 mV of it was left. The cause of the tail was not traced. The output delay of trim and cal in flow/calibration.sdc is now 15 ns, which leaves 8.7 ns of setup slack on those ports at the slow corner.
