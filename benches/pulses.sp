@@ -57,7 +57,7 @@ save outp outn xdut.nap xdut.nan xdut.rep xdut.xcore.e1p xdut.xcore.e1n xdut.ctl
 + xdut.xgain.ea xdut.xgain.eb xdut.xcmp.xp xdut.xcmp.xn xdut.xcmp.tail vcc
 + outpr outnr xramp.nap xramp.nan xramp.rep xramp.xcore.e1p xramp.xcore.e1n xramp.ctlp xramp.ctln
 + xramp.xgain.ea xramp.xgain.eb xramp.xcmp.xp xramp.xcmp.xn xramp.xcmp.tail vccr
-tran 1n 7.4u 0 1n
+tran 5n 7.4u 0 5n
 
 * a run that stopped early prints no figure
 let last = length(time) - 1

@@ -155,3 +155,28 @@ Slow tail on the trim step at the slow corner
 ---------------------------------------------
 
 The first constraints of the calibration logic allowed 10 ns after the rising clock edge for a trial code to pass the level shifters and settle at the outputs. In hand runs of flow/delays.sp (ss and ff, 0 C and 85 C) the outputs came within 0.5 mV of their final value 4.4 to 5.9 ns after bit 6 switched, except at ss and 85 C, where the step that clears bit 6 took 11.1 ns because the fast part of the step is followed by a tail of about 0.5 mV that decays with a time constant of some 40 ns. At the falling edge where the comparator evaluates, 0.31 mV of it was left. The cause of the tail was not traced. The output delay of trim and cal in flow/calibration.sdc is now 15 ns, which leaves 8.7 ns of setup slack on those ports at the slow corner.
+
+CPU time of the wake and pulse benches
+--------------------------------------
+
+The wake run is the longest item of a sign-off run, 19 times over. Each lever below was measured with `time signoff sim signoff/menvar.toml wake --corner tt --samples 0`, one run beside at most five others on the machine, and each kept the figures of the run before it (code 74, 0.764 mV trimmed, 17.88 dB, 1.351 V):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wake bench
+     - CPU time
+   * - 0.5 ns step cap, 3.05 us
+     - 619 s
+   * - 1 ns step cap
+     - 546 s
+   * - 2 ns step cap
+     - 514 s
+   * - 2 ns step cap, 2.85 us (one tone period, a shorter gain sweep and power-down section)
+     - 487 s, kept
+   * - as above, with the logic's clock gate also closed by ready
+     - 496 s
+   * - as above, with the clock's breakpoints only at the middle of each edge
+     - 480 s
+
+The time is spent at the clock edges, where the four breakpoints of each edge restart the step small, so neither a longer step between edges nor a quieter logic after ready gains much. Closing the clock gate once ready is high did not shorten the run and is not kept. Fewer breakpoints saved 1.5%, too little to give up the edge form that carried every corner through. The pulse bench's transient (7.4 us, analog blocks only) gave the same largest npn voltage with a 5 ns step cap as with 1 ns (1.3548 against 1.3546 V at typical, 1.4164 against 1.4166 V at slow) in 297 s in place of about 410 s, so it runs with 5 ns.
