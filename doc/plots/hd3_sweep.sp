@@ -38,9 +38,10 @@ save outp outn vcc
 set levels = ( 0.9 0.9 0.9 0.9 0.9 0.9 0.8 0.75 0.7 0.65 0.6 0.55 0.5 )
 compose outputs values 50 100 200 400 600 800 200 200 200 200 200 200 200
 let k = 0
+let points = 0
 foreach level $levels
   setplot const
-  let target = outputs[k] / 2000
+  let target = outputs[k] / 4000
   let k = k + 1
   reset
   alter vgc dc = $level
@@ -64,6 +65,11 @@ foreach level $levels
     echo "hd3 point not measured: vgc $level, no operating point"
     continue
   end
+  let tend = time[length(time) - 1]
+  if tend < 1.39e-6
+    echo "hd3 point not measured: vgc $level, the transient stopped at $&tend s"
+    continue
+  end
 
   * four whole periods after 0.6 us of settling
   linearize outp outn
@@ -81,6 +87,9 @@ foreach level $levels
   let out_mvpp = 2e3 * h1
   let hd3_dbc = 20 * log10(h3 / h1)
   echo "hd3 point: vgc $level gain_db $gain_level out_mvpp $&out_mvpp hd3_dbc $&hd3_dbc"
+  let const.points = const.points + 1
 end
+echo "points = $&const.points"
+
 .endc
 .end

@@ -71,7 +71,7 @@ def plot_gain_vgc(run, labels, source):
     levels = np.arange(1, 10) / 10
     for corner in CORNERS:
         line = log_lines(run / "steps" / corner / "run.log", r"gain at vgc 0.1 to 0.9 V in 0.1 V steps:(.*)")[-1]
-        gains = [float(value) for value in line.group(1).split()]
+        gains = [float(value) for value in line.group(1).strip(' "').split()]
         if len(gains) != len(levels):
             raise ValueError(f"{len(gains)} gains instead of {len(levels)} at the {corner} corner")
         axes.plot(levels, gains, marker="o", markersize=3, label=labels[corner])

@@ -68,20 +68,23 @@ Every figure comes from a transistor-level simulation with the kit's models and 
 
 ## Getting started
 
-The kit (`PDK_ROOT`, default `/opt/pdk`), ngspice, Yosys and `signoff` must be installed. Two commands do all the set-up on a fresh machine:
+The kit (`PDK_ROOT`, default `/opt/pdk`), ngspice, Yosys with read_slang, Icarus Verilog 13 or later, OpenROAD with its flow scripts (`FLOW_HOME`, default `/opt/orfs/flow`), KLayout and `signoff` must be installed, with Python 3.11, numpy and pytest. matplotlib is needed for the plots only.
 
 ```
-make wake    # whole-circuit wake at the typical corner, printing its figures
-make test    # the netlist writer's tests
+make wake           # whole-circuit wake at the typical corner, printing its figures
+make test           # the netlist writer's and the model's tests
+make logic          # the calibration logic's testbench and reset test in Icarus
+make flow           # the calibration logic through the stock OpenROAD flow (about 50 s)
+make records        # the model's long records, written to doc/model_records.rst
 ```
 
-`make layout` writes build/layout/vga_core.gds, which both configurations read. `make bench BENCH=ac CORNER=slow` runs one bench at one corner. `make plots` remakes the datasheet's two plots at the typical corner; its vgc sweep over the three corners stops at the fast corner, where one of its operating points does not converge, so that plot is not committed. The plot decks still carry the earlier wake bench.
+`make layout` writes build/layout/vga_core.gds, which both configurations read. `make bench BENCH=ac CORNER=slow` runs one bench at one corner. `make plots SOURCE="..."` draws the datasheet's curves from the run folders of a sign-off run (build/signoff/menvar/spec, or RUN=...) and from its own HD3 sweeps (doc/plots/plots.toml), and names SOURCE under each plot. `python3 doc/characteristics.py` writes the datasheet's table of electrical characteristics from the values.csv of the sign-off runs.
 
 ## Sign-off
 
-`signoff` is the project's sign-off tool and must be installed; `signoff run signoff/menvar.toml` runs every check at the typical, slow and fast corners with the mismatch samples. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
+`signoff` is the project's sign-off tool and must be installed; `signoff run signoff/menvar.toml` runs every check at the typical, slow and fast corners with the mismatch samples, and `signoff run signoff/vga_core.toml` judges the drawn core. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, which CI prints.
 
-CI (`.ci/run`) builds the logic netlist and the core's layout from source, runs the tests and then `signoff run` on each configuration in `signoff/`. It fails on SIGNOFF FAIL or ERROR.
+CI (`.ci/run`) builds the logic netlist and the core's layout from source, runs `make test`, and then `signoff run` on each configuration in `signoff/`. It fails on SIGNOFF FAIL or ERROR.
 
 ## Repository
 
@@ -89,10 +92,10 @@ CI (`.ci/run`) builds the logic netlist and the core's layout from source, runs 
 |---|---|
 | cells | one SPICE subcircuit a block, and menvar.spice, which wires them with the logic |
 | rtl | calibration.sv, its Yosys script and the SPICE netlist writer |
-| benches | ngspice decks, one a bench of the sign-off configuration |
+| benches | ngspice decks, one a bench of the sign-off configuration, the model bench, and the logic's testbench and reset test (benches/logic) |
+| model | menvar.py, the model of gain, noise, distortion and offset, and records.py, its long records |
 | layout | vga_core.py, the KLayout script that draws the core from the kit's PCells |
+| flow | the OpenROAD flow's configuration, timing constraints and script for the calibration logic |
 | signoff | menvar.toml, vga_core.toml, the locked limits and the pending list |
 | tests | pytest tests, their cases and the planted faults |
-| doc | datasheet, design review table, design notes, crossings and plots |
-
-Python 3.11 with pytest runs the tests, and matplotlib makes the plots.
+| doc | datasheet, design review table, design notes, crossings, model records and plots |
