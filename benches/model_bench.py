@@ -1,0 +1,533 @@
+"""Model bench: block simulations at the corner, the model, and the transistors' gain."""
+
+import json
+import math
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from model import menvar  # noqa: E402
+
+VGC_POINTS = [0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9]
+STEER_SOLVED = 0.14
+STEER_HIGH = 0.30
+STEER_LOW = -0.35
+STEER_PART = -0.12
+STEER_STEP = 0.005
+TEST_CURRENT = 2e-6
+SENSE_RESISTANCE = 10.0
+DRIVE_RESISTANCE = 7e3
+
+# nominal device figures of the kit's npn13G2 model card, one Nx = 1 instance
+INSTANCE_BASE_RESISTANCE = (6.93 + 22.0) * 4 ** 0.95
+INSTANCE_EMITTER_RESISTANCE = 7.13 * 4
+PAIR_INSTANCES = 8
+QUAD_INSTANCES = 4
+
+LEVELS = """
+vlo lo 0 0
+vhi hi 0 {vddd}
+rpd lo pd 1k
+rcal lo cal 1k
+rclk hi clk 1k
+rt6 hi trim6 1k
+rt5 lo trim5 1k
+rt4 lo trim4 1k
+rt3 lo trim3 1k
+rt2 lo trim2 1k
+rt1 lo trim1 1k
+rt0 lo trim0 1k
+xlspd pd pdh pdhb vcc vddd 0 level_shifter
+xlscal cal calh calhb vcc vddd 0 level_shifter
+"""
+
+SUPPLIES = """
+vcc vcc 0 {vdd}
+vddd vddd 0 {vddd}
+"""
+
+INPUT = """
+vcm cm 0 {vdd-1.3}
+vsp sp cm dc 0 ac 0.5
+vsn sn cm dc 0 ac -0.5
+rsp sp inp 100
+rsn sn inn 100
+"""
+
+
+class BenchError(Exception):
+    pass
+
+
+def header(title):
+    return "\n".join([
+        title,
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        "",
+    ])
+
+
+def control_deck():
+    """Converter with its bias, once unloaded and once with a test current from ctlp."""
+    body = [header("menvar model, gain-control converter dc transfer"), SUPPLIES, LEVELS]
+    for copy, load in (("a", ""), ("b", f"itest ctlp_b 0 {TEST_CURRENT}")):
+        body.append(f"xbias_{copy} pdh pdhb tail_{copy} rep_{copy} ifix_{copy} iamp_{copy} "
+                    f"ictl_{copy} idac_{copy} icmp_{copy} iclref_{copy} iclamp_{copy} ctlen_{copy} "
+                    f"vcc 0 bias")
+        body.append(f"xgain_{copy} vgc calh calhb ctlp_{copy} ctln_{copy} ictl_{copy} ctlen_{copy} "
+                    f"vcc 0 gain_control")
+        body.append(load)
+    body.append("vgcs vgcs 0 0.9\nrgc vgcs vgc 1k")
+    body.append(""".control
+save vcc ctlp_a ctln_a ctlp_b ctln_b
+dc vgcs 0.9 0.1 -0.05
+wrdata control.dat vcc ctlp_a ctln_a ctlp_b ctln_b
+.endc
+.end
+""")
+    return "\n".join(body)
+
+
+def analog_lines(ctlp, ctln):
+    """The analog blocks as menvar_analog wires them, with sense sources on tail, rep and nap."""
+    return f"""
+xcore inp inn outp outn {ctlp} {ctln} napc nanc repc tailc vcc 0 vga_core
+vsnap nap napc 0
+vsnan nan nanc 0
+vsrep rep repc 0
+vstail tailc tail 0
+xsub nap nan gate ifix pd pdhb vcc 0 subtractor
+xloop nap nan rep gate iamp pdh vcc 0 loop_amp
+xgain vgc calh calhb ctlp ctln ictl ctlen vcc 0 gain_control
+xclamp nap nan rep iclref iclamp ctlen vcc 0 overload_clamp
+xbias pdh pdhb tail rep ifix iamp ictl idac icmp iclref iclamp ctlen vcc 0 bias
+xdac t6 t5 t4 t3 t2 t1 t0 tb6 tb5 tb4 tb3 tb2 tb1 tb0 calh nap nan idac vcc 0 trim_dac
+xcmp outp outn clk pd cmp icmp vcc vddd 0 comparator
+xls6 trim6 t6 tb6 vcc vddd 0 level_shifter
+xls5 trim5 t5 tb5 vcc vddd 0 level_shifter
+xls4 trim4 t4 tb4 vcc vddd 0 level_shifter
+xls3 trim3 t3 tb3 vcc vddd 0 level_shifter
+xls2 trim2 t2 tb2 vcc vddd 0 level_shifter
+xls1 trim1 t1 tb1 vcc vddd 0 level_shifter
+xls0 trim0 t0 tb0 vcc vddd 0 level_shifter
+cloadp outp 0 1p
+cloadn outn 0 1p
+vgcs vgcs 0 0.9
+rgc vgcs vgc 1k
+"""
+
+
+def core_dc_deck(common_mode):
+    """Pair and quad with their sources and loop, the quad bases from sources, swept.
+
+    The bases move apart about the converter's common mode, as they do in the circuit,
+    so that nap and the subtractor's headroom stay where they are. They are driven
+    through resistors of the converter's load value, because gmin stepping fails with
+    the quad bases on bare sources. Both sweeps start near the whole circuit's
+    operating point at vgc = 0.9 V and continue from point to point.
+    """
+    vectors = "vcc qp qn outp outn nap gate rep i(vqp) i(eqn) i(vstail) i(vsrep) i(vsnap) i(vsnan)"
+    start = common_mode + STEER_SOLVED / 2
+    return "\n".join([
+        header("menvar model, quad steering at dc"), SUPPLIES, LEVELS, INPUT,
+        analog_lines("qp", "qn"),
+        f"vqp qps 0 {start}",
+        f"rqp qps qp {DRIVE_RESISTANCE}",
+        f"vsum sum 0 {2 * common_mode}",
+        "eqn qns sum qps 0 -1",
+        f"rqn qns qn {DRIVE_RESISTANCE}",
+        f""".control
+save {vectors}
+dc vqp {start} {common_mode + (STEER_HIGH + STEER_STEP / 2) / 2} {STEER_STEP / 2}
+wrdata core_high.dat {vectors}
+dc vqp {start} {common_mode + (STEER_LOW - STEER_STEP / 2) / 2} {-STEER_STEP / 2}
+wrdata core_low.dat {vectors}
+.endc
+.end
+"""])
+
+
+def core_ac_deck(common_mode, drive):
+    """Gain of the core at one quad base difference, in a circuit of its own."""
+    return "\n".join([
+        header("menvar model, core gain at one steering"), SUPPLIES, LEVELS, INPUT,
+        analog_lines("qp", "qn"),
+        f"vqp qps 0 {common_mode + drive / 2}",
+        f"rqp qps qp {DRIVE_RESISTANCE}",
+        f"vqn qns 0 {common_mode - drive / 2}",
+        f"rqn qns qn {DRIVE_RESISTANCE}",
+        """.options keepopinfo
+.control
+save vcc outp outn qp qn
+ac lin 1 5e6 5e6
+let out = v(outp) - v(outn)
+let real_part = real(out)
+let imaginary_part = imag(out)
+let difference = op1.v(qp) - op1.v(qn)
+echo "core_gain $&real_part $&imaginary_part $&difference"
+.endc
+.end
+"""])
+
+
+def subtractor_deck(nap, gate):
+    """Current noise and output resistance of each subtractor side, into a low resistance
+    at the nap level."""
+    return "\n".join([
+        header("menvar model, subtractor current noise"), SUPPLIES, LEVELS,
+        "xbias pdh pdhb tail rep ifix iamp ictl idac icmp iclref iclamp ctlen vcc 0 bias",
+        "xsub nap nan gate ifix pd pdhb vcc 0 subtractor",
+        f"vgate gate 0 {gate}",
+        f"vnapsrc napref 0 {nap} ac 1",
+        f"vnansrc nanref 0 {nap}",
+        f"rnap napref nap {SENSE_RESISTANCE} noisy=0",
+        f"rnan nanref nan {SENSE_RESISTANCE} noisy=0",
+        """.control
+noise v(nap, nan) vnapsrc lin 2 5e6 5.01e6
+setplot noise1
+let density = onoise_spectrum[0]
+let transfer = onoise_spectrum[0] / inoise_spectrum[0]
+echo "subtractor_density $&density $&transfer"
+.endc
+.end
+"""])
+
+
+def reference_deck():
+    """The transistors' gain at each vgc point, each from a freshly loaded circuit.
+
+    A reference dc sweep from vgc = 0.9 V, where gmin stepping converges, gives the
+    operating points, and each point's ac analysis must find its own within 1 mV
+    of the sweep, as in the steps bench.
+    """
+    steps = " ".join(str(round(value * 10)) for value in VGC_POINTS)
+    return "\n".join([
+        header("menvar model, transistor gain against vgc"), SUPPLIES, LEVELS, INPUT,
+        analog_lines("ctlp", "ctln"),
+        f""".options keepopinfo
+.control
+set nets = ( outp outn nap nan ctlp ctln )
+save $nets
+dc vgcs 0.9 0.1 -0.05
+set sweep = $curplot
+foreach step {steps}
+  reset
+  let value = $step / 10
+  set level = "$&value"
+  alter vgcs dc = $level
+  set previous = $curplot
+  ac lin 1 5e6 5e6
+  set solved = op$step
+  strcmp same $curplot $previous
+  if $same = 0
+    echo "reference $level failed no operating point"
+  else
+    let g = mag(v(outp) - v(outn))
+    let point = 2 * (9 - $step)
+    let worst = 0
+    foreach net $nets
+      let apart = abs({{$solved}}.v($net) - {{$sweep}}.v($net)[point])
+      if apart > worst
+        let worst = apart
+      end
+    end
+    let difference = {{$solved}}.v(ctlp) - {{$solved}}.v(ctln)
+    echo "reference $level $&g $&worst $&difference"
+  end
+end
+.endc
+.end
+"""])
+
+
+def run(name, deck, folder):
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=output,
+                                stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited with {result.returncode}")
+    for line in text.splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or "simulation interrupted" in lowered \
+                or "no convergence" in lowered or "timestep too small" in lowered:
+            raise BenchError(f"{name}: {line.strip()}")
+    return text
+
+
+def read_table(path, columns):
+    """Rows of a wrdata file, whose columns come in (scale, value) pairs."""
+    if not path.exists():
+        raise BenchError(f"{path.name} was not written")
+    rows = []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2 * columns:
+            raise BenchError(f"{path.name}: {len(fields)} fields in a row, {2 * columns} expected")
+        rows.append([float(field) for field in fields[1::2]] + [float(fields[0])])
+    if not rows:
+        raise BenchError(f"{path.name} is empty")
+    return np.array(rows)
+
+
+def tagged(text, tag, count):
+    """Numbers of the lines of a log that begin with the tag."""
+    found = []
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0] == tag:
+            if len(fields) != count + 1:
+                raise BenchError(f"unparsed line: {line.strip()}")
+            try:
+                found.append([float(field) for field in fields[1:]])
+            except ValueError as error:
+                raise BenchError(f"unparsed line: {line.strip()}") from error
+    if not found:
+        raise BenchError(f"no '{tag}' line in the log")
+    return found
+
+
+def check_supply(table, column, vdd, name):
+    if np.max(np.abs(table[:, column] - vdd)) > 1e-6:
+        raise BenchError(f"{name}: vcc is not at {vdd} V in every point of the sweep")
+
+
+def fit_steering(difference, share, current, temperature):
+    """Ideality, emitter resistance and offset of the quad's steering law, by least squares.
+
+    Points steered further than 99% are left out, because there the share's small
+    error from the load resistance's estimate dominates ln(f / (1 - f)).
+    """
+    usable = (share > 1e-4) & (share < 0.99)
+    if np.count_nonzero(usable) < 10:
+        raise BenchError("too few points of the steering law to fit")
+    difference = difference[usable]
+    share = share[usable]
+    current = current[usable]
+
+    # dV = n VT ln(f / (1 - f)) + re I (2 f - 1) + offset is linear in n, re and the offset
+    columns = np.column_stack([
+        menvar.thermal_voltage(temperature) * np.log(share / (1 - share)),
+        current * (2 * share - 1),
+        np.ones_like(share),
+    ])
+    solution, *_ = np.linalg.lstsq(columns, difference, rcond=None)
+    ideality, resistance, offset = solution
+    residual = difference - columns @ solution
+    return float(ideality), float(resistance), float(offset), float(np.max(np.abs(residual)))
+
+
+def fit_core(design, measured):
+    """Pair gain, feedthrough and the quad's electrothermal resistance from the core's ac gains.
+
+    The fully steered gain sets RE (with RL, IP and reint), the gain with the quad
+    off is the feedthrough, and the partly steered gain sets the emitter resistance
+    that acts at 5 MHz, where the devices' temperature no longer follows the signal.
+    """
+    (full, full_difference), (part, part_difference), (off, off_difference) = measured
+    temperature = design["temperature"]
+    slope = design["ideality"] * menvar.thermal_voltage(temperature)
+    re1 = slope / (design["pair_current"] / 2)
+
+    dc_law = menvar.dc_resistance(design)
+    for _ in range(20):
+        fraction = float(menvar.steering_small_signal(
+            full_difference, design["quad_current"], design["quad_emitter_resistance"],
+            design["ideality"], temperature, design["quad_offset"],
+            design["quad_electrothermal_resistance"]))
+        steered_full = abs(full - design["feedthrough"] * np.exp(1j * design["feedthrough_phase"]))
+        design["emitter_resistance"] = design["load_resistance"] * fraction / steered_full - re1 \
+            - design["intrinsic_resistance"]
+
+        residue = off - steered_at(design, off_difference) * np.exp(1j * design["steered_phase"])
+        design["feedthrough"] = float(abs(residue))
+        design["feedthrough_phase"] = float(np.angle(residue))
+
+        # the partly steered gain rises with the emitter resistance that acts at 5 MHz
+        low, high = -20.0, 60.0
+        for _ in range(50):
+            middle = (low + high) / 2
+            trial = dict(design, quad_emitter_resistance=dc_law + middle,
+                         quad_electrothermal_resistance=middle)
+            steered = steered_at(trial, part_difference) * np.exp(1j * design["steered_phase"])
+            if abs(steered + residue) < abs(part):
+                low = middle
+            else:
+                high = middle
+        design["quad_electrothermal_resistance"] = (low + high) / 2
+        design["quad_emitter_resistance"] = dc_law + design["quad_electrothermal_resistance"]
+
+
+def steered_at(design, difference):
+    """The model's steered gain at a given quad base difference."""
+    share = menvar.steering_fraction(difference, design["quad_current"], menvar.dc_resistance(design),
+                                     design["ideality"], design["temperature"], design["quad_offset"])
+    fraction = menvar.steering_small_signal(
+        difference, design["quad_current"], design["quad_emitter_resistance"], design["ideality"],
+        design["temperature"], design["quad_offset"], design["quad_electrothermal_resistance"])
+    entering = menvar.signal_share(design["shunt_resistance"], menvar.quad_input_resistance(
+        share, design["quad_current"], design["quad_emitter_resistance"], design["ideality"],
+        design["temperature"]))
+    pair = menvar.pair_gain(design["load_resistance"], design["emitter_resistance"],
+                            design["pair_current"], design["temperature"],
+                            design["intrinsic_resistance"], design["ideality"])
+    return float(pair * entering * fraction)
+
+
+def main():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # converter
+    run("control", control_deck(), folder)
+    control = read_table(folder / "control.dat", 5)
+    check_supply(control, 0, vdd, "control")
+    converter_vgc = control[:, 5]
+    unloaded = control[:, 1] - control[:, 2]
+    control_resistance = float(np.mean((control[:, 1] - control[:, 3]) / TEST_CURRENT))
+    common_mode = float(np.mean((control[:, 1] + control[:, 2]) / 2))
+
+    # quad steering and base currents
+    run("core_dc", core_dc_deck(common_mode), folder)
+    core = np.vstack([read_table(folder / "core_high.dat", 14),
+                      read_table(folder / "core_low.dat", 14)])
+    check_supply(core, 0, vdd, "core_dc")
+    difference = core[:, 1] - core[:, 2]
+    drop = vdd - core[:, 3]
+    full = int(np.argmax(difference))
+    empty = int(np.argmin(difference))
+    pair_current = float(np.median(np.abs(core[:, 10])))
+    replica_current = float(np.median(np.abs(core[:, 11])))
+    base_total = -(core[:, 8] + core[:, 9])
+
+    # quad half current at each point, the pair side less the sources' share
+    half = np.abs(core[:, 10]) / 2 - np.abs(core[:, 12])
+    quad_current = float(np.median(half))
+    beta = float(np.median((2 * half + replica_current) / base_total))
+
+    # the comparator's input current is left on the loads with the quad steered off
+    load_resistance = float((drop[full] - drop[empty]) / half[full])
+    share = (drop - drop[empty]) / (load_resistance * half)
+    ideality, quad_emitter_resistance, quad_offset, fit_error = fit_steering(
+        difference, share, half, temperature)
+    solved = int(np.argmin(np.abs(difference - STEER_SOLVED)))
+    nap_level = float(core[solved, 5])
+    gate_level = float(core[solved, 6])
+
+    # core gain fully steered, partly steered and fully off, each in a fresh circuit
+    measured = []
+    for name, drive in (("core_full", STEER_SOLVED), ("core_part", STEER_PART), ("core_off", STEER_LOW)):
+        text = run(name, core_ac_deck(common_mode, drive), folder)
+        real_part, imaginary_part, node_difference = tagged(text, "core_gain", 3)[0]
+        measured.append((complex(real_part, imaginary_part), node_difference))
+    design = {
+        "temperature": temperature,
+        "ideality": ideality,
+        "converter_vgc": converter_vgc.tolist(),
+        "converter_difference": unloaded.tolist(),
+        "control_resistance": control_resistance,
+        "beta": beta,
+        "pair_current": pair_current,
+        "quad_current": quad_current,
+        "replica_current": replica_current,
+        "load_resistance": load_resistance,
+        "intrinsic_resistance": INSTANCE_EMITTER_RESISTANCE / PAIR_INSTANCES,
+        "quad_emitter_resistance": quad_emitter_resistance,
+        "quad_electrothermal_resistance": 0.0,
+        "quad_offset": quad_offset,
+        "shunt_resistance": 1e12,
+        "pair_base_resistance": INSTANCE_BASE_RESISTANCE / PAIR_INSTANCES,
+        "quad_base_resistance": INSTANCE_BASE_RESISTANCE / QUAD_INSTANCES,
+        "feedthrough": 0.0,
+        "feedthrough_phase": 0.0,
+        "steered_phase": float(np.angle(measured[0][0])),
+    }
+    fit_core(design, measured)
+    core_gain = abs(measured[0][0])
+
+    # subtractor noise and output resistance
+    text = run("subtractor", subtractor_deck(nap_level, gate_level), folder)
+    density, transfer = tagged(text, "subtractor_density", 2)[0]
+    if not 0 < transfer < 1:
+        raise BenchError(f"subtractor transfer {transfer} out of range")
+    subtractor_noise = density / SENSE_RESISTANCE / math.sqrt(2)
+    design["subtractor_noise"] = subtractor_noise
+    design["shunt_resistance"] = SENSE_RESISTANCE * transfer / (1 - transfer)
+
+    (folder / "design.json").write_text(json.dumps(design, indent=1))
+
+    print(f"corner {corner}, {vdd} V, {temperature} C")
+    print(f"converter: ctlp - ctln from {unloaded.min() * 1e3:.1f} to {unloaded.max() * 1e3:.1f} mV, "
+          f"load {control_resistance:.0f} ohm, common mode {common_mode:.4f} V")
+    print(f"pair {pair_current * 1e3:.4f} mA, quad half {quad_current * 1e3:.4f} mA, "
+          f"replica {replica_current * 1e6:.1f} uA, beta {beta:.0f}")
+    print(f"steering law at dc: ideality {ideality:.4f}, resistance {quad_emitter_resistance:.2f} ohm, "
+          f"offset {quad_offset * 1e3:.3f} mV, largest residual {fit_error * 1e3:.3f} mV")
+    print(f"quad emitter resistance at 5 MHz {design['quad_emitter_resistance']:.2f} ohm "
+          f"(electrothermal {design['quad_electrothermal_resistance']:.2f} ohm)")
+    print(f"core gain fully steered {20 * math.log10(core_gain):.3f} dB, RL {load_resistance:.1f} ohm, "
+          f"RE {design['emitter_resistance']:.2f} ohm, feedthrough "
+          f"{20 * math.log10(max(design['feedthrough'], 1e-30)):.1f} dB")
+    print(f"subtractor current noise {subtractor_noise * 1e12:.2f} pA/rtHz a side, "
+          f"output resistance {design['shunt_resistance'] / 1e3:.1f} kohm")
+
+    # transistors
+    text = run("reference", reference_deck(), folder)
+    failed = [line for line in text.splitlines() if line.startswith("reference") and "failed" in line]
+    if failed:
+        raise BenchError(failed[0])
+    reference = tagged(text, "reference", 4)
+    if len(reference) != len(VGC_POINTS):
+        raise BenchError(f"{len(reference)} of {len(VGC_POINTS)} transistor gains")
+    print("vgc V    transistor dB   model dB   error dB   ctlp - ctln mV (transistor, model)")
+    worst = 0.0
+    for (level, transistor, apart, transistor_difference), expected in zip(reference, VGC_POINTS):
+        if abs(level - expected) > 1e-9:
+            raise BenchError(f"reference point {level} out of order")
+        if apart > 1e-3:
+            raise BenchError(f"vgc {level} V: operating point {apart * 1e3:.2f} mV from the sweep")
+        model_db = float(menvar.gain_db(level, design))
+        transistor_db = 20 * math.log10(transistor)
+        model_difference = float(menvar.base_difference(level, design))
+        error = model_db - transistor_db
+        worst = max(worst, abs(error))
+        print(f"{level:5.2f}  {transistor_db:12.3f}  {model_db:10.3f}  {error:9.3f}   "
+              f"{transistor_difference * 1e3:8.2f} {model_difference * 1e3:8.2f}")
+
+    noise_high = menvar.input_noise(0.9, design)
+    hd3 = menvar.hd3_at_output(0.1, 0.9, design)
+    dynamic_range = menvar.dynamic_range_db(design)
+    print("model input noise at vgc 0.9 V, by part (nV/rtHz):")
+    for part, value in menvar.noise_parts(0.9, design).items():
+        print(f"  {part}: {math.sqrt(value) * 1e9:.3f}")
+
+    # figures of the model alone; the noise, hd3 and ac benches give the transistors' own
+    gain_high = float(menvar.gain_db(0.9, design))
+    gain_low = float(menvar.gain_db(0.1, design))
+    print(f"model_gain_max_db = {gain_high:.3f}")
+    print(f"model_gain_range_db = {gain_high - gain_low:.3f}")
+    print(f"model_noise_nv = {noise_high * 1e9:.4f}")
+    print(f"model_hd3_dbc = {hd3:.2f}")
+    print(f"gain_error_db = {worst:.4f}")
+    print(f"dr_db = {dynamic_range:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, KeyError, ValueError, RuntimeError) as error:
+        print(f"model bench failed: {error}")
+        sys.exit(1)
