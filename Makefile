@@ -1,6 +1,6 @@
 CONFIG := signoff/menvar.toml
 
-.PHONY: all netlist layout wake test signoff bench plots clean
+.PHONY: all netlist layout wake test signoff bench plots records clean
 
 all: netlist
 
@@ -30,3 +30,14 @@ clean:
 
 plots: netlist
 	python3 doc/plots/make_plots.py
+
+# the model bench at each corner fits the model, and the records are taken from its fits
+RECORDS := build/records
+records: netlist
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out $(RECORDS)/tt
+	signoff sim $(CONFIG) model --corner slow --samples 0 --out $(RECORDS)/slow
+	signoff sim $(CONFIG) model --corner fast --samples 0 --out $(RECORDS)/fast
+	python3 model/records.py doc/model_records.rst \
+		tt=$(RECORDS)/tt/spec/model/tt/design.json \
+		slow=$(RECORDS)/slow/spec/model/slow/design.json \
+		fast=$(RECORDS)/fast/spec/model/fast/design.json

@@ -14,12 +14,15 @@ from model import menvar  # noqa: E402
 
 VGC_POINTS = [0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9]
 STEER_SOLVED = 0.14
+STEER_STARTS = [0.0, 0.14]
 STEER_HIGH = 0.30
 STEER_LOW = -0.35
 STEER_PART = -0.12
 STEER_STEP = 0.005
 TEST_CURRENT = 2e-6
 SENSE_RESISTANCE = 10.0
+SHARE_PRECISION = 2e-3
+COMPARATOR_ACCURACY = 0.01
 DRIVE_RESISTANCE = 7e3
 
 # nominal device figures of the kit's npn13G2 model card, one Nx = 1 instance
@@ -28,6 +31,8 @@ INSTANCE_EMITTER_RESISTANCE = 7.13 * 4
 PAIR_INSTANCES = 8
 QUAD_INSTANCES = 4
 
+# logic levels as the calibration leaves them, mid code, with the clock held high so
+# that the comparator's latch rests in reset
 LEVELS = """
 vlo lo 0 0
 vhi hi 0 {vddd}
@@ -94,7 +99,8 @@ wrdata control.dat vcc ctlp_a ctln_a ctlp_b ctln_b
 
 
 def analog_lines(ctlp, ctln):
-    """The analog blocks as menvar_analog wires them, with sense sources on tail, rep and nap."""
+    """The analog blocks as menvar_analog wires them, with sense sources on tail, rep, nap
+    and the comparator's inputs."""
     return f"""
 xcore inp inn outp outn {ctlp} {ctln} napc nanc repc tailc vcc 0 vga_core
 vsnap nap napc 0
@@ -107,7 +113,9 @@ xgain vgc calh calhb ctlp ctln ictl ctlen vcc 0 gain_control
 xclamp nap nan rep iclref iclamp ctlen vcc 0 overload_clamp
 xbias pdh pdhb tail rep ifix iamp ictl idac icmp iclref iclamp ctlen vcc 0 bias
 xdac t6 t5 t4 t3 t2 t1 t0 tb6 tb5 tb4 tb3 tb2 tb1 tb0 calh nap nan idac vcc 0 trim_dac
-xcmp outp outn clk pd cmp icmp vcc vddd 0 comparator
+vscp outp cmpp 0
+vscn outn cmpn 0
+xcmp cmpp cmpn clk pd cmp icmp vcc vddd 0 comparator
 xls6 trim6 t6 tb6 vcc vddd 0 level_shifter
 xls5 trim5 t5 tb5 vcc vddd 0 level_shifter
 xls4 trim4 t4 tb4 vcc vddd 0 level_shifter
@@ -122,54 +130,69 @@ rgc vgcs vgc 1k
 """
 
 
-def core_dc_deck(common_mode):
-    """Pair and quad with their sources and loop, the quad bases from sources, swept.
+def core_circuit(common_mode, drive):
+    """Pair and quad with their sources and loop, the quad bases set apart by drive.
 
     The bases move apart about the converter's common mode, as they do in the circuit,
     so that nap and the subtractor's headroom stay where they are. They are driven
     through resistors of the converter's load value, because gmin stepping fails with
-    the quad bases on bare sources. Both sweeps start near the whole circuit's
-    operating point at vgc = 0.9 V and continue from point to point.
+    the quad bases on bare sources.
     """
-    vectors = "vcc qp qn outp outn nap gate rep i(vqp) i(eqn) i(vstail) i(vsrep) i(vsnap) i(vsnan)"
-    start = common_mode + STEER_SOLVED / 2
     return "\n".join([
-        header("menvar model, quad steering at dc"), SUPPLIES, LEVELS, INPUT,
-        analog_lines("qp", "qn"),
-        f"vqp qps 0 {start}",
+        SUPPLIES, LEVELS, INPUT, analog_lines("qp", "qn"),
+        f"vqp qps 0 {common_mode + drive / 2}",
         f"rqp qps qp {DRIVE_RESISTANCE}",
         f"vsum sum 0 {2 * common_mode}",
         "eqn qns sum qps 0 -1",
         f"rqn qns qn {DRIVE_RESISTANCE}",
+    ])
+
+
+def core_dc_deck(common_mode, side, start_drive, stop):
+    """The core swept in steering from a starting difference outwards, continuing from
+    point to point. Each side is a circuit of its own, because a second dc analysis in
+    the same circuit fails its operating point at the slow corner."""
+    vectors = ("vcc qp qn outp outn nap gate rep i(vqp) i(eqn) i(vstail) i(vsrep) i(vsnap) i(vsnan) "
+               "i(vscp)")
+    start = common_mode + start_drive / 2
+    step = STEER_STEP / 2 if stop > start_drive else -STEER_STEP / 2
+    return "\n".join([
+        header("menvar model, quad steering at dc"), core_circuit(common_mode, start_drive),
         f""".control
-save {vectors}
-dc vqp {start} {common_mode + (STEER_HIGH + STEER_STEP / 2) / 2} {STEER_STEP / 2}
-wrdata core_high.dat {vectors}
-dc vqp {start} {common_mode + (STEER_LOW - STEER_STEP / 2) / 2} {-STEER_STEP / 2}
-wrdata core_low.dat {vectors}
+set filetype=ascii
+dc vqp {start} {common_mode + (stop + step) / 2} {step}
+wrdata core_{side}.dat {vectors}
+write core_{side}.raw
 .endc
 .end
 """])
 
 
-def core_ac_deck(common_mode, drive):
-    """Gain of the core at one quad base difference, in a circuit of its own."""
+def point_deck(title, circuit, nodes, sense):
+    """One ac analysis at 5 MHz in a freshly loaded circuit, its operating point started
+    from a continued sweep's solution by nodesets.
+
+    An operating point that only the transient fallback finds gives a wrong ac result
+    (design notes), so the nodesets let Newton converge directly, and a run that still
+    falls back is refused.
+    """
+    nodesets = [f".nodeset {name}={value!r}" for name, value in nodes.items()]
+    first, second = sense
     return "\n".join([
-        header("menvar model, core gain at one steering"), SUPPLIES, LEVELS, INPUT,
-        analog_lines("qp", "qn"),
-        f"vqp qps 0 {common_mode + drive / 2}",
-        f"rqp qps qp {DRIVE_RESISTANCE}",
-        f"vqn qns 0 {common_mode - drive / 2}",
-        f"rqn qns qn {DRIVE_RESISTANCE}",
-        """.options keepopinfo
+        header(title), circuit, *nodesets,
+        f""".options keepopinfo
 .control
-save vcc outp outn qp qn
+save outp outn nap nan {first} {second}
 ac lin 1 5e6 5e6
 let out = v(outp) - v(outn)
 let real_part = real(out)
 let imaginary_part = imag(out)
-let difference = op1.v(qp) - op1.v(qn)
-echo "core_gain $&real_part $&imaginary_part $&difference"
+let difference = op1.v({first}) - op1.v({second})
+let outp_level = op1.v(outp)
+let outn_level = op1.v(outn)
+let nap_level = op1.v(nap)
+let nan_level = op1.v(nan)
+echo "point $&real_part $&imaginary_part $&difference $&outp_level $&outn_level $&nap_level $&nan_level"
 .endc
 .end
 """])
@@ -198,51 +221,66 @@ echo "subtractor_density $&density $&transfer"
 """])
 
 
-def reference_deck():
-    """The transistors' gain at each vgc point, each from a freshly loaded circuit.
+def reference_circuit(level):
+    return "\n".join([SUPPLIES, LEVELS, INPUT, analog_lines("ctlp", "ctln")]).replace(
+        "vgcs vgcs 0 0.9", f"vgcs vgcs 0 {level}")
 
-    A reference dc sweep from vgc = 0.9 V, where gmin stepping converges, gives the
-    operating points, and each point's ac analysis must find its own within 1 mV
-    of the sweep, as in the steps bench.
-    """
-    steps = " ".join(str(round(value * 10)) for value in VGC_POINTS)
+
+def reference_deck():
+    """The whole analog circuit swept in vgc from 0.9 V, where gmin stepping converges,
+    continuing from point to point, as in the steps bench."""
     return "\n".join([
-        header("menvar model, transistor gain against vgc"), SUPPLIES, LEVELS, INPUT,
-        analog_lines("ctlp", "ctln"),
-        f""".options keepopinfo
-.control
-set nets = ( outp outn nap nan ctlp ctln )
-save $nets
+        header("menvar model, transistor operating points against vgc"), reference_circuit(0.9),
+        """.control
+set filetype=ascii
 dc vgcs 0.9 0.1 -0.05
-set sweep = $curplot
-foreach step {steps}
-  reset
-  let value = $step / 10
-  set level = "$&value"
-  alter vgcs dc = $level
-  set previous = $curplot
-  ac lin 1 5e6 5e6
-  set solved = op$step
-  strcmp same $curplot $previous
-  if $same = 0
-    echo "reference $level failed no operating point"
-  else
-    let g = mag(v(outp) - v(outn))
-    let point = 2 * (9 - $step)
-    let worst = 0
-    foreach net $nets
-      let apart = abs({{$solved}}.v($net) - {{$sweep}}.v($net)[point])
-      if apart > worst
-        let worst = apart
-      end
-    end
-    let difference = {{$solved}}.v(ctlp) - {{$solved}}.v(ctln)
-    echo "reference $level $&g $&worst $&difference"
-  end
-end
+write reference.raw
 .endc
 .end
 """])
+
+
+def read_raw(path):
+    """Names and points of an ascii raw file of real vectors."""
+    if not path.exists():
+        raise BenchError(f"{path.name} was not written")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = next(index for index, line in enumerate(lines) if line.startswith("Variables:"))
+        values = next(index for index, line in enumerate(lines) if line.startswith("Values:"))
+    except (StopIteration, ValueError) as error:
+        raise BenchError(f"{path.name} is not an ascii raw file") from error
+    names = [line.split()[1] for line in lines[start + 1:start + 1 + count]]
+    tokens = " ".join(lines[values + 1:]).split()
+    if not tokens or len(tokens) % (count + 1):
+        raise BenchError(f"{path.name}: {len(tokens)} numbers for {count} vectors")
+    try:
+        table = np.array([float(token) for token in tokens]).reshape(-1, count + 1)[:, 1:]
+    except ValueError as error:
+        raise BenchError(f"{path.name}: unparsed number") from error
+    return names, table
+
+
+def nodes_at(names, row):
+    """Node voltages of one sweep point, for nodesets; device-internal nodes are left out."""
+    return {name: float(value) for name, value in zip(names, row)
+            if name.startswith("v(") and "#" not in name and name != "v(v-sweep)"}
+
+
+def point(name, deck, folder):
+    return tagged(run(name, deck, folder), "point", 7)[0]
+
+
+def check_point(name, values, names, row):
+    """The point's own operating point must lie within 1 mV of the sweep's."""
+    sweep = dict(zip(names, row))
+    for node, value in zip(("outp", "outn", "nap", "nan"), values[3:]):
+        key = f"v({node})"
+        if key not in sweep:
+            raise BenchError(f"{name}: {node} is not in the sweep")
+        if abs(value - sweep[key]) > 1e-3:
+            raise BenchError(f"{name}: {node} is {abs(value - sweep[key]) * 1e3:.2f} mV from the sweep")
 
 
 def run(name, deck, folder):
@@ -260,6 +298,10 @@ def run(name, deck, folder):
         if lowered.startswith("error") or "simulation interrupted" in lowered \
                 or "no convergence" in lowered or "timestep too small" in lowered:
             raise BenchError(f"{name}: {line.strip()}")
+
+    # an analysis after the transient fallback is wrong (design notes)
+    if "transient op" in text.lower():
+        raise BenchError(f"{name}: the operating point needed the transient fallback")
     return text
 
 
@@ -302,29 +344,41 @@ def check_supply(table, column, vdd, name):
         raise BenchError(f"{name}: vcc is not at {vdd} V in every point of the sweep")
 
 
-def fit_steering(difference, share, current, temperature):
-    """Ideality, emitter resistance and offset of the quad's steering law, by least squares.
+def fit_steering(difference, share, current, temperature, uncertainty=None):
+    """Ideality, emitter resistance and offset of the quad's steering law, by weighted
+    least squares.
 
-    Points steered further than 99% are left out, because there the share's small
-    error from the load resistance's estimate dominates ln(f / (1 - f)).
+    Each point is weighted by its error in dV, from the share's own precision and an
+    absolute uncertainty (the comparator's input current, which the load also carries,
+    is known to about 1%, and it swamps the share at deep steering at the fast corner).
+    Points steered further than 99% are left out, because there the share's error
+    from the load resistance's estimate dominates ln(f / (1 - f)).
     """
-    usable = (share > 1e-4) & (share < 0.99)
+    if uncertainty is None:
+        uncertainty = np.zeros_like(share)
+    usable = (share > 1e-5) & (share < 0.99)
     if np.count_nonzero(usable) < 10:
         raise BenchError("too few points of the steering law to fit")
     difference = difference[usable]
     share = share[usable]
     current = current[usable]
+    uncertainty = uncertainty[usable]
 
     # dV = n VT ln(f / (1 - f)) + re I (2 f - 1) + offset is linear in n, re and the offset
+    slope = menvar.thermal_voltage(temperature)
     columns = np.column_stack([
-        menvar.thermal_voltage(temperature) * np.log(share / (1 - share)),
+        slope * np.log(share / (1 - share)),
         current * (2 * share - 1),
         np.ones_like(share),
     ])
-    solution, *_ = np.linalg.lstsq(columns, difference, rcond=None)
+    error = slope * np.sqrt((uncertainty / share) ** 2 + SHARE_PRECISION ** 2)
+    solution, *_ = np.linalg.lstsq(columns / error[:, None], difference / error, rcond=None)
     ideality, resistance, offset = solution
     residual = difference - columns @ solution
-    return float(ideality), float(resistance), float(offset), float(np.max(np.abs(residual)))
+    trusted = error < 2 * slope * SHARE_PRECISION
+    if not np.any(trusted):
+        raise BenchError("no point of the steering law is known to the share's precision")
+    return float(ideality), float(resistance), float(offset), float(np.max(np.abs(residual[trusted])))
 
 
 def fit_core(design, measured):
@@ -401,14 +455,27 @@ def main():
     common_mode = float(np.mean((control[:, 1] + control[:, 2]) / 2))
 
     # quad steering and base currents
-    run("core_dc", core_dc_deck(common_mode), folder)
-    core = np.vstack([read_table(folder / "core_high.dat", 14),
-                      read_table(folder / "core_low.dat", 14)])
+    # Equal bases give an operating point without the transient fallback at the slow
+    # corner, and the fast corner needs the bases apart. A start is kept only if
+    # both sides sweep from it without the fallback.
+    refused = []
+    for start_drive in STEER_STARTS:
+        try:
+            run("core_high", core_dc_deck(common_mode, "high", start_drive, STEER_HIGH), folder)
+            run("core_low", core_dc_deck(common_mode, "low", start_drive, STEER_LOW), folder)
+            break
+        except BenchError as error:
+            refused.append(str(error))
+    else:
+        raise BenchError("; ".join(refused))
+    for reason in refused:
+        print(f"start refused: {reason}")
+    core = np.vstack([read_table(folder / "core_high.dat", 15),
+                      read_table(folder / "core_low.dat", 15)])
     check_supply(core, 0, vdd, "core_dc")
     difference = core[:, 1] - core[:, 2]
     drop = vdd - core[:, 3]
     full = int(np.argmax(difference))
-    empty = int(np.argmin(difference))
     pair_current = float(np.median(np.abs(core[:, 10])))
     replica_current = float(np.median(np.abs(core[:, 11])))
     base_total = -(core[:, 8] + core[:, 9])
@@ -418,11 +485,21 @@ def main():
     quad_current = float(np.median(half))
     beta = float(np.median((2 * half + replica_current) / base_total))
 
-    # the comparator's input current is left on the loads with the quad steered off
-    load_resistance = float((drop[full] - drop[empty]) / half[full])
-    share = (drop - drop[empty]) / (load_resistance * half)
+    # The load also carries the comparator's input current, which grows to a few uA as
+    # the outputs near vcc at the fast corner. The load's resistance is taken at both
+    # ends of the sweep and interpolated in its drop, because rppd moves by about 1%
+    # over the 0.3 V of drop there.
+    comparator = core[:, 14]
+    empty = int(np.argmin(difference))
+    if comparator[empty] <= 0:
+        raise BenchError("no comparator input current with the quad steered off")
+    resistance_full = drop[full] / (half[full] + comparator[full])
+    resistance_empty = drop[empty] / comparator[empty]
+    load = resistance_empty + (resistance_full - resistance_empty) * drop / drop[full]
+    load_resistance = float(resistance_full)
+    share = (drop / load - comparator) / half
     ideality, quad_emitter_resistance, quad_offset, fit_error = fit_steering(
-        difference, share, half, temperature)
+        difference, share, half, temperature, COMPARATOR_ACCURACY * comparator / half)
     solved = int(np.argmin(np.abs(difference - STEER_SOLVED)))
     nap_level = float(core[solved, 5])
     gate_level = float(core[solved, 6])
@@ -430,9 +507,18 @@ def main():
     # core gain fully steered, partly steered and fully off, each in a fresh circuit
     measured = []
     for name, drive in (("core_full", STEER_SOLVED), ("core_part", STEER_PART), ("core_off", STEER_LOW)):
-        text = run(name, core_ac_deck(common_mode, drive), folder)
-        real_part, imaginary_part, node_difference = tagged(text, "core_gain", 3)[0]
-        measured.append((complex(real_part, imaginary_part), node_difference))
+        names, sweep = read_raw(folder / ("core_high.raw" if drive > 0 else "core_low.raw"))
+        if "v(v-sweep)" not in names:
+            raise BenchError(f"{name}: the sweep has no sweep variable")
+        drives = 2 * (sweep[:, names.index("v(v-sweep)")] - common_mode)
+        index = int(np.argmin(np.abs(drives - drive)))
+        if abs(drives[index] - drive) > 1e-6:
+            raise BenchError(f"{name}: no sweep point at {drive} V")
+        values = point(name, point_deck("menvar model, core gain at one steering",
+                                        core_circuit(common_mode, drives[index]),
+                                        nodes_at(names, sweep[index]), ("qp", "qn")), folder)
+        check_point(name, values, names, sweep[index])
+        measured.append((complex(values[0], values[1]), values[2]))
     design = {
         "temperature": temperature,
         "ideality": ideality,
@@ -473,7 +559,9 @@ def main():
     print(f"converter: ctlp - ctln from {unloaded.min() * 1e3:.1f} to {unloaded.max() * 1e3:.1f} mV, "
           f"load {control_resistance:.0f} ohm, common mode {common_mode:.4f} V")
     print(f"pair {pair_current * 1e3:.4f} mA, quad half {quad_current * 1e3:.4f} mA, "
-          f"replica {replica_current * 1e6:.1f} uA, beta {beta:.0f}")
+          f"replica {replica_current * 1e6:.1f} uA, beta {beta:.0f}, comparator input "
+          f"{comparator.min() * 1e6:.3f} to {comparator.max() * 1e6:.3f} uA")
+    print(f"load {resistance_full:.1f} ohm fully steered, {resistance_empty:.1f} ohm steered off")
     print(f"steering law at dc: ideality {ideality:.4f}, resistance {quad_emitter_resistance:.2f} ohm, "
           f"offset {quad_offset * 1e3:.3f} mV, largest residual {fit_error * 1e3:.3f} mV")
     print(f"quad emitter resistance at 5 MHz {design['quad_emitter_resistance']:.2f} ohm "
@@ -484,21 +572,26 @@ def main():
     print(f"subtractor current noise {subtractor_noise * 1e12:.2f} pA/rtHz a side, "
           f"output resistance {design['shunt_resistance'] / 1e3:.1f} kohm")
 
-    # transistors
-    text = run("reference", reference_deck(), folder)
-    failed = [line for line in text.splitlines() if line.startswith("reference") and "failed" in line]
-    if failed:
-        raise BenchError(failed[0])
-    reference = tagged(text, "reference", 4)
-    if len(reference) != len(VGC_POINTS):
-        raise BenchError(f"{len(reference)} of {len(VGC_POINTS)} transistor gains")
+    # transistors, each vgc point in a fresh circuit started from the sweep
+    run("reference", reference_deck(), folder)
+    names, sweep = read_raw(folder / "reference.raw")
+    if "v(vcc)" not in names or "v(v-sweep)" not in names:
+        raise BenchError("reference.raw lacks vcc or the sweep variable")
+    check_supply(sweep, names.index("v(vcc)"), vdd, "reference")
+    levels = sweep[:, names.index("v(v-sweep)")]
     print("vgc V    transistor dB   model dB   error dB   ctlp - ctln mV (transistor, model)")
     worst = 0.0
-    for (level, transistor, apart, transistor_difference), expected in zip(reference, VGC_POINTS):
-        if abs(level - expected) > 1e-9:
-            raise BenchError(f"reference point {level} out of order")
-        if apart > 1e-3:
-            raise BenchError(f"vgc {level} V: operating point {apart * 1e3:.2f} mV from the sweep")
+    for level in VGC_POINTS:
+        index = int(np.argmin(np.abs(levels - level)))
+        if abs(levels[index] - level) > 1e-6:
+            raise BenchError(f"no sweep point at vgc {level} V")
+        name = f"reference_{round(level * 100):03d}"
+        values = point(name, point_deck("menvar model, transistor gain at one vgc",
+                                        reference_circuit(level), nodes_at(names, sweep[index]),
+                                        ("ctlp", "ctln")), folder)
+        check_point(name, values, names, sweep[index])
+        transistor = abs(complex(values[0], values[1]))
+        transistor_difference = values[2]
         model_db = float(menvar.gain_db(level, design))
         transistor_db = 20 * math.log10(transistor)
         model_difference = float(menvar.base_difference(level, design))

@@ -145,3 +145,18 @@ With the latches defined in power-down, the wake run still stopped with "timeste
      - 630 to 666 s
 
 The last one is kept. Its clock is the same 1 ns trapezoid, written as a repeated pwl, and each corner is a breakpoint at which ngspice restarts with a small step, so the step stays short exactly where the logic switches and long elsewhere. The gmin of 1e-11 S is needed for the power-down operating point at the fast corner, where gmin stepping, source stepping and the transient operating point all failed before.
+
+Wrong ac gain after the transient operating point
+-------------------------------------------------
+
+The model bench's first runs took each vgc point's gain from one ac analysis in a freshly loaded circuit, as the steps bench does. At the fast corner the point at vgc = 0.8 V gave 11.28 dB, while 0.78 V and 0.82 V gave 12.46 dB and 14.59 dB. Its operating point had come from the transient fallback, and its nets agreed with the continued sweep within a few microvolts, yet the same point started from the sweep's node voltages (nodesets), which converges without the fallback, gave 13.73 dB. At 0.82 V, where gmin stepping converges and gives 5.366, forcing the transient fallback (gminsteps = 0, srcsteps = 0) gave 5.220 at the same node voltages. At the typical corner with the clock input held low, vgc = 0.8 V gave 16.54 dB after the fallback against 17.32 dB without it. The ac analysis after such an operating point is therefore not to be trusted, even within the same analysis. The model bench now starts every fresh operating point from a continued sweep by nodesets and refuses a point whose log still shows the transient fallback. The steps and ac benches still rely on the fallback at some corners and vgc levels, and were not rerun with nodesets here.
+
+Quad steering swept on one side
+-------------------------------
+
+The model bench first swept ctlp alone with ctln fixed. The quad's emitters follow the higher base, so nap rose with ctlp, and at the fast corner the subtractor's output resistance at that nap level fell to 0.9 kohm (against 14.7 kohm where nap sits in the circuit), which bent the steering law and the gain at full steering. The bases are now moved apart about the converter's common mode, as the converter moves them.
+
+Comparator input current on the loads at the fast corner
+--------------------------------------------------------
+
+With the quad steered off, the outputs sit within 3 mV of vcc, and at the fast corner the comparator's input devices draw 4.1 uA from the loads (35 nA with the outputs at mid swing, 62 nA at most at the typical corner). At deep steering that current is thousands of times the quad's own load current, so the model bench senses it at the comparator's inputs and takes it off before fitting the steering law, and it weights each point by how well its share is known.

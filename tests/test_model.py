@@ -290,3 +290,73 @@ def test_steering_fit_recovers_a_known_law():
 def test_steering_fit_with_too_few_points_fails():
     with pytest.raises(bench.BenchError):
         bench.fit_steering(np.array([0.0, 0.1]), np.array([0.5, 0.98]), np.array([3e-4, 3e-4]), 27.0)
+
+
+RAW = """Title: sweep
+Date: now
+Plotname: DC transfer characteristic
+Flags: real
+No. Variables: 3
+No. Points: 2
+Variables:
+\t0\tv(v-sweep)\tvoltage
+\t1\tv(outp)\tvoltage
+\t2\tv(n.x1.m1#gp)\tvoltage
+Values:
+ 0\t0.9
+\t3.02
+\t1.5
+ 1\t0.8
+\t3.03
+\t1.4
+"""
+
+
+def test_read_raw_known_points(tmp_path):
+    path = tmp_path / "sweep.raw"
+    path.write_text(RAW)
+    names, table = bench.read_raw(path)
+    assert names == ["v(v-sweep)", "v(outp)", "v(n.x1.m1#gp)"]
+    assert table[1].tolist() == [0.8, 3.03, 1.4]
+
+
+def test_read_raw_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.read_raw(tmp_path / "absent.raw")
+    short = tmp_path / "short.raw"
+    short.write_text(RAW.rsplit("\t1.4", 1)[0])
+    with pytest.raises(bench.BenchError):
+        bench.read_raw(short)
+    other = tmp_path / "other.raw"
+    other.write_text("0.9 3.02\n")
+    with pytest.raises(bench.BenchError):
+        bench.read_raw(other)
+
+
+def test_nodesets_leave_out_the_sweep_and_device_nodes():
+    nodes = bench.nodes_at(["v(v-sweep)", "v(outp)", "v(n.x1.m1#gp)", "i(vcc)"], [0.9, 3.02, 1.5, -1e-3])
+    assert nodes == {"v(outp)": 3.02}
+
+
+def test_point_must_match_the_sweep():
+    names = ["v(outp)", "v(outn)", "v(nap)", "v(nan)"]
+    row = [3.02, 3.03, 2.2, 2.2]
+    bench.check_point("p", [1, 0, 0.1, 3.0205, 3.03, 2.2, 2.2], names, row)
+    with pytest.raises(bench.BenchError):
+        bench.check_point("p", [1, 0, 0.1, 3.022, 3.03, 2.2, 2.2], names, row)
+    with pytest.raises(bench.BenchError):
+        bench.check_point("p", [1, 0, 0.1, 3.02, 3.03, 2.2, 2.2], names[:3], row[:3])
+
+
+def test_steering_fit_discounts_points_it_cannot_trust():
+    # the deep points carry a 20% error, but their uncertainty says so
+    share = np.logspace(-5, math.log10(0.98), 80)
+    current = np.full_like(share, 0.45e-3)
+    difference = 1.03 * VT27 * np.log(share / (1 - share)) + 5.0 * current * (2 * share - 1) + 0.4e-3
+    uncertainty = np.full_like(share, 1e-4)
+    measured = share * np.where(share < 1e-3, 1.2, 1.0)
+    ideality, resistance, offset, _ = bench.fit_steering(difference, measured, current, 27.0, uncertainty)
+    assert ideality == pytest.approx(1.03, rel=3e-3)
+    assert resistance == pytest.approx(5.0, rel=0.05)
+    plain = bench.fit_steering(difference, measured, current, 27.0)
+    assert abs(plain[0] - 1.03) > abs(ideality - 1.03)
