@@ -275,13 +275,25 @@ def hd3_at_output(output_peak, vgc, design):
     return hd3_dbc(output_wave(float(amplitude), vgc, design))
 
 
-def largest_input(vgc, design, distortion=0.01):
-    """Largest peak differential input whose HD3 stays at the distortion given."""
+def largest_input(vgc, design, distortion=0.01, steps=60):
+    """Largest peak differential input whose HD3 stays at the distortion given.
+
+    HD3 is not monotonic in the amplitude once a quad half cuts off, so the first
+    crossing on a rising grid is found before it is refined by bisection.
+    """
     limit = 20 * math.log10(distortion)
-    low, high = 1e-4, 0.5
-    if hd3_dbc(output_wave(low, vgc, design)) > limit:
+    grid = np.geomspace(1e-4, 0.5, steps)
+    below = None
+    for amplitude in grid:
+        if hd3_dbc(output_wave(amplitude, vgc, design)) > limit:
+            break
+        below = amplitude
+    else:
+        return float(grid[-1])
+    if below is None:
         raise ValueError("distortion limit reached at the smallest amplitude")
-    for _ in range(40):
+    low, high = below, amplitude
+    for _ in range(30):
         middle = math.sqrt(low * high)
         if hd3_dbc(output_wave(middle, vgc, design)) > limit:
             high = middle
