@@ -1,5 +1,3 @@
-"""Model bench: block simulations at the corner, the model, and the transistors' gain."""
-
 import json
 import math
 import os
