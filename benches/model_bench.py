@@ -502,6 +502,13 @@ def main():
     nap_level = float(core[solved, 5])
     gate_level = float(core[solved, 6])
 
+    # subtractor noise and output resistance, at the operating point of vgc = 0.9 V
+    text = run("subtractor", subtractor_deck(nap_level, gate_level), folder)
+    density, transfer = tagged(text, "subtractor_density", 2)[0]
+    if not 0 < transfer < 1:
+        raise BenchError(f"subtractor transfer {transfer} out of range")
+    subtractor_noise = density / SENSE_RESISTANCE / math.sqrt(2)
+
     # core gain fully steered, partly steered and fully off, each in a fresh circuit
     measured = []
     for name, drive in (("core_full", STEER_SOLVED), ("core_part", STEER_PART), ("core_off", STEER_LOW)):
@@ -532,7 +539,8 @@ def main():
         "quad_emitter_resistance": quad_emitter_resistance,
         "quad_electrothermal_resistance": 0.0,
         "quad_offset": quad_offset,
-        "shunt_resistance": 1e12,
+        "shunt_resistance": SENSE_RESISTANCE * transfer / (1 - transfer),
+        "subtractor_noise": subtractor_noise,
         "pair_base_resistance": INSTANCE_BASE_RESISTANCE / PAIR_INSTANCES,
         "quad_base_resistance": INSTANCE_BASE_RESISTANCE / QUAD_INSTANCES,
         "feedthrough": 0.0,
@@ -541,15 +549,6 @@ def main():
     }
     fit_core(design, measured)
     core_gain = abs(measured[0][0])
-
-    # subtractor noise and output resistance
-    text = run("subtractor", subtractor_deck(nap_level, gate_level), folder)
-    density, transfer = tagged(text, "subtractor_density", 2)[0]
-    if not 0 < transfer < 1:
-        raise BenchError(f"subtractor transfer {transfer} out of range")
-    subtractor_noise = density / SENSE_RESISTANCE / math.sqrt(2)
-    design["subtractor_noise"] = subtractor_noise
-    design["shunt_resistance"] = SENSE_RESISTANCE * transfer / (1 - transfer)
 
     (folder / "design.json").write_text(json.dumps(design, indent=1))
 
