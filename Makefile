@@ -1,6 +1,6 @@
 CONFIG := signoff/menvar.toml
 
-.PHONY: all netlist layout wake test signoff bench logic flow plots clean
+.PHONY: all netlist layout wake test signoff bench logic flow plots records clean
 
 all: netlist
 
@@ -44,3 +44,14 @@ plots: netlist layout
 	signoff sim doc/plots/plots.toml hd3_sweep --corner tt,slow,fast -j 3 --out build/plots
 	python3 doc/plots/make_plots.py --run $(RUN) --sweeps build/plots/spec --source "$(SOURCE)"
 	$(or $(PYTHON_EXE),python3) doc/plots/layout_png.py
+
+# the model bench at each corner fits the model, and the records are taken from its fits
+RECORDS := build/records
+records: netlist
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out $(RECORDS)/tt
+	signoff sim $(CONFIG) model --corner slow --samples 0 --out $(RECORDS)/slow
+	signoff sim $(CONFIG) model --corner fast --samples 0 --out $(RECORDS)/fast
+	python3 model/records.py doc/model_records.rst \
+		tt=$(RECORDS)/tt/spec/model/tt/design.json \
+		slow=$(RECORDS)/slow/spec/model/slow/design.json \
+		fast=$(RECORDS)/fast/spec/model/fast/design.json

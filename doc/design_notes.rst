@@ -180,3 +180,18 @@ The wake run is the longest item of a sign-off run, 19 times over. Each lever be
      - 480 s
 
 The time is spent at the clock edges, where the four breakpoints of each edge restart the step small, so neither a longer step between edges nor a quieter logic after ready gains much. Closing the clock gate once ready is high did not shorten the run and is not kept. Fewer breakpoints saved 1.5%, too little to give up the edge form that carried every corner through. The pulse bench's transient (7.4 us, analog blocks only) gave the same largest npn voltage with a 5 ns step cap as with 1 ns (1.3548 against 1.3546 V at typical, 1.4164 against 1.4166 V at slow) in 297 s in place of about 410 s, so it runs with 5 ns.
+
+Wrong ac gain after the transient operating point
+-------------------------------------------------
+
+The model bench's first runs took each vgc point's gain from one ac analysis in a freshly loaded circuit, as the steps bench does. At the fast corner the point at vgc = 0.8 V gave 11.28 dB, while 0.78 V and 0.82 V gave 12.46 dB and 14.59 dB. Its operating point had come from the transient fallback, and its nets agreed with the continued sweep within a few microvolts, yet the same point started from the sweep's node voltages (nodesets), which converges without the fallback, gave 13.73 dB. At 0.82 V, where gmin stepping converges and gives 5.366, forcing the transient fallback (gminsteps = 0, srcsteps = 0) gave 5.220 at the same node voltages. At the typical corner with the clock input held low, vgc = 0.8 V gave 16.54 dB after the fallback against 17.32 dB without it. The ac analysis after such an operating point is therefore not to be trusted, even within the same analysis. The model bench now starts every fresh operating point from a continued sweep by nodesets and refuses a point whose log still shows the transient fallback. The steps and ac benches still rely on the fallback at some corners and vgc levels, and were not rerun with nodesets here.
+
+Quad steering swept on one side
+-------------------------------
+
+The model bench first swept ctlp alone with ctln fixed. The quad's emitters follow the higher base, so nap rose with ctlp, and at the fast corner the subtractor's output resistance at that nap level fell to 0.9 kohm (against 14.7 kohm where nap sits in the circuit), which bent the steering law and the gain at full steering. The bases are now moved apart about the converter's common mode, as the converter moves them.
+
+Comparator input current on the loads at the fast corner
+--------------------------------------------------------
+
+With the quad steered off, the outputs sit within 3 mV of vcc, and at the fast corner the comparator's input devices draw 4.1 uA from the loads (35 nA with the outputs at mid swing, 62 nA at most at the typical corner). At deep steering that current is thousands of times the quad's own load current, so the model bench senses it at the comparator's inputs and takes it off before fitting the steering law, and it weights each point by how well its share is known.
