@@ -11,6 +11,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from model import menvar  # noqa: E402
 
 VGC_POINTS = [0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9]
+REFERENCE_CLOCKS = ["hi", "lo"]
 STEER_SOLVED = 0.14
 STEER_STARTS = [0.0, 0.14]
 STEER_HIGH = 0.30
@@ -219,16 +220,16 @@ echo "subtractor_density $&density $&transfer"
 """])
 
 
-def reference_circuit(level):
+def reference_circuit(level, clock="hi"):
     return "\n".join([SUPPLIES, LEVELS, INPUT, analog_lines("ctlp", "ctln")]).replace(
-        "vgcs vgcs 0 0.9", f"vgcs vgcs 0 {level}")
+        "vgcs vgcs 0 0.9", f"vgcs vgcs 0 {level}").replace("rclk hi clk 1k", f"rclk {clock} clk 1k")
 
 
-def reference_deck():
+def reference_deck(clock):
     """The whole analog circuit swept in vgc from 0.9 V, where gmin stepping converges,
     continuing from point to point, as in the steps bench."""
     return "\n".join([
-        header("menvar model, transistor operating points against vgc"), reference_circuit(0.9),
+        header("menvar model, transistor operating points against vgc"), reference_circuit(0.9, clock),
         """.control
 set filetype=ascii
 dc vgcs 0.9 0.1 -0.05
@@ -436,6 +437,48 @@ def steered_at(design, difference):
     return float(pair * entering * fraction)
 
 
+def reference_sweep(folder, vdd):
+    """The whole analog circuit swept in vgc, and the clock level that it needed.
+
+    The sweep's first point may need the transient fallback with the clock held high
+    (the fast corner), so the clock held low is tried next.
+    """
+    for clock in REFERENCE_CLOCKS:
+        try:
+            run("reference", reference_deck(clock), folder)
+            break
+        except BenchError as error:
+            if clock == REFERENCE_CLOCKS[-1]:
+                raise
+            print(f"start refused: {error}, clock {clock}")
+    print(f"reference sweep with the clock held {'high' if clock == 'hi' else 'low'}")
+    names, sweep = read_raw(folder / "reference.raw")
+    if "v(vcc)" not in names or "v(v-sweep)" not in names:
+        raise BenchError("reference.raw lacks vcc or the sweep variable")
+    check_supply(sweep, names.index("v(vcc)"), vdd, "reference")
+    return clock, names, sweep
+
+
+def sweep_point(level, names, sweep):
+    levels = sweep[:, names.index("v(v-sweep)")]
+    index = int(np.argmin(np.abs(levels - level)))
+    if abs(levels[index] - level) > 1e-6:
+        raise BenchError(f"no sweep point at vgc {level} V")
+    return sweep[index]
+
+
+def transistor_gain(level, clock, names, sweep, folder):
+    """The transistors' 5 MHz gain and ctlp - ctln at one vgc, in a fresh circuit started
+    from the sweep."""
+    row = sweep_point(level, names, sweep)
+    name = f"reference_{round(level * 100):03d}"
+    values = point(name, point_deck("menvar model, transistor gain at one vgc",
+                                    reference_circuit(level, clock), nodes_at(names, row),
+                                    ("ctlp", "ctln")), folder)
+    check_point(name, values, names, row)
+    return complex(values[0], values[1]), values[2]
+
+
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -570,25 +613,12 @@ def main():
           f"output resistance {design['shunt_resistance'] / 1e3:.1f} kohm")
 
     # transistors, each vgc point in a fresh circuit started from the sweep
-    run("reference", reference_deck(), folder)
-    names, sweep = read_raw(folder / "reference.raw")
-    if "v(vcc)" not in names or "v(v-sweep)" not in names:
-        raise BenchError("reference.raw lacks vcc or the sweep variable")
-    check_supply(sweep, names.index("v(vcc)"), vdd, "reference")
-    levels = sweep[:, names.index("v(v-sweep)")]
+    clock, names, sweep = reference_sweep(folder, vdd)
     print("vgc V    transistor dB   model dB   error dB   ctlp - ctln mV (transistor, model)")
     worst = 0.0
     for level in VGC_POINTS:
-        index = int(np.argmin(np.abs(levels - level)))
-        if abs(levels[index] - level) > 1e-6:
-            raise BenchError(f"no sweep point at vgc {level} V")
-        name = f"reference_{round(level * 100):03d}"
-        values = point(name, point_deck("menvar model, transistor gain at one vgc",
-                                        reference_circuit(level), nodes_at(names, sweep[index]),
-                                        ("ctlp", "ctln")), folder)
-        check_point(name, values, names, sweep[index])
-        transistor = abs(complex(values[0], values[1]))
-        transistor_difference = values[2]
+        gain, transistor_difference = transistor_gain(level, clock, names, sweep, folder)
+        transistor = abs(gain)
         model_db = float(menvar.gain_db(level, design))
         transistor_db = 20 * math.log10(transistor)
         model_difference = float(menvar.base_difference(level, design))

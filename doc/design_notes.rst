@@ -184,7 +184,7 @@ The time is spent at the clock edges, where the four breakpoints of each edge re
 Wrong ac gain after the transient operating point
 -------------------------------------------------
 
-The model bench's first runs took each vgc point's gain from one ac analysis in a freshly loaded circuit, as the steps bench does. At the fast corner the point at vgc = 0.8 V gave 11.28 dB, while 0.78 V and 0.82 V gave 12.46 dB and 14.59 dB. Its operating point had come from the transient fallback, and its nets agreed with the continued sweep within a few microvolts, yet the same point started from the sweep's node voltages (nodesets), which converges without the fallback, gave 13.73 dB. At 0.82 V, where gmin stepping converges and gives 5.366, forcing the transient fallback (gminsteps = 0, srcsteps = 0) gave 5.220 at the same node voltages. At the typical corner with the clock input held low, vgc = 0.8 V gave 16.54 dB after the fallback against 17.32 dB without it. The ac analysis after such an operating point is therefore not to be trusted, even within the same analysis. The model bench now starts every fresh operating point from a continued sweep by nodesets and refuses a point whose log still shows the transient fallback. The steps and ac benches still rely on the fallback at some corners and vgc levels, and were not rerun with nodesets here.
+The model bench's first runs took each vgc point's gain from one ac analysis in a freshly loaded circuit, as the steps bench does. At the fast corner the point at vgc = 0.8 V gave 11.28 dB, while 0.78 V and 0.82 V gave 12.46 dB and 14.59 dB. Its operating point had come from the transient fallback, and its nets agreed with the continued sweep within a few microvolts, yet the same point started from the sweep's node voltages (nodesets), which converges without the fallback, gave 13.73 dB. At 0.82 V, where gmin stepping converges and gives 5.366, forcing the transient fallback (gminsteps = 0, srcsteps = 0) gave 5.220 at the same node voltages. At the typical corner with the clock input held low, vgc = 0.8 V gave 16.54 dB after the fallback against 17.32 dB without it. The ac analysis after such an operating point is therefore not to be trusted, even within the same analysis. The model bench now starts every fresh operating point from a continued sweep by nodesets and refuses a point whose log still shows the transient fallback. The ac, steps and noise benches had relied on the fallback at the fast corner (the minimum gain of the ac bench, four of the nine steps, and the noise point) in the clean-clone run of c5530f2, and they now solve their points in the same way. At the fast corner the gain range moved from 91.32 to 87.33 dB and the smallest gain step from 3.30 to 3.01 dB (signoff sim of each bench). With the half-LSB source made a whole unit, the sweep's first point at the fast corner needed the fallback with the clock input held high, so the sweep is tried with the clock held low next.
 
 Quad steering swept on one side
 -------------------------------

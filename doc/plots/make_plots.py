@@ -70,7 +70,7 @@ def plot_gain_vgc(run, labels, source):
     figure, axes = plt.subplots(figsize=(7, 4))
     levels = np.arange(1, 10) / 10
     for corner in CORNERS:
-        line = log_lines(run / "steps" / corner / "run.log", r"gain at vgc 0.1 to 0.9 V in 0.1 V steps:(.*)")[-1]
+        line = log_lines(run / "steps" / corner / "command.log", r"gain at vgc 0.1 to 0.9 V in 0.1 V steps:(.*)")[-1]
         gains = [float(value) for value in line.group(1).strip(' "').split()]
         if len(gains) != len(levels):
             raise ValueError(f"{len(gains)} gains instead of {len(levels)} at the {corner} corner")

@@ -1,0 +1,74 @@
+"""AC bench: gain and bandwidth at maximum gain, gain at minimum gain, each from a
+continued sweep."""
+
+import math
+import os
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import model_bench as bench  # noqa: E402
+
+
+def response_deck(circuit, nodes):
+    """The response from 100 kHz to 2 GHz and the subtractor's operating point, started
+    from the sweep by nodesets."""
+    nodesets = [f".nodeset {name}={value!r}" for name, value in nodes.items()]
+    return "\n".join([
+        bench.header("menvar ac response at maximum gain"), circuit, *nodesets,
+        """.options keepopinfo
+.control
+save outp outn nap nan xsub.sfp xsub.vgfix
+ac dec 40 1e5 2e9
+let gdb = db(v(outp) - v(outn))
+meas ac gain_db find gdb at=5e6
+let g3 = gain_db - 3
+meas ac bw when gdb=g3 fall=1
+let vsd_fixed = op1.v(xsub.sfp) - op1.v(nap)
+let vsg_fixed = op1.v(xsub.sfp) - op1.v(xsub.vgfix)
+let outp_level = op1.v(outp)
+let outn_level = op1.v(outn)
+let nap_level = op1.v(nap)
+let nan_level = op1.v(nan)
+echo "point $&gain_db $&bw $&vsd_fixed $&outp_level $&outn_level $&nap_level $&nan_level"
+echo "subtractor operating point: vsd $&vsd_fixed V, vsg $&vsg_fixed V"
+wrdata gain_response gdb
+.endc
+.end
+"""])
+
+
+def main():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    folder.mkdir(parents=True, exist_ok=True)
+
+    clock, names, sweep = bench.reference_sweep(folder, vdd)
+
+    # maximum gain and bandwidth
+    row = bench.sweep_point(0.9, names, sweep)
+    text = bench.run("response", response_deck(bench.reference_circuit(0.9, clock),
+                                               bench.nodes_at(names, row)), folder)
+    values = bench.tagged(text, "point", 7)[0]
+    bench.check_point("response", values, names, row)
+    gain_max, bandwidth = values[0], values[1]
+    for line in text.splitlines():
+        if line.startswith("subtractor operating point"):
+            print(line)
+
+    # minimum gain
+    gain, _ = bench.transistor_gain(0.1, clock, names, sweep, folder)
+    gain_min = 20 * math.log10(abs(gain))
+
+    print(f"gain_max_db = {gain_max:.5f}")
+    print(f"bw_mhz = {bandwidth / 1e6:.4f}")
+    print(f"gain_min_db = {gain_min:.4f}")
+    print(f"gain_range_db = {gain_max - gain_min:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (bench.BenchError, KeyError, ValueError) as error:
+        print(f"ac bench failed: {error}")
+        sys.exit(1)

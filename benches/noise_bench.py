@@ -1,0 +1,67 @@
+"""Noise bench: input-referred noise at maximum gain, source noise removed, from a
+continued sweep."""
+
+import os
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import model_bench as bench  # noqa: E402
+
+NOISE_INPUT = """
+vcm cm 0 {vdd-1.3}
+vsig sp cm dc 0 ac 1
+rsp sp inp 100 noisy=0
+rsn cm inn 100 noisy=0
+"""
+
+
+def noise_deck(circuit, nodes):
+    """Ten points a decade from 0.5 MHz, so that point 10 is exactly 5 MHz."""
+    nodesets = [f".nodeset {name}={value!r}" for name, value in nodes.items()]
+    return "\n".join([
+        bench.header("menvar input-referred noise"), circuit, *nodesets,
+        """.control
+op
+let outp_level = v(outp)
+let outn_level = v(outn)
+let nap_level = v(nap)
+let nan_level = v(nan)
+echo "levels $&outp_level $&outn_level $&nap_level $&nan_level"
+noise v(outp, outn) vsig dec 10 5e5 5e8
+setplot noise1
+let f_check = abs(frequency[10] / 5e6 - 1)
+let density = inoise_spectrum[10]
+echo "density $&density $&f_check"
+wrdata noise_spectrum inoise_spectrum
+.endc
+.end
+"""])
+
+
+def main():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    folder.mkdir(parents=True, exist_ok=True)
+
+    clock, names, sweep = bench.reference_sweep(folder, vdd)
+    row = bench.sweep_point(0.9, names, sweep)
+    if bench.INPUT not in bench.reference_circuit(0.9, clock):
+        raise bench.BenchError("the reference circuit's input is not where the noise input goes")
+    circuit = bench.reference_circuit(0.9, clock).replace(bench.INPUT, NOISE_INPUT)
+    nodes = {name: value for name, value in bench.nodes_at(names, row).items() if name not in ("v(sp)", "v(sn)")}
+    text = bench.run("noise", noise_deck(circuit, nodes), folder)
+    density, frequency_error = bench.tagged(text, "density", 2)[0]
+    values = [density, frequency_error, 0.0] + bench.tagged(text, "levels", 4)[0]
+    bench.check_point("noise", values, names, row)
+    if frequency_error > 1e-9:
+        raise bench.BenchError("point 10 of the noise sweep is not 5 MHz")
+    print(f"vn_nv = {density * 1e9:.5f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (bench.BenchError, KeyError, ValueError) as error:
+        print(f"noise bench failed: {error}")
+        sys.exit(1)
