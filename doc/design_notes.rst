@@ -195,3 +195,8 @@ Comparator input current on the loads at the fast corner
 --------------------------------------------------------
 
 With the quad steered off, the outputs sit within 3 mV of vcc, and at the fast corner the comparator's input devices draw 4.1 uA from the loads (35 nA with the outputs at mid swing, 62 nA at most at the typical corner). At deep steering that current is thousands of times the quad's own load current, so the model bench senses it at the comparator's inputs and takes it off before fitting the steering law, and it weights each point by how well its share is known.
+
+Model distortion below the transistors'
+---------------------------------------
+
+The model's third harmonic at 200 mVpp out and maximum gain is about -92 dBc at the three corners (model bench logs), while the hd3 bench gives -62.5 to -67.4 dBc on the transistors. The model holds the degenerated pair, the quad and the sources' output resistance at the quad's emitters, and none of them comes near the transistors' figure, so the distortion that dominates in the circuit is outside the model. Its source was not traced. The model's HD3 records and its dynamic range (a stretch row) are optimistic by that margin, and the datasheet's HD3 curves come from transistor-level sweeps instead.
