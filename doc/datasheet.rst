@@ -1,19 +1,34 @@
 Menvar datasheet
 ================
 
-Menvar is a variable-gain amplifier for one receive channel of a wearable ultrasound patch, on IHP SG13G2. It is powered down between echo frames, wakes and trims its own output offset within 2 us, and then follows the time-gain control voltage.
+Menvar is a variable-gain amplifier for one receive channel of a wearable ultrasound patch, on IHP SG13G2. It is powered down between echo frames, wakes and trims its own output offset within 2 us, and then follows the time-gain control voltage vgc. The signal path is the improved AGC amplifier (Sansen, "Optimum Design of Integrated Variable-Gain Amplifiers", section 5.7): an npn13G2 input pair with resistor degeneration drives an emitter-coupled quad, and a dc loop takes most of the pair's standing current through degenerated sg13_hv PMOS sources, so the quad runs at a fifth of the pair current.
+
+Block diagram
+-------------
+
+::
+
+                vgc ──► gain_control ──ctlp, ctln──┐
+                                                   ▼
+   inp, inn ──► input pair (8 + 8 npn) ──nap, nan──► quad (4 npn a device) ──► outp, outn
+                     │ 80 ohm legs        ▲    ▲      dump collectors to vcc        │
+                     ▼                    │    │                                   │
+                 tail sink (bias)    subtractor  trim_dac ◄── 9 level shifters ◄─┐ │
+                                          ▲ gate                                 │ ▼
+                                      loop_amp ◄── mean of nap, nan; rep   calibration ◄── comparator
+                                                   (replica half quad)     (clk, pd, ready)
 
 Operation
 ---------
 
-When pd falls, the bias reference, the gain control, the replica sink and the overload clamp start at once, and the clamp pulls nap and nan to their active level before the pair conducts. The input pair's tail sink starts once a copy of the reference current has charged a capacitor for about 100 ns, and the subtractor and trim sources once a second capacitor has charged for about 100 ns after the tail, so neither can start ahead of the reference. The calibration logic releases pd through a two-flop synchroniser, forces maximum gain (cal = 1) and holds the trim at mid code for 20 clocks, and then runs a 7-bit successive approximation at one clock a bit. The logic sets each trial code on a rising clock edge. The comparator evaluates it on the next falling edge, and its output latch holds the decision until the falling edge after, so the logic reads it on the rising edge between. It keeps a bit when outp is below outn. The first evaluation comes 1.075 to 1.125 us after pd falls, depending on the phase of the clock. One clock after the last read, cal falls and ready rises, 29 to 30 clocks after pd fell. A half-LSB source into nan is on only while cal is high and centres the residual of the search.
+When pd falls, the bias reference, the gain control, the replica sink and the overload clamp start at once, and the clamp pulls nap and nan to their active level before the pair conducts. The input pair's tail sink starts once a copy of the reference current has charged a capacitor for about 100 ns, and the subtractor and trim sources once a second capacitor has charged for about 100 ns after the tail, so neither can start ahead of the reference. The calibration logic releases pd through a two-flop synchroniser, forces maximum gain (cal = 1) and holds the trim at mid code for 20 clocks, and then runs a 7-bit successive approximation at one clock a bit. A half-LSB source into nan is on only while cal is high, so the residual of the search is centred on zero once cal falls. The timing is given under Wake timing.
 
 A pd pulse of any length resets the logic asynchronously, so ready never rises on an interrupted trim. In power-down the comparator's latch clock is held low, so its regenerative latch stays in reset, and pd clears its output latch, so cmp is low and the logic rail draws no static current. On entry to power-down the subtractor and trim sources stop at once, the tail about 10 ns later, and the reference, the gain control and the clamp only once the tail gate has fallen, so the pair never sees its collectors pulled up by the PMOS sources or the quad bases. A pd pulse long enough to stop the tail restarts the whole order, and a shorter one leaves the tail and the quad bases running.
 
 The overload clamp holds nap and nan within about 35 mV of the replica emitter rep whenever a quad half would otherwise turn off, for example under a large input burst or while a supply ramp leaves the input too low for the pair to conduct. It is off in normal operation, and in a hand run at the typical corner it took 0.03 dB from the gain.
 
-Ports
------
+Pins
+----
 
 .. list-table::
    :header-rows: 1
@@ -49,6 +64,295 @@ Ports
      - output
      - 1 once the trim is set
 
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Minimum
+     - Typical
+     - Maximum
+     - Unit
+   * - analog supply vcc
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - logic supply vddd
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - temperature
+     - 0
+     - 27
+     - 85
+     - °C
+   * - clock clk
+     -
+     - 20
+     -
+     - MHz
+   * - input common mode, awake
+     - vcc - 1.4
+     - vcc - 1.3
+     - vcc - 1.2
+     - V
+   * - input common mode, power-down
+     - vcc - 1.4
+     -
+     - vcc
+     - V
+   * - source impedance, differential
+     -
+     - 200
+     -
+     - ohm
+   * - load on each output
+     -
+     - 1
+     -
+     - pF
+   * - gain control vgc, from about 1 kohm
+     - 0.1
+     -
+     - 0.9
+     - V
+
+The corners of the electrical characteristics are typical (tt, 3.3 V, 1.2 V, 27 °C), slow (ss with high sheet resistance, high capacitance and slow bipolars, 3.0 V, 1.08 V, 0 °C) and fast (ff with the opposite passives and bipolars, 3.6 V, 1.32 V, 85 °C). The crossings of these ranges (slow and cold at 3.6 V, fast and hot at 3.0 V, and mixed passives) were run once outside CI and are recorded in the Crossings document.
+
+Wake timing
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Clock edge after pd falls
+     - Time at 20 MHz
+   * - pd released through the two-flop synchroniser, cal rises (maximum gain forced, half-LSB source on), trim at mid code 64, which is the trial of bit 6
+     - rising edge 2
+     - 0.05 to 0.10 us
+   * - bias, dc loop and gain control settle
+     - rising edges 2 to 22
+     - to 1.05 to 1.10 us
+   * - comparator decides bit 6
+     - falling edge after rising edge 22
+     - 1.075 to 1.125 us
+   * - logic reads each decision and sets the next trial, bits 6 to 0
+     - rising edges 23 to 29
+     - 1.10 to 1.45 us
+   * - cal falls, ready rises, code held
+     - rising edge 30
+     - 1.45 to 1.50 us
+
+Rising edge k comes (k - 1) x 50 ns plus the clock's phase (0 to 50 ns) after pd falls.
+
+::
+
+   pd     ‾‾‾‾‾‾‾‾\_____________________________________________________________________
+   clk    _/‾\_/‾\_/‾\_/‾\_/‾\_ ... _/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_
+   cal    ____________/‾‾‾‾‾‾‾‾‾ ... ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_________
+   trim   ==== 64 ============== ... ===X= b6 =X= b5 =X= ... =X= b0 =X= final code ====
+   cmp    _______________________ ... ___X=d6==X==d5==X= ... ==X==d0==X===============
+   ready  _______________________ ... ______________________________________/‾‾‾‾‾‾‾‾‾
+
+The logic sets each trial code on a rising edge. The comparator evaluates it on the next falling edge, half a clock later, and its output latch holds the decision until the following falling edge, so the logic reads it on the rising edge between. A bit is kept when outp is below outn. Once ready is high the code is held until the next power-down. A pd pulse of any length resets the logic asynchronously and restarts the whole sequence, so ready never rises on an interrupted trim.
+
+Electrical characteristics
+--------------------------
+
+Every row of the specification, over the three corners and the mismatch samples. Typical is the typical corner alone, and Minimum and Maximum span the corners, or the samples where the source names them. The core (vga_core) is simulated from its extracted layout (capacitance only) in every bench that contains it, and every other block from its schematic with estimated wire loads.
+
+.. include:: characteristics.rst
+
+Block characteristics
+---------------------
+
+Further figures of the blocks, each from the bench or deck named beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Typical
+     - Slow
+     - Fast
+     - Source
+   * - tail current
+     - 3.21 mA
+     - 2.63 mA
+     - 4.24 mA
+     - hand-run operating point of bias, schematic
+   * - dc loop unity-gain frequency
+     - 2.8 MHz
+     - 1.8 MHz
+     - 3.4 MHz
+     - loop bench
+   * - PTAT reference within 5% after pd falls
+     - 0.31 us
+     - 0.36 us
+     - 0.28 us
+     - startup bench
+   * - PTAT reference within 5% from the start of a 10 us supply ramp
+     - 5.35 us
+     - 5.56 us
+     - 5.20 us
+     - startup bench
+   * - trim LSB at the output
+     - 2.2 mV
+     - 2.0 mV
+     - 2.5 mV
+     - trim bench (span / 63.5)
+   * - comparator decision, 0.5 mV overdrive
+     -
+     - 1.11 to 1.13 ns
+     - 0.37 to 0.46 ns
+     - flow/delays.sp, hand run at 0 °C and 85 °C
+   * - level shifter delay, trim DAC as load
+     -
+     - up to 2.20 ns
+     - 0.30 to 1.23 ns
+     - flow/delays.sp, hand run at 0 °C and 85 °C
+   * - output within 0.5 mV after a step of trim bit 6
+     -
+     - 5.9 ns (0 °C), 11.1 ns (85 °C)
+     - 4.4 ns
+     - flow/delays.sp, hand run at 0 °C and 85 °C
+   * - gain at vgc 0.1, 0.3, 0.5, 0.7, 0.9 V
+     - -67.3, -35.7, -3.3, 15.1, 17.7 dB
+     - -61.5, -26.5, 5.7, 17.0, 17.7 dB
+     - -74.7, -45.0, -17.6, 6.7, 16.7 dB
+     - steps bench
+   * - output back within 10 mV after a 120 mV burst
+     - 1.57 ns
+     - 1.46 ns
+     - 0.97 ns
+     - overload bench
+
+The slow and fast columns of the flow/delays.sp rows are the ss and ff processes at 3.0 V and 1.08 V, and at 3.6 V and 1.32 V, each at 0 °C and 85 °C. They set the analog delays in the logic's timing constraints.
+
+Typical curves
+--------------
+
+The curves are drawn by doc/plots/make_plots.py (``make plots``) from the run folders of the sign-off run named under each plot, except HD3, which comes from the sweep doc/plots/hd3_sweep.sp run by ``make plots`` through the same configuration. Every curve is on the extracted core.
+
+.. image:: img/gain_frequency.png
+
+Differential gain at maximum gain (vgc = 0.9 V) with 1 pF loads, ac bench.
+
+.. image:: img/gain_vgc.png
+
+Differential gain at 5 MHz against vgc, steps bench.
+
+.. image:: img/noise.png
+
+Input-referred noise density at maximum gain with the source's noise removed, noise bench. The noise of the running clock and comparator is not included, because ngspice has no periodic noise analysis.
+
+.. image:: img/hd3.png
+
+HD3 at 5 MHz against the differential output at maximum gain, and against the gain at 200 mVpp out. At the fast corner and mid gain the input for 200 mVpp is larger, and the pair's degeneration no longer holds the distortion down. Points where the transient did not start are missing.
+
+.. image:: img/wake.png
+
+The whole-circuit wake of the wake bench at the three corners: the output offset, which includes the 3 mV input-referred offset that the bench's source carries, ready and the trim code, then the 5 MHz tone, the gain sweep through mid gain to minimum and back, a 20 ns pd pulse and power-down.
+
+.. image:: img/offsets.png
+
+The output offset at maximum gain before and after the trim in the 16 mismatch samples of the wake bench at the typical corner.
+
+.. image:: img/vga_core_layout.png
+
+The drawn core, made by doc/plots/layout_png.py from build/layout/vga_core.gds: the 2 x 8 input pair block, the 2 x 8 quad block with the replica half quad at two of its ends, the emitter legs below and the loads above.
+
+Calibration logic
+-----------------
+
+The logic (rtl/calibration.sv) is a pd synchroniser, a settle counter and a 7-bit successive approximation register, 16 flops in all, clocked through the kit's integrated clock gate (sg13g2_lgcp_1), which pd holds closed. pd resets every flop asynchronously. In the whole-circuit benches it runs as the kit's standard-cell transistors, synthesised by Yosys (71 cells).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - Reset value
+     - Description
+   * - trim[6:0]
+     - 64
+     - trim code, to the DAC through level shifters
+   * - cal
+     - 0
+     - 1 during calibration: maximum gain forced and the half-LSB source on
+   * - ready
+     - 0
+     - 1 once the code is set, until the next power-down
+
+Its testbench (benches/logic, Icarus Verilog 13) runs the RTL and the synthesised netlist with the kit's cell models around a model of the analog side: the output offset as the untrimmed offset plus one LSB a code step, less half an LSB while cal is high, the comparator's own offset, 5 ns from trim to the comparator, and the comparator's latch, which decides on the falling edge 1 ns after it and holds until the next. Each case checks the final code against the ideal code of the model, ready on its exact edge and within 2 us, cal low once ready is high, and the code held while the decision keeps changing after ready. The cases, 1131 on each view:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Cases
+   * - every code 0 to 127, the threshold midway between codes, LSB of 2.0, 2.2 and 2.5 mV, comparator offsets of 0, ±0.6 and ±1.5 mV, eight clock phases at release
+     - 128
+   * - offsets past both ends of the span
+     - 10
+   * - comparator offsets of ±1.8 and ±4.5 mV
+     - 40
+   * - trim to comparator delays of 1 to 20 ns
+     - 4
+   * - decision delays of 0.54 to 24.5 ns
+     - 5
+   * - cmp changing 0.1, 0.5 or 2 ns after every rising edge
+     - 3
+   * - code held for 400 clocks after ready with an alternating decision
+     - 1
+   * - pd released 1 or 0.1 ns before, at, and 0.1, 1 or 2 ns after a rising edge
+     - 6
+   * - pd pulses of 2, 5, 30 and 65 ns, starting every 7 ns over the whole wake
+     - 916
+   * - clock stopped low or high after edges 1, 2, 10, 22, 23, 26, 29 and 30
+     - 16
+   * - clock stopped over the release of pd
+     - 2
+
+The reset test starts eight copies of the logic from an all-unknown state (clock unknown, low, high or running, and pd unknown or low), raises pd and checks that no output bit is unknown 1, 10 and 210 ns later, on the RTL and on the netlist.
+
+The logic goes through the kit's stock OpenROAD flow (flow/run, `make flow`) with the slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty, a 5% derate and the analog timing in flow/calibration.sdc: cmp arrives up to 2.5 ns after the falling edge at which the comparator evaluates, and each trial code must settle at the comparator within 15 ns of the rising edge that sets it, ahead of that falling edge. It places 90 cells (clock-tree, hold and port buffers included) on a 102 x 102 um die, and each corner is then timed alone with its wiring 11% above or below the nominal extraction.
+
+Model
+-----
+
+model/menvar.py computes the gain, the input-referred noise, the distortion and the residual offset from the design's quantities by name, following Sansen, "Optimum Design of Integrated Variable-Gain Amplifiers", section 5.7. The gain is the converter's law from vgc to the quad's base difference, loaded by the quad's base current, into the quad's steering law with its emitter resistance, times the degenerated pair's transconductance into RL, with the share of the signal current that the subtractor's output resistance leaves to the quad. The noise sums the degeneration, the pair's shot and base-resistance noise, the subtractor sources and the loads, referred to the input through the gain. The distortion is the third harmonic of the degenerated pair and the quad, computed from their large-signal laws against amplitude and gain. The offset error is the search's residual, the comparator's offset and the DAC step, and the trimmed offset's move with the gain setting.
+
+The model bench (benches/model_bench.py) takes the model's parameters at each corner from simulations of the blocks: the converter's dc transfer, the core's steering law and its ac gain at three steerings with the sources and loop, and the subtractor's noise and output resistance. It then compares the model with the transistors' 5 MHz gain at nine vgc points, each solved in a fresh circuit started from a vgc sweep, and prints both side by side in its log. The agreement and the model's dynamic range are rows of the electrical characteristics. The model's HD3 at 200 mVpp and maximum gain, about -92 dBc, is far below the transistors' (the HD3 row), because the distortion that dominates in the circuit is not in the model, so its dynamic range is optimistic. Longer records over amplitude, gain and offset draws are in the Model records document, made by ``make records``.
+
+Planted faults
+--------------
+
+Each fault is a patch that sign-off applies to a copy of the project, and each must make its row fail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Patch
+     - Slip
+     - Row that catches it
+   * - loop_inputs_swapped
+     - the dc loop amplifier's inputs swapped, so the loop has positive feedback
+     - loop_stability
+   * - control_degeneration_length
+     - one degeneration resistor of the gain-control pair drawn 75 um long instead of 7.5 um, so the quad bases sit about 0.5 V apart at every vgc. The model's gain range at the typical corner falls from 85.0 dB to 0.0 dB (model bench, hand run on a patched copy).
+     - gain_range
+   * - emitter_leg_short (core configuration)
+     - one emitter leg of the drawn pair placed with half its width
+     - LVS of the drawn core
+   * - sar_position_off_by_one
+     - the SAR's bit position counted from one clock too late, so every even code ends one too high
+     - logic_bench
+
 Blocks
 ------
 
@@ -78,95 +382,7 @@ Blocks
    * - calibration
      - SystemVerilog sequencer and SAR, 71 sg13g2 cells
 
-The gain control has a pdhb input and the subtractor a pdhb input besides the ports of the plan, so that the converter's ground path and the subtractor's sources are cut in power-down.
-
-Performance
------------
-
-The rows of the specification, with their figures over the corners and mismatch samples, are in the results table of the README. The figures below are further characteristics of the blocks, each from the bench or hand-run deck named beside it, on the schematic.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Quantity
-     - Typical
-     - Slow
-     - Fast
-     - Run
-   * - tail current
-     - 3.21 mA
-     - 2.63 mA
-     - 4.24 mA
-     - hand-run operating point of bias
-   * - dc loop unity-gain frequency
-     - 2.8 MHz
-     - 1.8 MHz
-     - 3.4 MHz
-     - loop bench
-   * - dc loop phase margin
-     - 91 deg
-     - 91 deg
-     - 92 deg
-     - loop bench
-   * - bias start, tail within 5%
-     - 0.27 us
-     - 
-     - 
-     - startup bench
-   * - trim LSB at the output
-     - 2.2 mV
-     - 2.0 mV
-     - 2.5 mV
-     - trim bench (span / 63.5)
-   * - comparator decision, 0.5 mV overdrive
-     - 0.72 ns
-     - 1.12 ns
-     - 0.54 ns
-     - hand-run comparator deck
-   * - comparator offset sigma (30 samples)
-     - 0.58 mV
-     - 0.54 mV
-     - 0.69 mV
-     - comparator bench with mismatch
-   * - level shifter delay, 0.2 pF
-     - under 2 ns
-     - 1.5 to 2.5 ns
-     - 0.7 to 2.1 ns
-     - hand-run level shifter deck
-   * - power-down current, analog rail
-     - 0.23 uA
-     - 0.11 uA
-     - 0.41 uA
-     - pd bench
-   * - gain at vgc 0.1, 0.3, 0.5, 0.7, 0.9 V
-     - -67.3, -35.7, -3.3, 15.1, 17.7 dB
-     - -61.5, -26.5, 5.7, 17.0, 17.7 dB
-     - -74.7, -45.0, -17.6, 6.7, 16.7 dB
-     - steps bench (signoff sim at each corner, extracted core)
-
-The bias start figure at the slow and fast corners was taken before the tail was delayed and is not repeated here.
-
-Logic-rail current in power-down
---------------------------------
-
-Before the clock gate was added, a transient of the whole circuit held in power-down at the typical corner (hand-run deck, 0.5 us average after 0.5 us) drew 5.96 uA from vddd with the 20 MHz clock running and 0.013 uA with the clock stopped, nearly all of it the clock reaching the 16 flops of the calibration logic. The flops now take their clock through the kit's integrated clock gate, which pd holds closed. The wake bench averages the logic-rail current over the two clock periods before pd falls: 0.30 uA at typical, 0.20 uA at slow and 1.22 uA at fast (wake bench logs of the clean-clone run of c5530f2). The remainder was not broken down by device.
-
-Plots
------
-
-Both plots are made by doc/plots/make_plots.py (``make plots``) at the typical corner.
-
-.. image:: img/gain.png
-
-Differential gain from 100 kHz to 1 GHz at five vgc levels, with 1 pF loads.
-
-.. image:: img/wake.png
-
-The whole-circuit wake of the wake bench as it was before the comparator moved to the falling edge (two clocks a bit, ready 1.626 us after pd). The plot has not been made again, because the plot decks still carry the earlier bench.
-
-.. image:: img/vga_core_layout.png
-
-The drawn core, made by doc/plots/layout_png.py from build/layout/vga_core.gds: the 2 x 8 input pair block, the 2 x 8 quad block with the replica half quad at two of its ends, the emitter legs below and the loads above.
+The gain control and the subtractor each have a pdhb input, so that the converter's ground path and the subtractor's sources are cut in power-down.
 
 Layout and matching
 -------------------
@@ -196,3 +412,8 @@ The core is drawn by layout/vga_core.py from the kit's npn13G2 and rppd PCells, 
      - centre of the load row
 
 Odd rows swap each net's bus slot with its twin's, so both sides of every pair see the same wiring. The npn rows have no dummies, because a shorted npn at zero current stalls the extracted core's operating point (see the design notes).
+
+Logic-rail current in power-down
+--------------------------------
+
+Before the clock gate was added, a transient of the whole circuit held in power-down at the typical corner (hand-run deck, 0.5 us average after 0.5 us) drew 5.96 uA from vddd with the 20 MHz clock running and 0.013 uA with the clock stopped, nearly all of it the clock reaching the 16 flops of the calibration logic. The flops now take their clock through the kit's integrated clock gate, which pd holds closed. The wake bench averages the logic-rail current over the two clock periods before pd falls: 0.30 uA at typical, 0.20 uA at slow and 1.22 uA at fast (wake bench logs of the clean-clone run of c5530f2). The remainder was not broken down by device.
