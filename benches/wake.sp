@@ -9,16 +9,16 @@ vddd vddd 0 {vddd}
 * offset from the preceding stage, so the output starts well outside 5 mV at every corner
 * and a trim that does not move fails; a 5 MHz tone after ready
 vcm vcc cm 1.4
-vtonep sp1 cm sin(1.5m 5m 5e6 1.8u)
-vstopp sp sp1 sin(0 5m 5e6 2.1u)
-vtonen sn1 cm sin(-1.5m -5m 5e6 1.8u)
-vstopn sn sn1 sin(0 -5m 5e6 2.1u)
+vtonep sp1 cm sin(1.5m 5m 5e6 1.6u)
+vstopp sp sp1 sin(0 -5m 5e6 1.8u)
+vtonen sn1 cm sin(-1.5m -5m 5e6 1.6u)
+vstopn sn sn1 sin(0 5m 5e6 1.8u)
 rsp sp inp 100
 rsn sn inn 100
 
 * gain control held at maximum, swept down through mid gain and back, so that
 * power-down is entered at maximum gain
-vgc vgcs 0 pwl(0 0.9 2.1u 0.9 2.35u 0.1 2.5u 0.1 2.6u 0.9)
+vgc vgcs 0 pwl(0 0.9 1.8u 0.9 1.9u 0.1 2.0u 0.1 2.05u 0.9)
 rgc vgcs vgc 1k
 
 * 20 MHz clock and power-down with 1 ns edges through 200 ohm, a 20 ns pulse after the trim.
@@ -27,7 +27,7 @@ rgc vgcs vgc 1k
 vclk clks 0 pwl(0 0 0.25n {vddd/4} 0.5n {vddd/2} 0.75n {3*vddd/4} 1n {vddd} 25n {vddd}
 + 25.25n {3*vddd/4} 25.5n {vddd/2} 25.75n {vddd/4} 26n 0 50n 0) r=0 td=25n
 rclk clks clk 200
-vpd pds 0 pwl(0 {vddd} 0.2u {vddd} 0.201u 0 2.62u 0 2.621u {vddd} 2.64u {vddd} 2.641u 0 2.7u 0 2.701u {vddd})
+vpd pds 0 pwl(0 {vddd} 0.2u {vddd} 0.201u 0 2.07u 0 2.071u {vddd} 2.09u {vddd} 2.091u 0 2.15u 0 2.151u {vddd})
 rpd pds pd 200
 cwclk clk 0 20f
 cwpd pd 0 20f
@@ -37,20 +37,21 @@ cloadp outp 0 1p
 cloadn outn 0 1p
 
 * the npn junctions at zero current need a gmin of 1e-11 S for the power-down operating
-* point at the fast corner; it adds at most 40 pA a junction
-.options gmin=1e-11
+* point at the fast corner; it adds at most 40 pA a junction. gmin stepping by factors of 2
+* (not 3) finds that operating point at the fast corner with the 16-clock logic
+.options gmin=1e-11 gminfactor=2
 
 .control
 save outp outn ready i(vcc) i(vddd) xdut.trim6 xdut.trim5 xdut.trim4 xdut.trim3 xdut.trim2 xdut.trim1 xdut.trim0
 + xdut.xanalog.nap xdut.xanalog.nan xdut.xanalog.rep xdut.xanalog.xcore.e1p xdut.xanalog.xcore.e1n
 + xdut.xanalog.ctlp xdut.xanalog.ctln xdut.xanalog.xgain.ea xdut.xanalog.xgain.eb vcc vddd
 + xdut.xanalog.xcmp.xp xdut.xanalog.xcmp.xn xdut.xanalog.xcmp.tail
-tran 2n 2.85u 0 2n
+tran 2n 2.25u 0 2n
 
 * a run that stopped early prints no figure
 let last = length(time) - 1
 let tend = time[last]
-if tend < 2.84e-6
+if tend < 2.24e-6
   echo "the transient stopped at $&tend s"
   quit
 end
@@ -71,7 +72,7 @@ echo "t_ready_us = $&t_ready_us"
 let code = 0
 let weight = 64
 foreach bit trim6 trim5 trim4 trim3 trim2 trim1 trim0
-  meas tran level_$bit find v(xdut.$bit) at=1.75u
+  meas tran level_$bit find v(xdut.$bit) at=1.55u
   if level_$bit > half
     let code = code + weight
   end
@@ -79,11 +80,11 @@ foreach bit trim6 trim5 trim4 trim3 trim2 trim1 trim0
 end
 echo "code = $&code"
 
-* offsets, averaged over two clock periods; the raw offset includes the source's 3 mV
+* offsets, averaged over two clock periods (one at minimum gain); the raw offset includes the source's 3 mV
 * times the gain, which is what the trim has to null
-meas tran raw avg vout from=1.2u to=1.3u
-meas tran trimmed avg vout from=1.7u to=1.8u
-meas tran min_gain avg vout from=2.4u to=2.5u
+meas tran raw avg vout from=1.0u to=1.1u
+meas tran trimmed avg vout from=1.5u to=1.6u
+meas tran min_gain avg vout from=1.95u to=2.0u
 let offset_raw_mv = abs(raw) * 1e3
 let offset_mv = abs(trimmed) * 1e3
 let offset_min_gain_mv = abs(min_gain) * 1e3
@@ -98,7 +99,7 @@ echo "i_pd_logic_ua = $&i_pd_logic_ua"
 
 * supply current after ready, both rails
 let isup = -(i(vcc) + i(vddd))
-meas tran i_active avg isup from=1.7u to=1.8u
+meas tran i_active avg isup from=1.5u to=1.6u
 let i_active_ma = i_active * 1e3
 echo "i_active_ma = $&i_active_ma"
 
@@ -106,8 +107,8 @@ echo "i_active_ma = $&i_active_ma"
 let w = 2 * pi * 5e6
 let vc = vout * cos(w * time)
 let vs = vout * sin(w * time)
-meas tran cint integ vc from=1.9u to=2.1u
-meas tran sint integ vs from=1.9u to=2.1u
+meas tran cint integ vc from=1.6u to=1.8u
+meas tran sint integ vs from=1.6u to=1.8u
 let amp = 2 * sqrt(cint * cint + sint * sint) / 0.2e-6
 let gain_db = 20 * log10(amp / 0.01)
 echo "gain_db = $&gain_db"

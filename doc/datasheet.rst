@@ -21,7 +21,7 @@ Block diagram
 Operation
 ---------
 
-When pd falls, the bias reference, the gain control, the replica sink and the overload clamp start at once, and the clamp pulls nap and nan to their active level before the pair conducts. The input pair's tail sink starts once a copy of the reference current has charged a capacitor for about 100 ns, and the subtractor and trim sources once a second capacitor has charged for about 100 ns after the tail, so neither can start ahead of the reference. The calibration logic releases pd through a two-flop synchroniser, forces maximum gain (cal = 1) and holds the trim at mid code for 20 clocks, and then runs a 7-bit successive approximation at one clock a bit. A half-LSB source into nan is on only while cal is high, so the residual of the search is centred on zero once cal falls. The timing is given under Wake timing.
+When pd falls, the bias reference, the gain control, the replica sink and the overload clamp start at once, and the clamp pulls nap and nan to their active level before the pair conducts. The input pair's tail sink starts once a copy of the reference current has charged a capacitor for about 100 ns, and the subtractor and trim sources once a second capacitor has charged for about 100 ns after the tail, so neither can start ahead of the reference. The calibration logic releases pd through a two-flop synchroniser, forces maximum gain (cal = 1) and holds the trim at mid code for 16 clocks, and then runs a 7-bit successive approximation at one clock a bit. A half-LSB source into nan is on only while cal is high, so the residual of the search is centred on zero once cal falls. The timing is given under Wake timing.
 
 A pd pulse of any length resets the logic asynchronously, so ready never rises on an interrupted trim. In power-down the comparator's latch clock is held low, so its regenerative latch stays in reset, and pd clears its output latch, so cmp is low and the logic rail draws no static current. On entry to power-down the subtractor and trim sources stop at once, the tail about 10 ns later, and the reference, the gain control and the clamp only once the tail gate has fallen, so the pair never sees its collectors pulled up by the PMOS sources or the quad bases. A pd pulse long enough to stop the tail restarts the whole order, and a shorter one leaves the tail and the quad bases running.
 
@@ -136,17 +136,17 @@ Wake timing
      - rising edge 2
      - 0.05 to 0.10 us
    * - bias, dc loop and gain control settle
-     - rising edges 2 to 22
-     - to 1.05 to 1.10 us
+     - rising edges 2 to 18
+     - to 0.85 to 0.90 us
    * - comparator decides bit 6
-     - falling edge after rising edge 22
-     - 1.075 to 1.125 us
+     - falling edge after rising edge 18
+     - 0.875 to 0.925 us
    * - logic reads each decision and sets the next trial, bits 6 to 0
-     - rising edges 23 to 29
-     - 1.10 to 1.45 us
+     - rising edges 19 to 25
+     - 0.90 to 1.25 us
    * - cal falls, ready rises, code held
-     - rising edge 30
-     - 1.45 to 1.50 us
+     - rising edge 26
+     - 1.25 to 1.30 us
 
 Rising edge k comes (k - 1) x 50 ns plus the clock's phase (0 to 50 ns) after pd falls.
 
@@ -270,7 +270,7 @@ The drawn core, made by doc/plots/layout_png.py from build/layout/vga_core.gds: 
 Calibration logic
 -----------------
 
-The logic (rtl/calibration.sv) is a pd synchroniser, a settle counter and a 7-bit successive approximation register, 16 flops in all, clocked through the kit's integrated clock gate (sg13g2_lgcp_1), which pd holds closed. pd resets every flop asynchronously. In the whole-circuit benches it runs as the kit's standard-cell transistors, synthesised by Yosys (71 cells).
+The logic (rtl/calibration.sv) is a pd synchroniser, a settle counter and a 7-bit successive approximation register, 16 flops in all, clocked through the kit's integrated clock gate (sg13g2_lgcp_1), which pd holds closed. pd resets every flop asynchronously. In the whole-circuit benches it runs as the kit's standard-cell transistors, synthesised by Yosys (70 cells).
 
 .. list-table::
    :header-rows: 1
@@ -288,7 +288,7 @@ The logic (rtl/calibration.sv) is a pd synchroniser, a settle counter and a 7-bi
      - 0
      - 1 once the code is set, until the next power-down
 
-Its testbench (benches/logic, Icarus Verilog 13) runs the RTL and the synthesised netlist with the kit's cell models around a model of the analog side: the output offset as the untrimmed offset plus one LSB a code step, less half an LSB while cal is high, the comparator's own offset, 5 ns from trim to the comparator, and the comparator's latch, which decides on the falling edge 1 ns after it and holds until the next. Each case checks the final code against the ideal code of the model, ready on its exact edge and within 2 us, cal low once ready is high, and the code held while the decision keeps changing after ready. The cases, 1131 on each view:
+Its testbench (benches/logic, Icarus Verilog 13) runs the RTL and the synthesised netlist with the kit's cell models around a model of the analog side: the output offset as the untrimmed offset plus one LSB a code step, less half an LSB while cal is high, the comparator's own offset, 5 ns from trim to the comparator, and the comparator's latch, which decides on the falling edge 1 ns after it and holds until the next. For the first 800 ns after pd falls the model's decision is the wrong one, as if the bias were still settling, so a search that started early would end on a wrong code. Each case checks the final code against the ideal code of the model, ready on its exact edge and within 2 us, cal low once ready is high, and the code held while the decision keeps changing after ready. The cases, 1131 on each view:
 
 .. list-table::
    :header-rows: 1
@@ -313,7 +313,7 @@ Its testbench (benches/logic, Icarus Verilog 13) runs the RTL and the synthesise
      - 6
    * - pd pulses of 2, 5, 30 and 65 ns, starting every 7 ns over the whole wake
      - 916
-   * - clock stopped low or high after edges 1, 2, 10, 22, 23, 26, 29 and 30
+   * - clock stopped low or high after edges 1, 2, 10, 18, 19, 22, 25 and 26
      - 16
    * - clock stopped over the release of pd
      - 2
@@ -380,7 +380,7 @@ Blocks
    * - level_shifter
      - cross-coupled sg13_hv shifter, true and complement outputs, no static current
    * - calibration
-     - SystemVerilog sequencer and SAR, 71 sg13g2 cells
+     - SystemVerilog sequencer and SAR, 70 sg13g2 cells
 
 The gain control and the subtractor each have a pdhb input, so that the converter's ground path and the subtractor's sources are cut in power-down.
 

@@ -178,6 +178,8 @@ The wake run is the longest item of a sign-off run, 19 times over. Each lever be
      - 496 s
    * - as above, with the clock's breakpoints only at the middle of each edge
      - 480 s
+   * - 2 ns step cap, 2.25 us, with the 16-clock settle window (next note)
+     - 460 s, kept
 
 The time is spent at the clock edges, where the four breakpoints of each edge restart the step small, so neither a longer step between edges nor a quieter logic after ready gains much. Closing the clock gate once ready is high did not shorten the run and is not kept. Fewer breakpoints saved 1.5%, too little to give up the edge form that carried every corner through. The pulse bench's transient (7.4 us, analog blocks only) gave the same largest npn voltage with a 5 ns step cap as with 1 ns (1.3548 against 1.3546 V at typical, 1.4164 against 1.4166 V at slow) in 297 s in place of about 410 s, so it runs with 5 ns.
 
@@ -200,3 +202,13 @@ Model distortion below the transistors'
 ---------------------------------------
 
 The model's third harmonic at 200 mVpp out and maximum gain is about -92 dBc at the three corners (model bench logs), while the hd3 bench gives -62.5 to -67.4 dBc on the transistors. The model holds the degenerated pair, the quad and the sources' output resistance at the quad's emitters, and none of them comes near the transistors' figure, so the distortion that dominates in the circuit is outside the model. Its source was not traced. The model's HD3 records and its dynamic range (a stretch row) are optimistic by that margin, and the datasheet's HD3 curves come from transistor-level sweeps instead.
+
+Settle window cut from 20 clocks to 16
+--------------------------------------
+
+The logic first held the trim at mid code for 20 clocks after the release, so the comparator's first decision came 1.075 to 1.125 us after pd fell and ready 1.45 to 1.50 us after it, while the architecture's wake budget gives the settling 16 clocks. With SETTLE at 16 the first decision comes 0.875 to 0.925 us after pd falls and ready 1.25 to 1.30 us after it, and the wake bench's transient is 2.25 us long instead of 2.85 us, with the tone, the gain sweep and the power-down section moved up by the same 0.4 us less a shorter gap after ready. signoff sim of the wake bench without mismatch ended on the same codes as with 20 clocks: 74 at typical (0.764 mV after the trim, as before), 75 at slow (0.616 mV against 0.62 mV) and 73 at fast (0.405 mV against 0.40 mV, with the operating point of the next note), ready 1.276 us after pd fell at every corner. The run at typical took 460 s of CPU time (user seconds from /usr/bin/time, beside two other wake runs and three HD3 sweeps), against 487 s. The logic's testbench models a comparator that gives the wrong decision for the first 800 ns after pd falls, so a search that started early would fail it.
+
+Power-down operating point lost at the fast corner with the 16-clock logic
+--------------------------------------------------------------------------
+
+With the 16-clock logic (70 cells in place of 71) the wake bench's power-down operating point at the fast corner failed again: dynamic gmin stepping, true gmin stepping, source stepping and the transient operating point all failed, with NaN node voltages. Hand runs of that operating point alone (op in place of the transient, the run folder's netlist) converged with gmin 1e-12 S or with gmin stepping by factors of 2 (from gmin 1e-11 S), and failed with gmin 1e-10 S, and with gmin 1e-11 S, 2000 iterations and 50 gmin steps. The bench keeps gmin at 1e-11 S, so its transient is the one measured before, and steps gmin by factors of 2, which changes only how the operating point is searched. The same operating point with mismatch at the fast corner, which no sign-off run uses, still failed in 6 of 8 samples with factor 2 and in 5 of 9 with gmin 1e-12 S (signoff sim of op-only copies of the bench, samples 1 to 9); at typical and slow every one of 16 samples converged with gmin 1e-12 S.

@@ -9,8 +9,8 @@ module calibration (
 
     // The comparator evaluates bit 6 half a clock after the edge where step
     // reaches SETTLE. Release comes more than one clock after pd falls, so that
-    // evaluation is more than SETTLE + 1.5 clocks (1.075 us at 20 MHz) after pd.
-    localparam logic [4:0] SETTLE = 5'd20;
+    // evaluation is more than SETTLE + 1.5 clocks (0.875 us at 20 MHz) after pd.
+    localparam logic [4:0] SETTLE = 5'd16;
     localparam logic [4:0] LAST_READ = SETTLE + 5'd6;
     localparam logic [4:0] DONE = LAST_READ + 5'd1;
     localparam logic [6:0] MID_CODE = 7'b1000000;

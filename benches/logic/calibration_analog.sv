@@ -16,7 +16,7 @@ module calibration_analog (
     real offset_mv = 0.0;
     real lsb_mv = 2.2;
     real comparator_mv = 0.0;
-    real settle_ns = 900.0;
+    real settle_ns = 800.0;
     real trim_delay_ns = 5.0;
     real decision_delay_ns = 1.0;
     real flip_after_rise_ns = 0.0;

@@ -4,8 +4,8 @@ module tb_calibration;
 
     localparam real HALF_PERIOD_NS = 25.0;
     localparam int CAL_EDGE = 2;
-    localparam int READY_EDGE = 30;
-    localparam int SEARCH_EDGE = 23;
+    localparam int READY_EDGE = 26;
+    localparam int SEARCH_EDGE = 19;
     localparam real READY_LIMIT_NS = 2000.0;
     localparam int HOLD_CLOCKS = 8;
 
@@ -243,7 +243,7 @@ module tb_calibration;
     real comparator_values[5] = '{0.0, 0.6, -0.6, 1.5, -1.5};
     real near_values[6] = '{-1.0, -0.1, 0.0, 0.1, 1.0, 2.0};
     real pulse_widths[4] = '{2.0, 5.0, 30.0, 65.0};
-    int stop_edges[8] = '{1, 2, 10, 22, 23, 26, 29, 30};
+    int stop_edges[8] = '{1, 2, 10, 18, 19, 22, 25, 26};
     real trim_delays[4] = '{1.0, 5.0, 12.0, 20.0};
     real decision_delays[5] = '{0.54, 1.12, 10.0, 22.0, 24.5};
     real flip_delays[3] = '{0.1, 0.5, 2.0};
