@@ -40,7 +40,11 @@ save outp outn xdut.nap xdut.nan xdut.rep xdut.xcore.e1p xdut.xcore.e1n xdut.ctl
 + xdut.xgain.ea xdut.xgain.eb xdut.xcmp.xp xdut.xcmp.xn xdut.xcmp.tail vcc
 let vce_max_v = 0
 let recovery_ns = 0
+* each level from a freshly loaded circuit: after an operating point that only the
+* transient fallback finds (vgc = 0.9 V at the fast corner), ngspice runs the next
+* analysis of the same circuit with its sources wrong
 foreach level 0.9 0.1
+  reset
   alter vgc dc = $level
   tran 0.5n 2.5u 0 1n
   let last = length(time) - 1

@@ -9,16 +9,16 @@ vddd vddd 0 {vddd}
 * offset from the preceding stage, so the output starts well outside 5 mV at every corner
 * and a trim that does not move fails; a 5 MHz tone after ready
 vcm vcc cm 1.4
-vtonep sp1 cm sin(1.5m 5m 5e6 1.6u)
-vstopp sp sp1 sin(0 -5m 5e6 1.8u)
-vtonen sn1 cm sin(-1.5m -5m 5e6 1.6u)
-vstopn sn sn1 sin(0 5m 5e6 1.8u)
+vtonep sp1 cm sin(1.5m 5m 5e6 1.45u)
+vstopp sp sp1 sin(0 -5m 5e6 1.65u)
+vtonen sn1 cm sin(-1.5m -5m 5e6 1.45u)
+vstopn sn sn1 sin(0 5m 5e6 1.65u)
 rsp sp inp 100
 rsn sn inn 100
 
 * gain control held at maximum, swept down through mid gain and back, so that
 * power-down is entered at maximum gain
-vgc vgcs 0 pwl(0 0.9 1.8u 0.9 1.9u 0.1 2.0u 0.1 2.05u 0.9)
+vgc vgcs 0 pwl(0 0.9 1.65u 0.9 1.75u 0.1 1.85u 0.1 1.9u 0.9)
 rgc vgcs vgc 1k
 
 * 20 MHz clock and power-down with 1 ns edges through 200 ohm, a 20 ns pulse after the trim.
@@ -27,7 +27,7 @@ rgc vgcs vgc 1k
 vclk clks 0 pwl(0 0 0.25n {vddd/4} 0.5n {vddd/2} 0.75n {3*vddd/4} 1n {vddd} 25n {vddd}
 + 25.25n {3*vddd/4} 25.5n {vddd/2} 25.75n {vddd/4} 26n 0 50n 0) r=0 td=25n
 rclk clks clk 200
-vpd pds 0 pwl(0 {vddd} 0.2u {vddd} 0.201u 0 2.07u 0 2.071u {vddd} 2.09u {vddd} 2.091u 0 2.15u 0 2.151u {vddd})
+vpd pds 0 pwl(0 {vddd} 0.1u {vddd} 0.101u 0 1.92u 0 1.921u {vddd} 1.94u {vddd} 1.941u 0 2.0u 0 2.001u {vddd})
 rpd pds pd 200
 cwclk clk 0 20f
 cwpd pd 0 20f
@@ -38,20 +38,21 @@ cloadn outn 0 1p
 
 * the npn junctions at zero current need a gmin of 1e-11 S for the power-down operating
 * point at the fast corner; it adds at most 40 pA a junction. gmin stepping by factors of 2
-* (not 3) finds that operating point at the fast corner with the 16-clock logic
-.options gmin=1e-11 gminfactor=2
+* (not 3) finds that operating point at the fast corner with the 16-clock logic. KLU
+* solves the transient in three quarters of the time, with the same figures (design notes)
+.options gmin=1e-11 gminfactor=2 klu
 
 .control
 save outp outn ready i(vcc) i(vddd) xdut.trim6 xdut.trim5 xdut.trim4 xdut.trim3 xdut.trim2 xdut.trim1 xdut.trim0
 + xdut.xanalog.nap xdut.xanalog.nan xdut.xanalog.rep xdut.xanalog.xcore.e1p xdut.xanalog.xcore.e1n
 + xdut.xanalog.ctlp xdut.xanalog.ctln xdut.xanalog.xgain.ea xdut.xanalog.xgain.eb vcc vddd
 + xdut.xanalog.xcmp.xp xdut.xanalog.xcmp.xn xdut.xanalog.xcmp.tail
-tran 2n 2.25u 0 2n
+tran 4n 2.1u 0 4n
 
 * a run that stopped early prints no figure
 let last = length(time) - 1
 let tend = time[last]
-if tend < 2.24e-6
+if tend < 2.09e-6
   echo "the transient stopped at $&tend s"
   quit
 end
@@ -65,14 +66,14 @@ wrdata wake_waveform vout v(ready) v(xdut.trim6) v(xdut.trim5) v(xdut.trim4) v(x
 * wake time
 let half = vddd[0] / 2
 meas tran t_ready when v(ready)=half rise=1
-let t_ready_us = (t_ready - 0.2e-6) * 1e6
+let t_ready_us = (t_ready - 0.1e-6) * 1e6
 echo "t_ready_us = $&t_ready_us"
 
 * final trim code
 let code = 0
 let weight = 64
 foreach bit trim6 trim5 trim4 trim3 trim2 trim1 trim0
-  meas tran level_$bit find v(xdut.$bit) at=1.55u
+  meas tran level_$bit find v(xdut.$bit) at=1.42u
   if level_$bit > half
     let code = code + weight
   end
@@ -80,11 +81,11 @@ foreach bit trim6 trim5 trim4 trim3 trim2 trim1 trim0
 end
 echo "code = $&code"
 
-* offsets, averaged over two clock periods (one at minimum gain); the raw offset includes the source's 3 mV
+* offsets, each averaged over one or two clock periods; the raw offset includes the source's 3 mV
 * times the gain, which is what the trim has to null
-meas tran raw avg vout from=1.0u to=1.1u
-meas tran trimmed avg vout from=1.5u to=1.6u
-meas tran min_gain avg vout from=1.95u to=2.0u
+meas tran raw avg vout from=0.9u to=1.0u
+meas tran trimmed avg vout from=1.4u to=1.45u
+meas tran min_gain avg vout from=1.8u to=1.85u
 let offset_raw_mv = abs(raw) * 1e3
 let offset_mv = abs(trimmed) * 1e3
 let offset_min_gain_mv = abs(min_gain) * 1e3
@@ -92,14 +93,14 @@ echo "offset_raw_mv = $&offset_raw_mv"
 echo "offset_mv = $&offset_mv"
 echo "offset_min_gain_mv = $&offset_min_gain_mv"
 
-* logic rail in power-down with the clock running, two clock periods
-meas tran i_pd_logic avg i(vddd) from=0.075u to=0.175u
+* logic rail in power-down with the clock running, over one whole clock period
+meas tran i_pd_logic avg i(vddd) from=12.5n to=62.5n
 let i_pd_logic_ua = -i_pd_logic * 1e6
 echo "i_pd_logic_ua = $&i_pd_logic_ua"
 
 * supply current after ready, both rails
 let isup = -(i(vcc) + i(vddd))
-meas tran i_active avg isup from=1.5u to=1.6u
+meas tran i_active avg isup from=1.4u to=1.45u
 let i_active_ma = i_active * 1e3
 echo "i_active_ma = $&i_active_ma"
 
@@ -107,8 +108,8 @@ echo "i_active_ma = $&i_active_ma"
 let w = 2 * pi * 5e6
 let vc = vout * cos(w * time)
 let vs = vout * sin(w * time)
-meas tran cint integ vc from=1.6u to=1.8u
-meas tran sint integ vs from=1.6u to=1.8u
+meas tran cint integ vc from=1.45u to=1.65u
+meas tran sint integ vs from=1.45u to=1.65u
 let amp = 2 * sqrt(cint * cint + sint * sint) / 0.2e-6
 let gain_db = 20 * log10(amp / 0.01)
 echo "gain_db = $&gain_db"

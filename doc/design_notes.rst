@@ -179,7 +179,7 @@ The wake run is the longest item of a sign-off run, 19 times over. Each lever be
    * - as above, with the clock's breakpoints only at the middle of each edge
      - 480 s
    * - 2 ns step cap, 2.25 us, with the 16-clock settle window (next note)
-     - 460 s, kept
+     - 460 s
 
 The time is spent at the clock edges, where the four breakpoints of each edge restart the step small, so neither a longer step between edges nor a quieter logic after ready gains much. Closing the clock gate once ready is high did not shorten the run and is not kept. Fewer breakpoints saved 1.5%, too little to give up the edge form that carried every corner through. The pulse bench's transient (7.4 us, analog blocks only) gave the same largest npn voltage with a 5 ns step cap as with 1 ns (1.3548 against 1.3546 V at typical, 1.4164 against 1.4166 V at slow) in 297 s in place of about 410 s, so it runs with 5 ns.
 
@@ -212,3 +212,49 @@ Power-down operating point lost at the fast corner with the 16-clock logic
 --------------------------------------------------------------------------
 
 With the 16-clock logic (70 cells in place of 71) the wake bench's power-down operating point at the fast corner failed again: dynamic gmin stepping, true gmin stepping, source stepping and the transient operating point all failed, with NaN node voltages. Hand runs of that operating point alone (op in place of the transient, the run folder's netlist) converged with gmin 1e-12 S or with gmin stepping by factors of 2 (from gmin 1e-11 S), and failed with gmin 1e-10 S, and with gmin 1e-11 S, 2000 iterations and 50 gmin steps. The bench keeps gmin at 1e-11 S, so its transient is the one measured before, and steps gmin by factors of 2, which changes only how the operating point is searched. The same operating point with mismatch at the fast corner, which no sign-off run uses, still failed in 6 of 8 samples with factor 2 and in 5 of 9 with gmin 1e-12 S (signoff sim of op-only copies of the bench, samples 1 to 9); at typical and slow every one of 16 samples converged with gmin 1e-12 S.
+
+Overload bench lost at the fast corner after the half-LSB change
+----------------------------------------------------------------
+
+In the clean-clone run of 39362b2 the overload bench gave no figure at the fast corner: the run at vgc = 0.9 V, whose operating point only the transient fallback found, completed (1.20 V at most, 0.89 ns recovery), and the run at vgc = 0.1 V that followed in the same circuit stopped at 0.6 ps with "timestep too small" on a quad npn. It is the trap of "Sweep after a transient operating point runs with the supplies at zero". The bench had passed at every corner before the trim DAC's half-LSB source became a whole unit, which moved the operating point at vgc = 0.9 V onto the fallback. Each level now starts from a freshly loaded circuit (reset), as in the pd bench, and both levels complete at the fast corner: 1.2825 V at most and 0.89 ns recovery (signoff sim of a copy of the bench with reset). Running the two levels in the other order also completed, with the same figures, and was not kept, because it would fail again whenever the fallback moves to the first level.
+
+CPU time of a whole sign-off run
+--------------------------------
+
+The clean-clone run of 39362b2 took 35.6 minutes, 1943 s of it in the specification's benches, whose runs add up to 13,900 s on 8 cores: 9,190 s in the 19 wake runs, 1,310 s in the pulse bench and 930 s in the pd bench (times of the run folders). The pulse bench started last and ended 200 s after every other run. Each lever below was run through signoff sim of a copy of the bench, five to eight runs sharing the machine, so the times are comparable within a group only:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and change
+     - Wall time of one run
+     - Figures
+   * - wake at typical, 2 ns step cap (five runs sharing)
+     - 513 s
+     - code 74, 0.7643 mV
+   * - the same, 4 ns step cap
+     - 497 s
+     - code 74, 0.7643 mV
+   * - the same, KLU
+     - 427 s
+     - code 74, 0.7643 mV; slow and fast unchanged
+   * - the same, KLU and 4 ns step cap
+     - 384 s
+     - code 74, 0.7643 mV; slow, fast and two samples at each complete
+   * - pulse bench at typical, as it was (five runs sharing)
+     - 391 s
+     - 1.3548 V
+   * - the same, KLU
+     - 295 s
+     - 1.3548 V; slow 1.4172 V against 1.4166 V, fast 1.3415 V
+   * - wake, KLU, 4 ns step cap and a 2.1 us run (pd falling at 0.1 us, the trimmed offset over one clock period), eight runs sharing
+     - 357 to 370 s
+     - codes 74, 75, 73 and 0.761, 0.616, 0.420 mV
+   * - pulse bench without its supply-ramp copy, KLU, eight runs sharing
+     - 131 to 158 s
+     - 1.3548, 1.3635, 1.3415 V
+   * - supply-ramp copy as its own bench (ramp), KLU
+     - under 30 s
+     - 1.3373, 1.4165, 1.2506 V
+
+All of these are kept: the wake bench runs on KLU with a 4 ns step cap over 2.1 us, and the supply ramp, which was a second copy of the analog blocks in the pulse bench's 7.4 us transient, is its own bench under the project's row vce_ramp, with the same 1.5 V limit. KLU is used for no .noise analysis. The mismatch samples at the fast corner, which no sign-off run uses, still lose the power-down operating point in some samples with KLU as without it.

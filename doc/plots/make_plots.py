@@ -131,7 +131,7 @@ def plot_wake(run, labels, source):
         axes[2].step(time_us, code, where="post", linewidth=0.7)
     axes[0].set_ylabel("outp - outn (mV)")
     axes[0].set_ylim(-200, 200)
-    axes[0].set_title("Wake of the whole circuit, pd falling at 0.2 µs")
+    axes[0].set_title("Wake of the whole circuit, pd falling at 0.1 µs")
     axes[0].legend(loc="upper right", fontsize=7)
     axes[1].set_ylabel("ready (V)")
     axes[2].set_ylabel("trim code")
