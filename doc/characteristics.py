@@ -40,13 +40,13 @@ def number(text):
 
 
 def limit(row):
-    if row.get("stretch"):
-        return "reported"
     parts = []
     if "min" in row:
         parts.append(f"≥ {row['min']:g}")
     if "max" in row:
         parts.append(f"≤ {row['max']:g}")
+    if row.get("stretch"):
+        return f"{', '.join(parts)} (stretch)" if parts else "reported"
     return ", ".join(parts)
 
 

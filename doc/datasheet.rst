@@ -171,7 +171,7 @@ Every row of the specification, over the three corners and the mismatch samples.
 Block characteristics
 ---------------------
 
-Further figures of the blocks, each from the bench or deck named beside it.
+Further figures of the blocks, each from the bench or deck named beside it; the bench figures are from the clean-clone run of 9c3d4f9.
 
 .. list-table::
    :header-rows: 1
@@ -187,9 +187,9 @@ Further figures of the blocks, each from the bench or deck named beside it.
      - 4.24 mA
      - hand-run operating point of bias, schematic
    * - dc loop unity-gain frequency
-     - 2.8 MHz
-     - 1.8 MHz
-     - 3.4 MHz
+     - 2.5 MHz
+     - 1.4 MHz
+     - 3.3 MHz
      - loop bench
    * - PTAT reference within 5% after pd falls
      - 0.31 us
@@ -204,7 +204,7 @@ Further figures of the blocks, each from the bench or deck named beside it.
    * - trim LSB at the output
      - 2.2 mV
      - 2.0 mV
-     - 2.5 mV
+     - 2.3 mV
      - trim bench (span / 63.5)
    * - comparator decision, 0.5 mV overdrive
      -
@@ -224,12 +224,12 @@ Further figures of the blocks, each from the bench or deck named beside it.
    * - gain at vgc 0.1, 0.3, 0.5, 0.7, 0.9 V
      - -67.3, -35.7, -3.3, 15.1, 17.7 dB
      - -61.5, -26.5, 5.7, 17.0, 17.7 dB
-     - -74.7, -45.0, -17.6, 6.7, 16.7 dB
+     - -70.6, -45.0, -17.6, 7.0, 16.7 dB
      - steps bench
    * - output back within 10 mV after a 120 mV burst
      - 1.57 ns
-     - 1.46 ns
-     - 0.97 ns
+     - 1.45 ns
+     - 0.89 ns
      - overload bench
 
 The slow and fast columns of the flow/delays.sp rows are the ss and ff processes at 3.0 V and 1.08 V, and at 3.6 V and 1.32 V, each at 0 °C and 85 °C. They set the analog delays in the logic's timing constraints.
@@ -320,7 +320,7 @@ Its testbench (benches/logic, Icarus Verilog 13) runs the RTL and the synthesise
 
 The reset test starts eight copies of the logic from an all-unknown state (clock unknown, low, high or running, and pd unknown or low), raises pd and checks that no output bit is unknown 1, 10 and 210 ns later, on the RTL and on the netlist.
 
-The logic goes through the kit's stock OpenROAD flow (flow/run, `make flow`) with the slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty, a 5% derate and the analog timing in flow/calibration.sdc: cmp arrives up to 2.5 ns after the falling edge at which the comparator evaluates, and each trial code must settle at the comparator within 15 ns of the rising edge that sets it, ahead of that falling edge. It places 90 cells (clock-tree, hold and port buffers included) on a 102 x 102 um die, and each corner is then timed alone with its wiring 11% above or below the nominal extraction.
+The logic goes through the kit's stock OpenROAD flow (flow/run, `make flow`) with the slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty, a 5% derate and the analog timing in flow/calibration.sdc: cmp arrives up to 2.5 ns after the falling edge at which the comparator evaluates, and each trial code must settle at the comparator within 15 ns of the rising edge that sets it, ahead of that falling edge. It places 97 cells (clock-tree, hold and port buffers included) on a 103 x 103 um die (flow bench of the clean-clone run of 9c3d4f9), and each corner is then timed alone with its wiring 11% above or below the nominal extraction.
 
 Model
 -----
@@ -344,7 +344,7 @@ Each fault is a patch that sign-off applies to a copy of the project, and each m
      - the dc loop amplifier's inputs swapped, so the loop has positive feedback
      - loop_stability
    * - control_degeneration_length
-     - one degeneration resistor of the gain-control pair drawn 75 um long instead of 7.5 um, so the quad bases sit about 0.5 V apart at every vgc. The model's gain range at the typical corner falls from 85.0 dB to 0.0 dB (model bench, hand run on a patched copy).
+     - one degeneration resistor of the gain-control pair drawn 75 um long instead of 7.5 um, so the quad bases sit about 0.5 V apart at every vgc. The model's gain range at the typical corner falls from 85.0 dB to 0.0 dB (model bench, hand run on a patched copy), and the transistors' gain range to -0.26 to -0.01 dB over the corners (the fault's run in the clean-clone run of 9c3d4f9).
      - gain_range
    * - emitter_leg_short (core configuration)
      - one emitter leg of the drawn pair placed with half its width
@@ -416,4 +416,4 @@ Odd rows swap each net's bus slot with its twin's, so both sides of every pair s
 Logic-rail current in power-down
 --------------------------------
 
-Before the clock gate was added, a transient of the whole circuit held in power-down at the typical corner (hand-run deck, 0.5 us average after 0.5 us) drew 5.96 uA from vddd with the 20 MHz clock running and 0.013 uA with the clock stopped, nearly all of it the clock reaching the 16 flops of the calibration logic. The flops now take their clock through the kit's integrated clock gate, which pd holds closed. The wake bench averages the logic-rail current over the two clock periods before pd falls: 0.30 uA at typical, 0.20 uA at slow and 1.22 uA at fast (wake bench logs of the clean-clone run of c5530f2). The remainder was not broken down by device.
+Before the clock gate was added, a transient of the whole circuit held in power-down at the typical corner (hand-run deck, 0.5 us average after 0.5 us) drew 5.96 uA from vddd with the 20 MHz clock running and 0.013 uA with the clock stopped, nearly all of it the clock reaching the 16 flops of the calibration logic. The flops now take their clock through the kit's integrated clock gate, which pd holds closed. The wake bench averages the logic-rail current over one clock period before pd falls: 0.31 uA at typical, 0.21 uA at slow and 1.27 uA at fast (wake bench logs of the clean-clone run of 9c3d4f9). The remainder was not broken down by device.

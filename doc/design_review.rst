@@ -16,7 +16,7 @@ The plan was reviewed before any circuit work by reading and arithmetic alone. E
      - A level-shifted vgc put the gain-control pair near 3 V collector-emitter at vgc = 0.1 V.
      - serious
      - vgc is converted to a current by a degenerated sg13_hv NMOS and developed across rppd resistors from vcc, so the control pair's bases sit between vcc - 0.25 V and vcc - 0.7 V.
-     - vce_wake, with the control pair among the probed devices, through a sweep of vgc from 0.9 V to 0.1 V, and vce_pd at vgc = 0.1 V and 0.9 V. In the clean-clone run of c5530f2: control pair at most 1.15 V in the wake bench over the corners, and inside the pd bench's 1.02 V (typical), 0.94 V (slow) and 1.22 V (fast) at both ends of vgc. Met.
+     - vce_wake, with the control pair among the probed devices, through a sweep of vgc from 0.9 V to 0.1 V, and vce_pd at vgc = 0.1 V and 0.9 V. In the clean-clone run of 9c3d4f9: control pair at most 1.15 V in the wake bench over the corners, and inside the pd bench's 1.01 V (typical), 0.94 V (slow) and 1.22 V (fast) at both ends of vgc. Met.
    * - R2
      - In power-down, PMOS leakage lifts nap and nan to vcc and puts 1.7 to 1.9 V across the input pair.
      - serious
@@ -26,32 +26,32 @@ The plan was reviewed before any circuit work by reading and arithmetic alone. E
      - The kit's npn area mismatch was missing from every offset budget.
      - serious
      - 8 repeated instances a side in the input pair and 40 a side in the comparator preamplifier, never m= or a larger Nx.
-     - comparator_offset (30 samples), offset_trimmed and offset_untrimmed (16 samples), trim_span. comparator_offset sigma 0.58 mV at typical (30 samples), met. In the clean-clone run of c5530f2 all 16 mismatch wake runs completed, with 1.7 to 49 mV before the trim and at most 2.41 mV after it (sample 8). Met.
+     - comparator_offset (30 samples), offset_trimmed and offset_untrimmed (16 samples), trim_span. comparator_offset sigma 0.58 mV at typical (30 samples), met. In the clean-clone run of 9c3d4f9 all 16 mismatch wake runs completed, with 2.3 to 49.8 mV before the trim and at most 2.46 mV after it (sample 15). Met.
    * - R4
      - The dc loop could drive the subtracted current past the tail's share on wake and starve the quad.
      - serious
      - Split subtractor: a fixed part at 0.69 of the tail share and a loop part steered by a PMOS pair from a source bounded at 0.22, so the subtractor alone cannot pass 0.91. With the trim DAC at mid code (0.05 of the share) the sources into nap reach at most 0.96. The loop amplifier holds gate at vcc and resets its Miller capacitor in power-down.
-     - vce_wake over the whole wake, loop_stability. loop_stability 91 degrees at every corner. The wake bench's largest npn voltage was 1.34 to 1.36 V over the corners (the clean-clone run of c5530f2). In power-down the loop part is held off, and with the loop amplifier's inputs swapped (the planted fault) the loop part sits at its 0.35 mA bound.
+     - vce_wake over the whole wake, loop_stability. loop_stability 91 degrees at every corner. The wake bench's largest npn voltage was 1.33 to 1.34 V over the corners (the clean-clone run of 9c3d4f9). In power-down the loop part is held off, and with the loop amplifier's inputs swapped (the planted fault) the loop part sits at its 0.35 mA bound.
    * - R5
      - A falling-edge read of the comparator raced the latch's reset, so the search would end at code 0 or 127.
      - serious
      - An SR latch holds the decision for the whole cycle and the logic reads it on a rising edge.
-     - wake bench at every corner, which prints the final code beside the trimmed offset. In the clean-clone run of c5530f2 the wake bench ends on codes 74, 75 and 73 at typical, slow and fast without mismatch, and on codes 64 to 86 in the mismatch runs, never 0 or 127. Met.
+     - wake bench at every corner, which prints the final code beside the trimmed offset. In the clean-clone run of 9c3d4f9 the wake bench ends on codes 74, 75 and 73 at typical, slow and fast without mismatch, and on codes 65 to 86 in the mismatch runs, never 0 or 127. The logic's bench (Icarus, RTL and netlist) also changes cmp 0.1, 0.5 and 2 ns after every rising edge and delays the decision by up to 24.5 ns; logic.failures 0 in the same run. Met.
    * - M1
      - A sign-only search leaves a residual of up to one LSB.
      - minor
-     - A half-LSB source into nan, on only during calibration.
-     - offset_trimmed. Trimmed offset 0.40 to 0.76 mV at the three corners with no mismatch, under half an LSB, and at most 2.41 mV over the 16 mismatch runs (the clean-clone run of c5530f2). Met.
+     - A half-LSB source into nan, on only during calibration. It first carried half a unit, which shifts the output by a quarter of a code step (design notes, "Half-LSB source was a quarter of a code step"); it is now a whole unit.
+     - offset_trimmed. Trimmed offset 0.42 to 0.76 mV at the three corners with no mismatch, under half an LSB, and at most 2.46 mV over the 16 mismatch runs (the clean-clone run of 9c3d4f9). The logic's bench models the source as half an LSB. Met.
    * - M2
      - The gain formula left out the npn's own emitter resistance.
      - minor
      - Gain is RL/(RE + re1 + reint), with 8 instances a side in the pair.
-     - gain_max at every corner. gain_max 17.8 dB (typical), 17.7 dB (slow), 16.8 dB (fast). Met.
+     - gain_max at every corner. gain_max 17.7 dB (typical), 17.7 dB (slow), 16.7 dB (fast) in the clean-clone run of 9c3d4f9. Met.
    * - M3
      - The trim span was thin at the slow corner.
      - minor
      - The bias reference resistor is rppd like RL, and the span is designed for about 140 mV at 27 C.
-     - trim_span at every corner. trim_span 127 mV worst (slow) and 144 mV at most. Met.
+     - trim_span at every corner. trim_span 125.9 mV worst (slow) and 143.1 mV at most (the clean-clone run of 9c3d4f9). Met.
    * - M4
      - Forcing maximum gain by steering the control fully would raise the input pair's collector-emitter voltage.
      - minor
@@ -60,95 +60,95 @@ The plan was reviewed before any circuit work by reading and arithmetic alone. E
    * - M5
      - The settle window and the start-up row disagreed.
      - minor
-     - The reference is designed to start within 0.4 us.
-     - startup bench and its goal, wake_time. In the clean-clone run of c5530f2: startup 0.28 to 0.36 us over the corners, inside the 0.4 us goal, with the tail held off for about 100 ns by design, and wake_time 1.476 us. Met.
+     - The reference is designed to start within 0.4 us, and the logic holds the trim at mid code for 16 clocks, so the comparator first decides 0.875 to 0.925 us after pd falls.
+     - startup bench and its goal, wake_time. In the clean-clone run of 9c3d4f9: startup 0.28 to 0.36 us over the corners, inside the 0.4 us goal, with the tail held off for about 100 ns by design, and wake_time 1.276 us at most, with the same codes as with a 20-clock window (design notes, "Settle window cut from 20 clocks to 16"). Met.
    * - M6
      - A short pd pulse could restart the bias but not the search.
      - minor
      - pd resets the logic asynchronously, with a synchronised release.
-     - The wake bench applies a 20 ns pd pulse after ready. The logic's own bench is not built yet and is on the pending list. The wake bench's pd pulse ran without fault at every corner.
+     - The logic's bench applies pd pulses of 2, 5, 30 and 65 ns starting every 7 ns over the whole wake and search (916 cases on each of the RTL and the netlist), and checks the final code against the ideal one and ready on its edge: logic.failures 0 in the clean-clone run of 9c3d4f9. The wake bench applies a 20 ns pd pulse after ready at every corner. Met.
    * - M7
      - A 0.6 V degeneration drop leaves the subtractor PMOS in triode at the fast corner.
      - minor
      - At most 0.4 V of degeneration drop (0.35 V is used).
-     - hd3 and noise at the fast corner, and the subtractor operating point in the ac bench log. Subtractor fixed part at typical: vsd 0.69 V against vsg 1.21 V (ac bench log). hd3 -62 to -67 dBc and noise 2.3 to 2.4 nV/rtHz over the corners.
+     - hd3 and noise at the fast corner, and the subtractor operating point in the ac bench log. Subtractor fixed part at typical: vsd 0.69 V against vsg 1.21 V (ac bench log). hd3 -62.5 to -67.4 dBc and noise 2.28 to 2.46 nV/rtHz over the corners (the clean-clone run of 9c3d4f9).
    * - M8
      - The supply total counted the trim DAC twice.
      - minor
      - Budget corrected.
-     - supply_active. supply_active 4.67 mA at typical (the clean-clone run of c5530f2). Met.
+     - supply_active. supply_active 4.67 mA at typical (the clean-clone run of 9c3d4f9). Met.
    * - M9
      - Several collector-emitter estimates were low.
      - minor
      - Tables corrected, and the wake bench sweeps vgc through mid gain.
-     - vce_wake. vce_wake with vgc swept from 0.9 V to 0.1 V after the trim: 1.36 V worst (slow, the clean-clone run of c5530f2), met.
+     - vce_wake. vce_wake with vgc swept from 0.9 V to 0.1 V after the trim: 1.34 V worst (typical, the clean-clone run of 9c3d4f9), met.
    * - M10
      - CI time depends on the whole-circuit run.
      - minor
-     - One wake run was timed as soon as the netlist existed, and the part after ready is kept short.
-     - The CI log's time for each bench, reported in the README. One wake run alone at typical took 527 s of CPU time before the second review's fixes and 523 s after them, when runs at some corners and samples still stopped early, and 619 s once every run completes (clock gate and clock-edge breakpoints). Open, on the pending list (wake_cost).
+     - One wake run was timed as soon as the netlist existed, and the part after ready is kept short; the wake bench runs on KLU with a 4 ns step cap, and the supply ramp is a bench of its own, beside the pulse bench.
+     - The CI run's time, reported in the README. One wake run alone at typical took 527 s of CPU time before the second review's fixes and 523 s after them, when runs at some corners and samples still stopped early, 619 s once every run completes (clock gate and clock-edge breakpoints), and 464 s with the 16-clock settle window, KLU, a 4 ns step cap and a 2.1 us run. The clean-clone run of 9c3d4f9 took 34.6 minutes on 8 cores, over the 30 minutes aimed at. Open, on the pending list (wake_cost).
    * - C1
      - With vgc high at power-down, the converter's path from vcc through resistor, NMOS and degeneration to ground stays on.
      - serious
      - gain_control has a pdhb input, and an NMOS switch opens each converter's ground path in power-down.
-     - The pd bench runs at vgc = 0.1 V and 0.9 V and prints the larger current: 0.23 uA (typical), 0.41 uA (fast), the same at both levels. Met.
+     - The pd bench runs at vgc = 0.1 V and 0.9 V and prints the larger current: 0.42 uA at the fast corner at 85 C, the specification's case (the clean-clone run of 9c3d4f9). Met.
    * - C2
      - Entering power-down with the tail stopping before the PMOS sources would charge nap to vcc and put over 2 V across the input pair.
      - serious
      - The bias stops ifix and idac at once and the tail about 100 ns later; on wake the gain control starts first, the tail about 100 ns later and the subtractor and trim sources last.
-     - The wake bench moves the input to vcc - 1.4 V, applies a 20 ns pd pulse and then enters power-down, inside the vce_wake window. The wake itself with the input already at vcc - 1.4 V reached 1.49 V in a hand-run of the analog blocks at the typical corner before the clamp was started ahead of the tail (D3). In the clean-clone run of c5530f2 the wake bench, which wakes at vcc - 1.4 V, holds every npn at 1.36 V or less (vce_wake). Met.
+     - The wake bench moves the input to vcc - 1.4 V, applies a 20 ns pd pulse and then enters power-down, inside the vce_wake window. The wake itself with the input already at vcc - 1.4 V reached 1.49 V in a hand-run of the analog blocks at the typical corner before the clamp was started ahead of the tail (D3). In the clean-clone run of 9c3d4f9 the wake bench, which wakes at vcc - 1.4 V, holds every npn at 1.34 V or less (vce_wake). Met.
    * - C3
      - A 120 mV peak differential input turns off one quad half, and nap rises toward vcc.
      - serious
-     - Not in the cells yet. An sg13_hv NMOS clamp from each of nap and nan to ground, turned on by a sense PMOS referenced one source-gate drop under rep, holds nap about 0.1 V above rep.
-     - Hand-run transients of the analog blocks with a two-period burst of 120 mV peak differential: 1.69 V (typical) and 1.83 V (slow) on the input pair without the clamp, 1.22 to 1.29 V with it, and gain, noise and HD3 unchanged within 0.05 dB. No project bench applies the burst yet. Open, on the pending list.
+     - The overload clamp cell: an sg13_hv NMOS clamp from each of nap and nan, turned on by a sense PMOS referenced one source-gate drop under rep, holds nap near rep (D5).
+     - Hand-run transients of the analog blocks with a two-period burst of 120 mV peak differential: 1.69 V (typical) and 1.83 V (slow) on the input pair without the clamp. The overload bench applies the burst at maximum and minimum gain under the row vce_overload: 1.38 V (typical), 1.44 V (slow), 1.28 V (fast) in the clean-clone run of 9c3d4f9. Met.
    * - C4
      - A degenerated NMOS driven straight from vgc is dead below about 0.6 V.
      - serious
      - An sg13_hv PMOS follower lifts vgc by about the converter's own gate-source voltage, and a matched follower and converter set the reference.
-     - The steps bench prints the gain at nine vgc steps and the project's row gain_steps needs a rise at every step: smallest step 0.41 dB (typical), 0.07 dB (slow), 3.30 dB (fast) in the clean-clone run of c5530f2. Met.
+     - The steps bench prints the gain at nine vgc steps and the project's row gain_steps needs a rise at every step: smallest step 0.41 dB (typical), 0.07 dB (slow), 3.01 dB (fast) in the clean-clone run of 9c3d4f9. Met.
    * - C5
      - The SAR read the decision taken before its trial bit took effect.
      - serious
      - The logic sets a trial bit on a rising edge, the comparator evaluates on the next falling edge, and the logic reads the held decision on the rising edge after (first at edge n, n + 1 and n + 2 with two clocks a bit, since the second review one clock a bit).
-     - The wake bench ends on the expected code at every corner. The logic's own bench, which must model the latch's timing, is not built yet and is on the pending list.
+     - The wake bench ends on the expected code at every corner. The logic's bench models the latch's timing (it decides on the falling edge and holds until the next), with trim-to-comparator delays of 1 to 20 ns and decision delays of 0.54 to 24.5 ns, and checks every code: logic.failures 0 in the clean-clone run of 9c3d4f9; the planted fault sar_position_off_by_one, which reads each bit one clock late, is caught. Met.
    * - D1
      - 3 of 16 mismatch wake runs stopped at a clock edge. In power-down the comparator's output latch sat metastable (q = qb = 0.62 V, 78 uA from vddd), and the latch regenerated on the rising edge that clocks the flops.
      - serious
      - pd gates the comparator's latch clock and clears its output latch, so every latch has a defined power-down state. The comparator evaluates on the falling edge, half a clock after the trial code is set, and the logic reads on the next rising edge, one clock a bit.
-     - Wake bench, 16 mismatch samples at typical, in the clean-clone run of 6e74db3: the power-down latch state is defined, but 5 of 16 runs, and the nominal runs at typical and fast, still stopped with "timestep too small" in the middle of a rising clock edge. The cause was Newton failing where the logic switches, with no recovery at smaller steps (design notes). With the bench's clock given a breakpoint every 0.25 ns of each edge and a gmin of 1e-11 S, signoff sim of the wake bench with 16 samples at typical completes every run: 0.04 to 2.41 mV after the trim (worst sample 8), 1.7 to 49 mV before it. Met.
+     - Wake bench, 16 mismatch samples at typical, in the clean-clone run of 6e74db3: the power-down latch state is defined, but 5 of 16 runs, and the nominal runs at typical and fast, still stopped with "timestep too small" in the middle of a rising clock edge. The cause was Newton failing where the logic switches, with no recovery at smaller steps (design notes). With the bench's clock given a breakpoint every 0.25 ns of each edge and a gmin of 1e-11 S, every one of the 16 runs completes; in the clean-clone run of 9c3d4f9: 0.05 to 2.46 mV after the trim (worst sample 15), 2.3 to 49.8 mV before it. Met.
    * - D2
      - The corner wake runs started with 0.5 mV of output offset, so a search stuck at mid code still passed main.
      - serious
      - The wake bench's source carries 3 mV of input-referred offset from the preceding stage at every corner, so the output starts near 24 mV and a stuck trim fails the 5 mV test inside works.
-     - signoff sim of the wake bench at each corner: 23.1 mV before the trim, code 74, 0.76 mV after it (typical), 22.8 mV, code 75, 0.62 mV (slow), 23.1 mV, code 73, 0.40 mV (fast). Met.
+     - Wake bench at each corner in the clean-clone run of 9c3d4f9: 23.7 mV before the trim, code 74, 0.76 mV after it (typical), 23.3 mV, code 75, 0.62 mV (slow), 23.7 mV, code 73, 0.42 mV (fast). Met.
    * - D3
      - Waking with the input at vcc - 1.4 V put 1.49 to 1.54 V across the input pair, because nap waited at vcc - 0.56 V while the tail pulled the pair's emitters down.
      - serious
      - rep and the overload clamp start with the reference, ahead of the tail, and the clamp pulls nap and nan to within about 35 mV of rep before the pair conducts. The wake bench wakes at vcc - 1.4 V and the pulses bench at vcc - 1.2 V and vcc - 1.4 V.
-     - Hand-run wake of the analog blocks at vcc - 1.4 V: 1.17 V (typical), 1.22 V (fast), 1.20 to 1.25 V at slow, fast and slow at 85 C and 3.0 V, at both ends of the common-mode range. Pulses bench (wakes at vcc - 1.2 V and vcc - 1.4 V) at every corner in the clean-clone run of c5530f2: at most 1.42 V (slow), met.
+     - Hand-run wake of the analog blocks at vcc - 1.4 V: 1.17 V (typical), 1.22 V (fast), 1.20 to 1.25 V at slow, fast and slow at 85 C and 3.0 V, at both ends of the common-mode range. Pulses bench (wakes at vcc - 1.2 V and vcc - 1.4 V) at every corner in the clean-clone run of 9c3d4f9: at most 1.36 V (slow), met.
    * - D4
      - pd pulses of about 100 to 250 ns tripped the RC delay chain part-way, so the sources returned before the tail.
      - serious
-     - Each delay is a capacitor charged by a copy of the reference current and emptied by pd, the reference and gain control stop only once the tail gate has fallen, and the pulses bench applies pulses of 20, 50, 100, 130, 200, 250 and 500 ns at maximum gain with every npn probed, and a 5 us supply ramp with pd low, under the project row vce_pulses.
-     - vce_pulses in the clean-clone run of c5530f2: 1.35 V (typical), 1.42 V (slow, on the supply ramp), 1.34 V (fast). Met, above the 1.35 V design target on the slow ramp.
+     - Each delay is a capacitor charged by a copy of the reference current and emptied by pd, the reference and gain control stop only once the tail gate has fallen, and the pulses bench applies pulses of 20, 50, 100, 130, 200, 250 and 500 ns at maximum gain with every npn probed, under the project row vce_pulses, and the ramp bench a 5 us supply ramp with pd low under vce_ramp (until the CPU-time work, both were one bench).
+     - In the clean-clone run of 9c3d4f9: vce_pulses 1.35 V (typical), 1.36 V (slow), 1.34 V (fast); vce_ramp 1.34 V, 1.42 V (slow) and 1.25 V. Met, above the 1.35 V design target on the slow ramp and by 14 mV in the slow pulses.
    * - D5
      - A 120 mV peak differential burst turned a quad half off, and nap rose toward vcc.
      - serious
      - The overload clamp cell: a sense PMOS from nap against a level one source-gate drop under rep, a threshold current and a diode-loaded NMOS clamp on each of nap and nan. The overload bench applies the burst at maximum and minimum gain at the lowest input common mode, under the project row vce_overload, and prints the recovery time.
-     - vce_overload in the clean-clone run of c5530f2: 1.38 V (typical), 1.44 V (slow), 1.28 V (fast), met; recovery within 10 mV 0.97 to 1.57 ns after the burst. Maximum gain 17.79 to 17.77 dB, noise 2.281 to 2.278 nV/rtHz and HD3 -64.74 to -64.82 dBc at typical, schematic hand runs before the clamp and with it at 16 um of clamp width, all within 0.1 dB. The comparison was not repeated with the final 40 um clamp devices.
+     - vce_overload in the clean-clone run of 9c3d4f9: 1.38 V (typical), 1.44 V (slow), 1.28 V (fast), met; recovery within 10 mV 0.89 to 1.57 ns after the burst. Each gain level starts from a freshly loaded circuit since the fast corner's first level needed the transient fallback (design notes). Maximum gain 17.79 to 17.77 dB, noise 2.281 to 2.278 nV/rtHz and HD3 -64.74 to -64.82 dBc at typical, schematic hand runs before the clamp and with it at 16 um of clamp width, all within 0.1 dB. The comparison was not repeated with the final 40 um clamp devices.
    * - D6
      - The start-up bench judged the current only against its own final value, and the supply-ramp start against nothing.
      - serious
      - The bench prints no figure unless both final tail currents lie within 30% of the design value at that temperature (3.2 mA at 27 C, proportional to absolute temperature) and agree within 5%. The ramp start has the project row startup_ramp (at most 10 us from the start of a 10 us ramp).
-     - Startup bench in the clean-clone run of c5530f2: final tail current 3.17, 2.60 and 4.18 mA (typical, slow, fast) inside the window, reference start 0.28 to 0.36 us, ramp start 5.20 to 5.56 us. Met.
+     - Startup bench in the clean-clone run of 9c3d4f9: final tail current 3.17, 2.60 and 4.18 mA (typical, slow, fast) inside the window, reference start 0.28 to 0.36 us, ramp start 5.20 to 5.56 us. Met.
    * - D7
      - Power-down was entered only at vgc = 0.1 V.
      - minor
      - The wake bench sweeps vgc back to 0.9 V before its pd pulse and power-down, and every pulse of the pulses bench enters at vgc = 0.9 V, inside vce_wake and vce_pulses.
-     - vce_pulses (every pulse at vgc = 0.9 V) met at every corner. The wake bench's entry is inside vce_wake: 1.35 V (typical), 1.36 V (slow), 1.34 V (fast) in signoff sim of the wake bench, met.
+     - vce_pulses (every pulse at vgc = 0.9 V) met at every corner. The wake bench's entry is inside vce_wake: 1.34 V (typical), 1.33 V (slow), 1.33 V (fast) in the clean-clone run of 9c3d4f9, met.
    * - D8
      - The steps bench had no operating point at the fast corner, and the pd operating points failed at some crossings.
      - minor
-     - Every run uses gentler gmin stepping (factor 3, 200 iterations a step), and the pd and wake benches a gmin of 1e-11 S. No bench runs a second analysis on a circuit whose operating point came from the transient fallback, because ngspice then runs it with every source at zero. The ac and steps benches sweep vgc down from 0.9 V, where gmin stepping converges, and check the operating point kept from each step's single ac analysis against that sweep. The pd bench solves each of its 30 points from a freshly loaded circuit. The idle override follower's drain in gain_control is tied, and the clamp's sense gates are held at vcc in power-down.
-     - signoff sim of the steps bench: smallest rise 0.41 dB (typical), 0.07 dB (slow), 3.30 dB (fast), met. signoff sim of the pd bench at fast: 0.42 uA, 1.22 V. Crossing x4 by hand with the new pd bench: 28 of 30 points solved, 0.29 uA and 1.24 V over them, the two points with the input at vcc - 0.8 V fail with NaN node voltages and stay listed. Crossings in the Crossings document.
+     - Every run uses gentler gmin stepping (factor 3, 200 iterations a step), and the pd and wake benches a gmin of 1e-11 S (the wake bench with steps of 2). No bench runs a second analysis on a circuit whose operating point came from the transient fallback, because ngspice then runs it with every source at zero. The ac, steps, noise and model benches run a continued vgc sweep first and solve each of their points in a fresh circuit started from the sweep's node voltages (nodesets), refusing a point whose log shows the transient fallback, because an ac analysis after the fallback gave wrong gains (design notes, "Wrong ac gain after the transient operating point"). The pd bench solves each of its 30 points, and the overload bench each of its two levels, from a freshly loaded circuit. The idle override follower's drain in gain_control is tied, and the clamp's sense gates are held at vcc in power-down.
+     - Steps bench in the clean-clone run of 9c3d4f9: smallest rise 0.41 dB (typical), 0.07 dB (slow), 3.01 dB (fast), met. pd bench at fast in the same run: 0.42 uA, 1.22 V. Crossing x4 by hand with the new pd bench: 28 of 30 points solved, 0.29 uA and 1.24 V over them, the two points with the input at vcc - 0.8 V fail with NaN node voltages and stay listed. Crossings in the Crossings document.

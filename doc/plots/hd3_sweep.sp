@@ -57,6 +57,11 @@ foreach level $levels
     continue
   end
   let ampn = -amp
+
+  * the transient in a freshly loaded circuit: where the ac analysis's operating point came
+  * from the transient fallback, a second analysis of the same circuit runs with its sources wrong
+  reset
+  alter vgc dc = $level
   alter @vsp[sin] = [ 0 $&amp 5e6 ]
   alter @vsn[sin] = [ 0 $&ampn 5e6 ]
   tran 0.25n 1.4u 0.6u

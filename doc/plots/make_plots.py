@@ -174,6 +174,7 @@ def main():
     parser.add_argument("--sweeps", type=Path, default=ROOT / "build" / "plots" / "spec",
                         help="spec folder of the sweeps in doc/plots/plots.toml")
     parser.add_argument("--source", required=True, help="the run, as named under each plot")
+    parser.add_argument("--sweeps-source", help="the run of the HD3 sweeps, if not the same as --source")
     arguments = parser.parse_args()
 
     labels = corner_labels()
@@ -182,7 +183,7 @@ def main():
         ("gain_frequency", lambda: plot_gain_frequency(arguments.run, labels, arguments.source)),
         ("gain_vgc", lambda: plot_gain_vgc(arguments.run, labels, arguments.source)),
         ("noise", lambda: plot_noise(arguments.run, labels, arguments.source)),
-        ("hd3", lambda: plot_hd3(arguments.sweeps, labels, arguments.source)),
+        ("hd3", lambda: plot_hd3(arguments.sweeps, labels, arguments.sweeps_source or arguments.source)),
         ("wake", lambda: plot_wake(arguments.run, labels, arguments.source)),
         ("offsets", lambda: plot_offsets(arguments.run, arguments.source)),
     ]

@@ -18,53 +18,54 @@ The signal path is the improved AGC amplifier (Sansen, "Optimum Design of Integr
 
 ## Results
 
-The table is spec/table.md as written by `signoff run signoff/menvar.toml` in a clean clone of commit c5530f2 (`CI=true bash .ci/run` with the shared folder beside it, ngspice 45, 8 cores, 39 minutes for the whole run, which ended SIGNOFF OPEN). The commits after it change documents only. Worst is the worst figure over the typical, slow and fast corners, with the corner that gave it, and Least and Greatest span the corners or mismatch samples. The core (vga_core) is simulated from its extracted layout (capacitance only) in every bench, and every other block from its schematic, although the tool's status column says "on the schematic" for all. The rows without a figure belong to the model, the logic's bench, reset test and flow, which are not built yet.
+The table is spec/table.md as written by `signoff run signoff/menvar.toml` in a clean clone of commit 9c3d4f9 (`CI=true bash .ci/run` with the shared folder beside it and an empty HOME, ngspice 45, 8 cores). The whole CI run took 34.6 minutes (`time`), 30.4 minutes of it in the specification's benches and 4 minutes in the planted faults, and both configurations ended SIGNOFF PASS. The commits after it change only documents, the pending list's reasons, the scripts that draw the datasheet's plots and table, and the datasheet's own HD3 sweep. Worst is the worst figure over the typical, slow and fast corners, with the corner that gave it, and Least and Greatest span the corners or mismatch samples. The core (vga_core) is simulated from its extracted layout (capacitance only) in every bench that contains it, and every other block from its schematic, although the tool's status column says "on the schematic" for all. The model, logic, reset and flow rows come from the model bench, Icarus and OpenROAD, as the datasheet's electrical characteristics say.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | wakes, calibrates and amplifies, typical corner | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | wakes, calibrates and amplifies, every corner | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | maximum gain at 5 MHz | at least 16 | 16.745 | dB | fast | 16.745 | 17.725 | met on the schematic |
-| gain range at 5 MHz | at least 36 | 79.198 | dB | slow | 79.198 | 91.437 | met on the schematic |
-| -3 dB bandwidth at maximum gain, 1 pF loads | at least 40 | 134.35 | MHz | slow | 134.35 | 166.35 | met on the schematic |
-| HD3 at 5 MHz, 200 mVpp differential output, maximum gain | at most -50 | -62.498 | dBc | slow | -67.409 | -62.498 | met on the schematic |
-| input-referred noise at 5 MHz, maximum gain, source excluded | at most 5 | 2.4612 | nV/rtHz | fast | 2.2778 | 2.4612 | met on the schematic |
-| wake to calibrated, whole circuit with its logic | at most 2 | 1.4765 | us | slow | 1.4759 | 1.4765 | met on the schematic |
-| output offset after the start-up trim, maximum gain, worst sample | at most 5 | 2.4095 | mV | tt sample 8 | 0.043662 | 2.4095 | met on the schematic |
-| output offset before the trim, maximum gain, reported | no limit | 11.402 | mV | tt sample 1 | 1.7312 | 49.209 | measured on the schematic (stretch) |
-| output offset after the trim at minimum gain, reported | no limit | 0.0045357 | mV | tt sample 1 | 0.0004096 | 0.0081556 | measured on the schematic (stretch) |
-| active supply current, both rails | at most 6 | 4.6658 | mA | tt | 4.6658 | 4.6658 | met on the schematic |
+| gain range at 5 MHz | at least 36 | 79.198 | dB | slow | 79.198 | 87.334 | met on the schematic |
+| -3 dB bandwidth at maximum gain, 1 pF loads | at least 40 | 134.33 | MHz | slow | 134.33 | 166.35 | met on the schematic |
+| HD3 at 5 MHz, 200 mVpp differential output, maximum gain | at most -50 | -62.498 | dBc | slow | -67.411 | -62.498 | met on the schematic |
+| input-referred noise at 5 MHz, maximum gain, source excluded | at most 5 | 2.4595 | nV/rtHz | fast | 2.2778 | 2.4595 | met on the schematic |
+| wake to calibrated, whole circuit with its logic | at most 2 | 1.2765 | us | slow | 1.2759 | 1.2765 | met on the schematic |
+| output offset after the start-up trim, maximum gain, worst sample | at most 5 | 2.4581 | mV | tt sample 15 | 0.046282 | 2.4581 | met on the schematic |
+| output offset before the trim, maximum gain, reported | no limit | 11.946 | mV | tt sample 1 | 2.2919 | 49.77 | measured on the schematic (stretch) |
+| output offset after the trim at minimum gain, reported | no limit | 0.0048485 | mV | tt sample 1 | 0.00029794 | 0.009224 | measured on the schematic (stretch) |
+| active supply current, both rails | at most 6 | 4.667 | mA | tt | 4.667 | 4.667 | met on the schematic |
 | power-down current on the analog rail | at most 2 | 0.42106 | uA | fast | 0.42106 | 0.42106 | met on the schematic |
-| largest npn collector-emitter voltage through wake, calibration and gain steps | at most 1.5 | 1.3553 | V | slow | 1.3369 | 1.3553 | met on the schematic |
-| largest npn collector-emitter voltage in power-down | at most 1.5 | 1.2242 | V | fast | 0.93715 | 1.2242 | met on the schematic |
+| largest npn collector-emitter voltage through wake, calibration and gain steps | at most 1.5 | 1.3391 | V | tt | 1.3277 | 1.3391 | met on the schematic |
+| largest npn collector-emitter voltage in power-down | at most 1.5 | 1.218 | V | fast | 0.93715 | 1.218 | met on the schematic |
 | comparator input offset, one sigma | at most 1 | 0.57991 | mV | tt, sigma of 30 samples | 0.57991 | 0.57991 | met on the schematic |
 | smaller of the two trim extremes at the output, maximum gain | at least 100 | 125.92 | mV | slow | 125.92 | 143.14 | met on the schematic |
 | phase margin of the dc loop | at least 45 | 91.023 | deg | slow | 91.023 | 91.492 | met on the schematic |
 | PTAT reference within 5% of its final current after pd falls | at most 1 | 0.3598 | us | slow | 0.27803 | 0.3598 | met on the schematic |
-| model gain against the transistors across the control range | at most 0.5 |  | dB |  |  |  | not measured |
-| dynamic range in a 5 MHz band at 1% distortion, from the model | at least 50 |  | dB |  |  |  | not measured (stretch) |
-| failures of the self-checking calibration bench | at most 0 |  |  |  |  |  | not measured |
-| outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| routing and DRC violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
-| worst slack at the slow corner with 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst slack at the fast corner with 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| smallest rise of the 5 MHz gain between vgc steps of 0.1 V from 0.1 V to 0.9 V | at least 0.005 | 0.0717 | dB | slow | 0.0717 | 3.3011 | met on the schematic |
+| model gain against the transistors across the control range | at most 0.5 | 0.1869 | dB | fast | 0.0931 | 0.1869 | met on the schematic |
+| dynamic range in a 5 MHz band at 1% distortion, from the model | at least 50 | 80.691 | dB | slow | 80.691 | 81.723 | met on the schematic (stretch) |
+| failures of the self-checking calibration bench | at most 0 | 0 |  | tt | 0 | 0 | met |
+| outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| routing and DRC violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst slack at the slow corner with 5% derate | at least 0 | 0.368 | ns | tt | 0.368 | 0.368 | met |
+| worst slack at the fast corner with 5% derate | at least 0 | 0.094 | ns | tt | 0.094 | 0.094 | met |
+| smallest rise of the 5 MHz gain between vgc steps of 0.1 V from 0.1 V to 0.9 V | at least 0.005 | 0.0716 | dB | slow | 0.0716 | 3.011 | met on the schematic |
 | PTAT reference within 5% of its final current, from the start of a 10 us supply ramp with pd low | at most 10 | 5.5635 | us | slow | 5.2008 | 5.5635 | met on the schematic |
-| largest npn collector-emitter voltage through pd pulses of 20 to 500 ns at maximum gain, wakes at both ends of the input common mode, and a supply ramp | at most 1.5 | 1.4166 | V | slow | 1.3414 | 1.4166 | met on the schematic |
-| largest npn collector-emitter voltage through a 120 mV peak differential burst at 5 MHz, maximum and minimum gain | at most 1.5 | 1.4398 | V | slow | 1.2825 | 1.4398 | met on the schematic |
-| output back within 10 mV of its value before the burst, reported | no limit | 1.5703 | ns | tt | 0.97231 | 1.5703 | measured on the schematic (stretch) |
+| largest npn collector-emitter voltage through pd pulses of 20 to 500 ns at maximum gain and wakes at both ends of the input common mode | at most 1.5 | 1.3635 | V | slow | 1.3415 | 1.3635 | met on the schematic |
+| largest npn collector-emitter voltage through a 5 us supply ramp from 0 V with pd low, maximum gain | at most 1.5 | 1.4165 | V | slow | 1.2506 | 1.4165 | met on the schematic |
+| largest npn collector-emitter voltage through a 120 mV peak differential burst at 5 MHz, maximum and minimum gain | at most 1.5 | 1.4399 | V | slow | 1.2825 | 1.4399 | met on the schematic |
+| output back within 10 mV of its value before the burst, reported | no limit | 1.5703 | ns | tt | 0.88994 | 1.5703 | measured on the schematic (stretch) |
 
-The core alone, from `signoff run signoff/vga_core.toml` in the same run (drawn, DRC clean, LVS matched, 240 fF of extracted wiring):
+The core alone, from `signoff run signoff/vga_core.toml` in the same run (drawn, DRC clean, LVS matched, capacitance extracted):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | -3 dB bandwidth of the core alone at maximum gain, 200 ohm source, 1 pF loads | at least 40 | 177.89 | MHz | slow | 177.89 | 214.04 | met |
 
-Every whole-circuit wake run completes, at the three corners and in the 16 mismatch samples. The wake ends on code 74, 75 and 73 (typical, slow, fast) with 0.76, 0.62 and 0.40 mV of offset, ready 1.476 us after pd falls, and the mismatch samples trim to 2.41 mV or less (sample 8) from 1.7 to 49 mV before the trim, which includes the 3 mV input-referred offset that the bench's source carries on purpose. The logic rail draws 0.30 uA (typical) to 1.22 uA (fast) in power-down with the clock running, through the logic's clock gate (wake bench logs of the same run).
+Every whole-circuit wake run completes, at the three corners and in the 16 mismatch samples. The wake ends on code 74, 75 and 73 (typical, slow, fast) with 0.76, 0.62 and 0.42 mV of offset, ready 1.276 us after pd falls, and the mismatch samples trim to 2.46 mV or less (sample 15) from 2.3 to 49.8 mV before the trim, which includes the 3 mV input-referred offset that the bench's source carries on purpose. The logic rail draws 0.31 uA (typical), 0.21 uA (slow) and 1.27 uA (fast) in power-down with the clock running, through the logic's clock gate (wake bench logs of the same run). The four planted faults (the loop's inputs swapped, a gain-control degeneration leg drawn ten times too long, the SAR's bit position one clock off, and an emitter leg of the drawn pair at half width) are each caught by their row in the same run.
 
-One wake run alone at the typical corner took 527 s of CPU time before the corners and mismatch work (`time signoff sim signoff/menvar.toml wake --corner tt --samples 0`, 3.9 us of transient), 523 s with the shorter run and one clock a bit, and 619 s with the logic's clock gate and the breakpoints on the clock edges that carry every run through to the end. The aim of halving it is not met (pending list, wake_cost). The measured effect of each numerical option is in the design notes, section "Newton lost at the middle of a clock edge".
+One wake run alone at the typical corner took 527 s of CPU time before the corners and mismatch work (`time signoff sim signoff/menvar.toml wake --corner tt --samples 0`, 3.9 us of transient), 619 s with the logic's clock gate and the breakpoints on the clock edges that carry every run through to the end, and 464 s now (2.1 us of transient on KLU with a 4 ns step cap, the 16-clock settle window, user seconds from /usr/bin/time on 2026-12-24). The aim of halving it is not met, and the whole CI run is over 30 minutes (pending list, wake_cost). The measured effect of each lever is in the design notes, sections "CPU time of the wake and pulse benches" and "CPU time of a whole sign-off run".
 
-Every figure comes from a transistor-level simulation with the kit's models and junction areas. The logic runs as the kit's standard-cell transistors in the wake bench. Rows that are not met, and parts that are not built yet, are listed in `signoff/pending`, which CI prints. The crossings of the specification's ranges are recorded in the Crossings document.
+Every figure comes from a transistor-level simulation with the kit's models and junction areas, except the model's rows. The logic runs as the kit's standard-cell transistors in the wake bench. Rows that are not met, and open items, are listed in `signoff/pending`, which CI prints. The crossings of the specification's ranges are recorded in the Crossings document.
 
 ## Getting started
 
