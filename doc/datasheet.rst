@@ -253,7 +253,7 @@ Input-referred noise density at maximum gain with the source's noise removed, no
 
 .. image:: img/hd3.png
 
-HD3 at 5 MHz against the differential output at maximum gain, and against the gain at 200 mVpp out. At the fast corner and mid gain the input for 200 mVpp is larger, and the pair's degeneration no longer holds the distortion down. Points where the transient did not start are missing.
+HD3 at 5 MHz against the differential output at maximum gain, and against the gain at 200 mVpp out. At the fast corner and mid gain the input for 200 mVpp is larger, and the pair's degeneration no longer holds the distortion down. Each point is a 1.4 us transient of the analog blocks in a freshly loaded circuit; the point at vgc = 0.5 V at the fast corner is left out because it would need more than 0.2 V a side at the input. Below about 5 dB of gain the sweep is beyond the specification, which states HD3 at maximum gain only.
 
 .. image:: img/wake.png
 

@@ -257,4 +257,11 @@ The clean-clone run of 39362b2 took 35.6 minutes, 1943 s of it in the specificat
      - under 30 s
      - 1.3373, 1.4165, 1.2506 V
 
+In the clean-clone run of 9c3d4f9, with eight wake runs sharing the machine, the wake runs took 420 to 520 s each, little less than the 445 to 525 s of the run before, and the specification's benches 1821 s. One wake run alone at typical took 464 s of CPU time (user seconds, /usr/bin/time, signoff sim). Run side by side on a machine busy with three HD3 sweeps and the model bench, the deck before these changes (SPARSE, 2 ns step cap, 2.25 us) took 644 s and the kept one 516 s. The same deck's time thus moved by up to a quarter with the load beside it, and the levers' effects are not resolved better than that.
+
 All of these are kept: the wake bench runs on KLU with a 4 ns step cap over 2.1 us, and the supply ramp, which was a second copy of the analog blocks in the pulse bench's 7.4 us transient, is its own bench under the project's row vce_ramp, with the same 1.5 V limit. KLU is used for no .noise analysis. The mismatch samples at the fast corner, which no sign-off run uses, still lose the power-down operating point in some samples with KLU as without it.
+
+HD3 sweep points lost after the ac analysis
+-------------------------------------------
+
+The datasheet's HD3 sweep (doc/plots/hd3_sweep.sp) takes each point's drive from an ac analysis and then runs a transient in the same circuit. At the fast corner the points at vgc = 0.75, 0.7 and 0.6 V, and at typical the point at 0.5 V, stopped at 0.3 ps with "timestep too small" on a quad npn (signoff sim of the sweep at 39362b2), the trap of "Sweep after a transient operating point runs with the supplies at zero". The transient now runs in a freshly loaded circuit (reset, then the gain level and the drive set again), and every point of the three corners was measured (signoff sim at 9c9e695), except the one that the sweep leaves out for a drive above 0.2 V a side.
