@@ -2,7 +2,6 @@
 continued sweep."""
 
 import math
-import os
 import pathlib
 import sys
 
@@ -13,9 +12,8 @@ import model_bench as bench  # noqa: E402
 def response_deck(circuit, nodes):
     """The response from 100 kHz to 2 GHz and the subtractor's operating point, started
     from the sweep by nodesets."""
-    nodesets = [f".nodeset {name}={value!r}" for name, value in nodes.items()]
     return "\n".join([
-        bench.header("menvar ac response at maximum gain"), circuit, *nodesets,
+        bench.header("menvar ac response at maximum gain"), circuit, *bench.nodeset_lines(nodes),
         """.options keepopinfo
 .control
 save outp outn nap nan xsub.sfp xsub.vgfix
@@ -39,9 +37,7 @@ wrdata gain_response gdb
 
 
 def main():
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    folder.mkdir(parents=True, exist_ok=True)
+    folder, vdd = bench.run_folder()
 
     clock, names, sweep = bench.reference_sweep(folder, vdd)
 
@@ -67,8 +63,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (bench.BenchError, KeyError, ValueError) as error:
-        print(f"ac bench failed: {error}")
-        sys.exit(1)
+    bench.run_bench("ac", main)

@@ -175,10 +175,9 @@ def point_deck(title, circuit, nodes, sense):
     (design notes), so the nodesets let Newton converge directly, and a run that still
     falls back is refused.
     """
-    nodesets = [f".nodeset {name}={value!r}" for name, value in nodes.items()]
     first, second = sense
     return "\n".join([
-        header(title), circuit, *nodesets,
+        header(title), circuit, *nodeset_lines(nodes),
         f""".options keepopinfo
 .control
 save outp outn nap nan {first} {second}
@@ -259,6 +258,27 @@ def read_raw(path):
     except ValueError as error:
         raise BenchError(f"{path.name}: unparsed number") from error
     return names, table
+
+
+def nodeset_lines(nodes):
+    """.nodeset lines that start a freshly loaded circuit from a sweep point's node voltages."""
+    return [f".nodeset {name}={value!r}" for name, value in nodes.items()]
+
+
+def run_folder():
+    """The run folder and the supply that signoff gives a command bench."""
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder, float(os.environ["SIGNOFF_VDD"])
+
+
+def run_bench(name, main):
+    """Runs a bench's main; a bench that fails prints why and no figure, and exits 1."""
+    try:
+        main()
+    except (BenchError, KeyError, ValueError, RuntimeError) as error:
+        print(f"{name} bench failed: {error}")
+        sys.exit(1)
 
 
 def nodes_at(names, row):
@@ -480,11 +500,9 @@ def transistor_gain(level, clock, names, sweep, folder):
 
 
 def main():
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    folder, vdd = run_folder()
     temperature = float(os.environ["SIGNOFF_TEMP"])
     corner = os.environ.get("SIGNOFF_CORNER", "")
-    folder.mkdir(parents=True, exist_ok=True)
 
     # converter
     run("control", control_deck(), folder)
@@ -646,8 +664,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, KeyError, ValueError, RuntimeError) as error:
-        print(f"model bench failed: {error}")
-        sys.exit(1)
+    run_bench("model", main)

@@ -1,7 +1,6 @@
 """Noise bench: input-referred noise at maximum gain, source noise removed, from a
 continued sweep."""
 
-import os
 import pathlib
 import sys
 
@@ -18,9 +17,8 @@ rsn cm inn 100 noisy=0
 
 def noise_deck(circuit, nodes):
     """Ten points a decade from 0.5 MHz, so that point 10 is exactly 5 MHz."""
-    nodesets = [f".nodeset {name}={value!r}" for name, value in nodes.items()]
     return "\n".join([
-        bench.header("menvar input-referred noise"), circuit, *nodesets,
+        bench.header("menvar input-referred noise"), circuit, *bench.nodeset_lines(nodes),
         """.control
 op
 let outp_level = v(outp)
@@ -40,9 +38,7 @@ wrdata noise_spectrum inoise_spectrum
 
 
 def main():
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    folder.mkdir(parents=True, exist_ok=True)
+    folder, vdd = bench.run_folder()
 
     clock, names, sweep = bench.reference_sweep(folder, vdd)
     row = bench.sweep_point(0.9, names, sweep)
@@ -60,8 +56,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (bench.BenchError, KeyError, ValueError) as error:
-        print(f"noise bench failed: {error}")
-        sys.exit(1)
+    bench.run_bench("noise", main)

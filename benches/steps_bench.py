@@ -1,7 +1,6 @@
 """Steps bench: the 5 MHz gain at vgc 0.1 to 0.9 V, each point from a continued sweep."""
 
 import math
-import os
 import pathlib
 import sys
 
@@ -18,9 +17,7 @@ def smallest_rise(gains):
 
 
 def main():
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    folder.mkdir(parents=True, exist_ok=True)
+    folder, vdd = bench.run_folder()
 
     clock, names, sweep = bench.reference_sweep(folder, vdd)
     gains = []
@@ -32,8 +29,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (bench.BenchError, KeyError, ValueError) as error:
-        print(f"steps bench failed: {error}")
-        sys.exit(1)
+    bench.run_bench("steps", main)
