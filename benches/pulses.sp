@@ -42,7 +42,8 @@ xdut inp inn outp outn vgc clk pd cal trim6 trim5 trim4 trim3 trim2 trim1 trim0 
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-* KLU for the transient, three quarters of the time of the default solver, same figures
+* KLU for the transient: three quarters of the default solver's time, the largest npn
+* voltage within 1 mV (design notes, CPU time of a whole sign-off run)
 .options klu
 
 .control

@@ -7,9 +7,19 @@ vddd vddd 0 {vddd}
 * maximum gain
 vgc vgcs 0 0.9
 
-* logic levels, mid code
+* logic outputs as the calibration holds them, through 1 kohm: pd low, mid code
 vlo lo 0 0
 vhi hi 0 {vddd}
+rpdr lo pdr 1k
+rcalr lo calr 1k
+rclkr lo clkr 1k
+rt6r hi t6r 1k
+rt5r lo t5r 1k
+rt4r lo t4r 1k
+rt3r lo t3r 1k
+rt2r lo t2r 1k
+rt1r lo t1r 1k
+rt0r lo t0r 1k
 
 * a supply that ramps from 0 in 5 us with pd low, its input following vcc - 1.3 V
 vramp vccr 0 pwl(0 0 5u {vdd})
@@ -17,16 +27,17 @@ vcmr cmr 0 pwl(0 0 {5u*1.3/vdd} 0 5u {vdd-1.3})
 rspr cmr inpr 100
 rsnr cmr innr 100
 rgcr vgcs vgcr 1k
-xramp inpr innr outpr outnr vgcr lo lo lo hi lo lo lo lo lo lo cmpr vccr vddd 0 menvar_analog
+xramp inpr innr outpr outnr vgcr clkr pdr calr t6r t5r t4r t3r t2r t1r t0r cmpr vccr vddd 0 menvar_analog
 cloadpr outpr 0 1p
 cloadnr outnr 0 1p
 
-* KLU for the transient, three quarters of the time of the default solver, same figures
+* KLU for the transient (design notes, CPU time of a whole sign-off run)
 .options klu
 
 .control
 save outpr outnr xramp.nap xramp.nan xramp.rep xramp.xcore.e1p xramp.xcore.e1n xramp.ctlp xramp.ctln
 + xramp.xgain.ea xramp.xgain.eb xramp.xcmp.xp xramp.xcmp.xn xramp.xcmp.tail vccr
+* 2.4 us after the ramp, for the staged bias starts and the dc loop to settle
 tran 5n 7.4u 0 5n
 
 * a run that stopped early prints no figure

@@ -39,7 +39,8 @@ cloadn outn 0 1p
 * the npn junctions at zero current need a gmin of 1e-11 S for the power-down operating
 * point at the fast corner; it adds at most 40 pA a junction. gmin stepping by factors of 2
 * (not 3) finds that operating point at the fast corner with the 16-clock logic. KLU
-* solves the transient in three quarters of the time, with the same figures (design notes)
+* solves the transient in 0.8 to 0.9 of the default solver's time with the same figures
+* (design notes, CPU time of a whole sign-off run)
 .options gmin=1e-11 gminfactor=2 klu
 
 .control

@@ -21,7 +21,7 @@ The plan was reviewed before any circuit work by reading and arithmetic alone. E
      - In power-down, PMOS leakage lifts nap and nan to vcc and puts 1.7 to 1.9 V across the input pair.
      - serious
      - A long-channel sg13_hv NMOS bleed on each of nap and nan, gated by pd from the logic rail.
-     - pd bench at each corner, input at vcc - 1.4 V and at vcc, printing v(nap). Input at vcc - 1.4 V: nap at vcc - 0.55 V (typical) and vcc - 0.46 V (fast), largest npn voltage 1.17, 1.19 and 1.22 V at typical, slow and fast. Met.
+     - pd bench at each corner, input at vcc - 1.4 V and at vcc, printing v(nap). Input at vcc - 1.4 V, in the clean-clone run of 9c3d4f9: nap at vcc - 0.55 V (typical), vcc - 0.59 V (slow) and vcc - 0.46 V (fast); largest npn voltage over the bench's 30 points 1.01, 0.94 and 1.22 V at typical, slow and fast. Met.
    * - R3
      - The kit's npn area mismatch was missing from every offset budget.
      - serious
@@ -31,7 +31,7 @@ The plan was reviewed before any circuit work by reading and arithmetic alone. E
      - The dc loop could drive the subtracted current past the tail's share on wake and starve the quad.
      - serious
      - Split subtractor: a fixed part at 0.69 of the tail share and a loop part steered by a PMOS pair from a source bounded at 0.22, so the subtractor alone cannot pass 0.91. With the trim DAC at mid code (0.05 of the share) the sources into nap reach at most 0.96. The loop amplifier holds gate at vcc and resets its Miller capacitor in power-down.
-     - vce_wake over the whole wake, loop_stability. loop_stability 91 degrees at every corner. The wake bench's largest npn voltage was 1.33 to 1.34 V over the corners (the clean-clone run of 9c3d4f9). In power-down the loop part is held off, and with the loop amplifier's inputs swapped (the planted fault) the loop part sits at its 0.35 mA bound.
+     - vce_wake over the whole wake, loop_stability. In the clean-clone run of 9c3d4f9: loop_stability 91.0 to 91.5 degrees over the corners, and the wake bench's largest npn voltage 1.33 to 1.34 V. In power-down the loop part is held off, and with the loop amplifier's inputs swapped (the planted fault, caught in the same run) the loop part sits at its 0.35 mA bound. Met.
    * - R5
      - A falling-edge read of the comparator raced the latch's reset, so the search would end at code 0 or 127.
      - serious
@@ -56,7 +56,7 @@ The plan was reviewed before any circuit work by reading and arithmetic alone. E
      - Forcing maximum gain by steering the control fully would raise the input pair's collector-emitter voltage.
      - minor
      - The override replaces vgc by a 0.9 V level from the bias current in an rppd string, so it stops at the vgc = 0.9 V levels.
-     - vce_wake. The override follower is switched in by calh, and vce_wake covers the calibration at every corner.
+     - vce_wake. The override follower is switched in by calh, and vce_wake covers the calibration at every corner: 1.34 V (typical), 1.33 V (slow), 1.33 V (fast) in the clean-clone run of 9c3d4f9; once cal falls the gain at 5 MHz follows vgc = 0.9 V again, 17.88, 17.83 and 16.91 dB in the wake bench. Met.
    * - M5
      - The settle window and the start-up row disagreed.
      - minor
@@ -71,7 +71,7 @@ The plan was reviewed before any circuit work by reading and arithmetic alone. E
      - A 0.6 V degeneration drop leaves the subtractor PMOS in triode at the fast corner.
      - minor
      - At most 0.4 V of degeneration drop (0.35 V is used).
-     - hd3 and noise at the fast corner, and the subtractor operating point in the ac bench log. Subtractor fixed part at typical: vsd 0.69 V against vsg 1.21 V (ac bench log). hd3 -62.5 to -67.4 dBc and noise 2.28 to 2.46 nV/rtHz over the corners (the clean-clone run of 9c3d4f9).
+     - hd3 and noise at the fast corner, and the subtractor operating point in the ac bench log. In the clean-clone run of 9c3d4f9 (ac bench logs): subtractor fixed part vsd 0.75 V (typical), 0.75 V (slow), 0.74 V (fast), against vsg 1.21 to 1.23 V; hd3 -62.5 to -67.4 dBc and noise 2.28 to 2.46 nV/rtHz over the corners. Met.
    * - M8
      - The supply total counted the trim DAC twice.
      - minor
