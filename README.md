@@ -18,7 +18,7 @@ The signal path is the improved AGC amplifier (Sansen, "Optimum Design of Integr
 
 ## Results
 
-The table is spec/table.md as written by `signoff run signoff/menvar.toml` in a clean clone of commit 9c3d4f9 (`CI=true bash .ci/run` with the shared folder beside it and an empty HOME, ngspice 45, 8 cores). The whole CI run took 34.6 minutes (`time`), 30.4 minutes of it in the specification's benches and 4 minutes in the planted faults, and both configurations ended SIGNOFF PASS. The commits after it change only documents, the pending list's reasons, the scripts that draw the datasheet's plots and table, and the datasheet's own HD3 sweep. Worst is the worst figure over the typical, slow and fast corners, with the corner that gave it, and Least and Greatest span the corners or mismatch samples. The core (vga_core) is simulated from its extracted layout (capacitance only) in every bench that contains it, and every other block from its schematic, although the tool's status column says "on the schematic" for all. The model, logic, reset and flow rows come from the model bench, Icarus and OpenROAD, as the datasheet's electrical characteristics say.
+The table is spec/table.md as written by `signoff run signoff/menvar.toml` in a clean clone of commit b538606 (`CI=true bash .ci/run` with the shared folder beside it, ngspice 45, 8 cores). The whole CI run took 35.8 minutes (`time`), 32.2 minutes of it in the specification's benches and 3.3 minutes in the planted faults, and both configurations ended SIGNOFF PASS. Every figure in both tables is the same as in the clean-clone run of 9c3d4f9 (34.6 minutes), which the design review, the datasheet and its curves cite. The commits after b538606 change documents only. Worst is the worst figure over the typical, slow and fast corners, with the corner that gave it, and Least and Greatest span the corners or mismatch samples. The core (vga_core) is simulated from its extracted layout (capacitance only) in every bench that contains it, and every other block from its schematic, although the tool's status column says "on the schematic" for all. The model, logic, reset and flow rows come from the model bench, Icarus and OpenROAD, as the datasheet's electrical characteristics say.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -63,7 +63,7 @@ The core alone, from `signoff run signoff/vga_core.toml` in the same run (drawn,
 
 Every whole-circuit wake run completes, at the three corners and in the 16 mismatch samples. The wake ends on code 74, 75 and 73 (typical, slow, fast) with 0.76, 0.62 and 0.42 mV of offset, ready 1.276 us after pd falls, and the mismatch samples trim to 2.46 mV or less (sample 15) from 2.3 to 49.8 mV before the trim, which includes the 3 mV input-referred offset that the bench's source carries on purpose. The logic rail draws 0.31 uA (typical), 0.21 uA (slow) and 1.27 uA (fast) in power-down with the clock running, through the logic's clock gate (wake bench logs of the same run). The four planted faults (the loop's inputs swapped, a gain-control degeneration leg drawn ten times too long, the SAR's bit position one clock off, and an emitter leg of the drawn pair at half width) are each caught by their row in the same run.
 
-One wake run alone at the typical corner took 527 s of CPU time before the corners and mismatch work (`time signoff sim signoff/menvar.toml wake --corner tt --samples 0`, 3.9 us of transient), 619 s with the logic's clock gate and the breakpoints on the clock edges that carry every run through to the end, and 464 s now (2.1 us of transient on KLU with a 4 ns step cap, the 16-clock settle window, user seconds from /usr/bin/time on 2026-12-24). The aim of halving it is not met, and the whole CI run is over 30 minutes (pending list, wake_cost). The measured effect of each lever is in the design notes, sections "CPU time of the wake and pulse benches" and "CPU time of a whole sign-off run".
+One wake run alone at the typical corner took 527 s of CPU time before the corners and mismatch work (`time signoff sim signoff/menvar.toml wake --corner tt --samples 0`, 3.9 us of transient), 619 s with the logic's clock gate and the breakpoints on the clock edges that carry every run through to the end, and 464 s now (2.1 us of transient on KLU with a 4 ns step cap, the 16-clock settle window, user seconds from /usr/bin/time on 2026-12-24). The aim of halving it is not met, and the whole CI run is over 30 minutes, 34.6 and 35.8 minutes in the two last clean-clone runs (pending list, wake_cost). The measured effect of each lever is in the design notes, sections "CPU time of the wake and pulse benches" and "CPU time of a whole sign-off run".
 
 Every figure comes from a transistor-level simulation with the kit's models and junction areas, except the model's rows. The logic runs as the kit's standard-cell transistors in the wake bench. Rows that are not met, and open items, are listed in `signoff/pending`, which CI prints. The crossings of the specification's ranges are recorded in the Crossings document.
 
