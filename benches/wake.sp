@@ -41,7 +41,7 @@ cloadn outn 0 1p
 * (not 3) finds that operating point at the fast corner with the 16-clock logic. KLU
 * solves the transient in 0.8 to 0.9 of the default solver's time with the same figures
 * (design notes, CPU time of a whole sign-off run)
-.options gmin=1e-11 gminfactor=2 klu
+.options gmin=1e-11 gminfactor=2 klu reltol=1e-3
 
 .control
 save outp outn ready i(vcc) i(vddd) xdut.trim6 xdut.trim5 xdut.trim4 xdut.trim3 xdut.trim2 xdut.trim1 xdut.trim0

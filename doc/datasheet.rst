@@ -372,7 +372,7 @@ Blocks
    * - bias
      - subthreshold PTAT reference on rppd, cascoded mirrors, staged enables
    * - trim_dac
-     - 127 unit PMOS sources in binary groups with differential steering, half-LSB source
+     - binary-weighted degenerated PMOS sources of 1 to 64 unit fingers (127 in all) with differential steering, half-LSB source
    * - comparator
      - npn preamplifier (40 a side) folded into rppd loads, sg13_lv latch and SR latch
    * - overload_clamp
