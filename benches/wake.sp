@@ -39,8 +39,9 @@ cloadn outn 0 1p
 * the npn junctions at zero current need a gmin of 1e-11 S for the power-down operating
 * point at the fast corner; it adds at most 40 pA a junction. gmin stepping by factors of 2
 * (not 3) finds that operating point at the fast corner with the 16-clock logic. KLU
-* solves the transient in 0.8 to 0.9 of the default solver's time with the same figures
-* (design notes, CPU time of a whole sign-off run)
+* solves the transient in 0.8 to 0.9 of the default solver's time, and reltol 1e-3 in
+* half of the time points of 1e-4, with the same code, ready time and offsets to 0.2 uV
+* (design notes, CPU time of the wake bench from a profile)
 .options gmin=1e-11 gminfactor=2 klu reltol=1e-3
 
 .control

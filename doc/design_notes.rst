@@ -265,3 +265,42 @@ HD3 sweep points lost after the ac analysis
 -------------------------------------------
 
 The datasheet's HD3 sweep (doc/plots/hd3_sweep.sp) takes each point's drive from an ac analysis and then runs a transient in the same circuit. At the fast corner the points at vgc = 0.75, 0.7 and 0.6 V, and at typical the point at 0.5 V, stopped at 0.3 ps with "timestep too small" on a quad npn (signoff sim of the sweep at 39362b2), the trap of "Sweep after a transient operating point runs with the supplies at zero". The transient now runs in a freshly loaded circuit (reset, then the gain level and the drive set again), and every point of the three corners was measured (signoff sim at 9c9e695), except the one that the sweep leaves out for a drive above 0.2 V a side.
+
+CPU time of the wake bench from a profile
+-----------------------------------------
+
+A profile of one wake run at typical (perf, 60 s of the run) put 61% of the time in the PSP model's evaluation and another 14% in the maths library that it calls, so the run's cost follows the number of MOS devices and the number of Newton iterations. The circuit had 1315 MOS devices: 860 in the calibration logic (512 of them in its 16 flops), 153 in the trim DAC and 302 in the other analog blocks. The logic's cells are the kit's and stay as they are.
+
+The trim DAC drew every unit as its own PMOS over its own rhigh resistor. The kit's mismatch model scales the PMOS threshold and current factor and the rhigh sheet resistance with the inverse root of the area (an operating point of 40 unit devices and 40 devices of 16 units each gave 3.3% and 0.83% for the PMOS current, 1.08% and 0.25% for the resistor's), so a bit drawn as one PMOS of n unit fingers over one resistor of n unit widths has the spread of n separate units. Each resistor's width is n times the unit's effective 0.46 um plus the kit's 0.04 um, so the ratios stay binary. The DAC now has 17 PMOS and 9 resistors in place of 153 and 136.
+
+Each lever was run by hand on copies of the run folder's deck, five runs sharing the machine (user seconds from /usr/bin/time):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wake deck at typical
+     - CPU time
+     - Time points
+     - Figures
+   * - as it was
+     - 316 s
+     - 7998
+     - code 74, 0.7612 mV, 17.878 dB, 1.3391 V
+   * - trim DAC with one device a bit
+     - 280 s
+     - 8005
+     - code 74, 0.5300 mV, 17.878 dB, 1.3403 V
+   * - reltol 1e-3 in place of 1e-4
+     - 152 s
+     - 4005
+     - code 74, 0.7610 mV, 17.877 dB, 1.3393 V
+   * - clock as a plain trapezoid, no corners within the edges
+     - 332 s
+     - 7514
+     - code 74, 0.7611 mV, 17.877 dB, 1.3391 V
+   * - trapezoidal integration in place of gear
+     - 247 s
+     - 6128
+     - code 74, 0.7610 mV, 17.878 dB, 1.3390 V
+
+The trimmed offset moves with the DAC change because each bit's current is a little different, and stays within the same code. With both the DAC change and reltol 1e-3, signoff sim at the three corners (six runs sharing the machine) took 154, 154 and 174 s a run and ended on codes 74, 75 and 73 with 0.530, 0.502 and 0.616 mV after the trim; trapezoidal integration on top of that gave 140 to 144 s with the same figures and a 1.3 uV undershoot on the logic's low outputs, and is not kept. The 16 mismatch samples at typical, eight sharing the machine, took 145 to 182 s each, all completed, and trimmed to 1.97 mV or less (sample 4) from 1.9 to 49.6 mV. One wake run alone at typical took 112 s of CPU time (signoff sim under /usr/bin/time), against 320 s for the run before the change on the same day. The specification's other benches keep reltol 1e-4 from the configuration. The vmax warnings of the rhigh and rppd models that appear during the operating point's gmin steps with reltol 1e-3 are warnings of the iteration, not of the solution, and the pd bench prints the same ones at 1e-4.
