@@ -31,6 +31,12 @@ xdut inp inn outp outn vgc clk pd cal trim6 trim5 trim4 trim3 trim2 trim1 trim0 
 cloadp outp 0 1p
 cloadn outn 0 1p
 
+* At the fast corner gmin stepping from the configuration's 1e-12 S fails, and after the
+* transient operating point that follows, the transient below runs with every source at
+* zero (design notes). Starting the stepping from 1e-11 S solves every corner directly;
+* it adds at most 40 pA a junction.
+.options gmin=1e-11
+
 .control
 save outp outn
 ac lin 1 5e6 5e6

@@ -304,3 +304,8 @@ Each lever was run by hand on copies of the run folder's deck, five runs sharing
      - code 74, 0.7610 mV, 17.878 dB, 1.3390 V
 
 The trimmed offset moves with the DAC change because each bit's current is a little different, and stays within the same code. With both the DAC change and reltol 1e-3, signoff sim at the three corners (six runs sharing the machine) took 154, 154 and 174 s a run and ended on codes 74, 75 and 73 with 0.530, 0.502 and 0.616 mV after the trim; trapezoidal integration on top of that gave 140 to 144 s with the same figures and a 1.3 uV undershoot on the logic's low outputs, and is not kept. The 16 mismatch samples at typical, eight sharing the machine, took 145 to 182 s each, all completed, and trimmed to 1.97 mV or less (sample 4) from 1.9 to 49.6 mV. One wake run alone at typical took 112 s of CPU time (signoff sim under /usr/bin/time), against 320 s for the run before the change on the same day. The specification's other benches keep reltol 1e-4 from the configuration. The vmax warnings of the rhigh and rppd models that appear during the operating point's gmin steps with reltol 1e-3 are warnings of the iteration, not of the solution, and the pd bench prints the same ones at 1e-4.
+
+HD3 bench lost at the fast corner after the DAC change
+------------------------------------------------------
+
+With the trim DAC drawn as one device a bit, the hd3 bench gave no figure at the fast corner in a clean-clone run of c056f84: gmin stepping from the configuration's 1e-12 S, true gmin stepping and source stepping all failed for the ac analysis's operating point, the transient operating point solved it, and the transient that followed in the same circuit started with every source at zero and stopped at 0.3 ps on a quad npn, the trap of "Sweep after a transient operating point runs with the supplies at zero". Hand runs of that operating point alone (the run folder's deck) failed the same way with gmin stepping by factors of 2, with gmin 1e-12 S and with 1e-11 S stepped by factors of 2, and converged by dynamic gmin stepping with gmin 1e-11 S at the configuration's factor of 3, at every corner. The bench now sets gmin 1e-11 S, as the wake and pd benches do, and signoff sim at the three corners solved every operating point without the transient fallback and gave -64.85, -62.50 and -67.40 dBc at 203.6 mVpp, the figures of the runs before the DAC change.
