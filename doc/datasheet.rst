@@ -208,8 +208,8 @@ Further figures of the blocks, each from the bench or deck named beside it; the 
      - trim bench (span / 63.5)
    * - comparator decision, 0.5 mV overdrive
      -
-     - 1.11 to 1.13 ns
-     - 0.37 to 0.46 ns
+     - 0.90 to 1.13 ns
+     - 0.37 to 0.45 ns (0 °C)
      - flow/delays.sp, hand run at 0 °C and 85 °C
    * - level shifter delay, trim DAC as load
      -
@@ -218,8 +218,8 @@ Further figures of the blocks, each from the bench or deck named beside it; the 
      - flow/delays.sp, hand run at 0 °C and 85 °C
    * - output within 0.5 mV after a step of trim bit 6
      -
-     - 5.9 ns (0 °C), 11.1 ns (85 °C)
-     - 4.4 ns
+     - 6.2 ns (0 °C), 14.6 ns (85 °C)
+     - 5.2 to 5.6 ns
      - flow/delays.sp, hand run at 0 °C and 85 °C
    * - gain at vgc 0.1, 0.3, 0.5, 0.7, 0.9 V
      - -67.3, -35.7, -3.3, 15.1, 17.7 dB
@@ -232,7 +232,7 @@ Further figures of the blocks, each from the bench or deck named beside it; the 
      - 0.89 ns
      - overload bench
 
-The slow and fast columns of the flow/delays.sp rows are the ss and ff processes at 3.0 V and 1.08 V, and at 3.6 V and 1.32 V, each at 0 °C and 85 °C. They set the analog delays in the logic's timing constraints.
+The slow and fast columns of the flow/delays.sp rows are the ss and ff processes at 3.0 V and 1.08 V, and at 3.6 V and 1.32 V, each at 0 °C and 85 °C, run by hand on the cells of commit 297d716. They set the analog delays in the logic's timing constraints. At ff and 85 °C the deck's own comparator, biased by a plain mirror from a 10 uA source, sat in a second operating point and made no decision (design notes, "Second operating point of the comparator's fold").
 
 Typical curves
 --------------

@@ -309,3 +309,13 @@ HD3 bench lost at the fast corner after the DAC change
 ------------------------------------------------------
 
 With the trim DAC drawn as one device a bit, the hd3 bench gave no figure at the fast corner in a clean-clone run of c056f84: gmin stepping from the configuration's 1e-12 S, true gmin stepping and source stepping all failed for the ac analysis's operating point, the transient operating point solved it, and the transient that followed in the same circuit started with every source at zero and stopped at 0.3 ps on a quad npn, the trap of "Sweep after a transient operating point runs with the supplies at zero". Hand runs of that operating point alone (the run folder's deck) failed the same way with gmin stepping by factors of 2, with gmin 1e-12 S and with 1e-11 S stepped by factors of 2, and converged by dynamic gmin stepping with gmin 1e-11 S at the configuration's factor of 3, at every corner. The bench now sets gmin 1e-11 S, as the wake and pd benches do, and signoff sim at the three corners solved every operating point without the transient fallback and gave -64.85, -62.50 and -67.40 dBc at 203.6 mVpp, the figures of the runs before the DAC change.
+
+Trim step measured through the comparator's kickback
+----------------------------------------------------
+
+After the DAC change, flow/delays.sp by hand at ss and 85 C gave 25.8 ns for the outputs to come within 0.5 mV after bit 6 cleared, against 11.1 ns before. The deck took the last time the output was outside 0.5 mV up to the next step, so it counted the kickback of the comparator's own falling edge (at 105.5 ns the output was 0.35 mV from its final value, at 106 ns 0.45 mV, and the band was left between time points). The deck now stops looking at the falling edge where the comparator evaluates. The same runs then gave 6.2 ns (ss, 0 C), 14.6 ns (ss, 85 C), and 5.2 to 5.6 ns (ff), with 0.35 mV of the slow tail left at that edge at ss and 85 C, against 0.31 mV before. 14.6 ns is inside the 15 ns output delay of the timing constraints.
+
+Second operating point of the comparator's fold
+-----------------------------------------------
+
+In the same hand runs at ff and 85 C, the deck's own comparator (biased by a plain NMOS mirror from a 10 uA source) made no decision. Its operating point had come from the transient fallback, which ramps the supplies, and it sat with xp and xn at 3.53 V, the pair's tail at 2.90 V and the fold's loads at 4 mV: the power-down clamps xmqp and xmqn, diode-connected from xp and xn to the tail, carried the whole tail current, the npn pair was held off at 0.42 V of base-emitter voltage, and the fold sources were in triode. The comparator inside the analog blocks of the same run sat in its working state (xp 2.92 V, tail 2.71 V). Forcing the transient fallback on the cells as they were before the DAC change (gminsteps and srcsteps at 0) gave the same second state, so it is older than that change. Every wake bench run reaches the working state, but no bench shows that the comparator cannot enter the second one after a supply ramp with pd low. It stays on the pending list (comparator_fold_state) for the comparator's next revision, where a clamp that cannot conduct at the active tail voltage, or a start-up check in the ramp bench, would close it.

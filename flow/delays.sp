@@ -85,7 +85,8 @@ let ls4 = (tb2 - tin2)*1e9
 echo "shifter_ns = $&ls1 $&ls2 $&ls3 $&ls4"
 
 * output against its value before the step and its final value, first move
-* over 0.1 mV, last time outside 0.5 mV, and what is left at the falling edge
+* over 0.1 mV, last time outside 0.5 mV before the falling edge where the comparator
+* evaluates (its kickback at that edge is not part of the step), and what is left there
 let vd = v(outp) - v(outn)
 meas tran before1 find vd at=79n
 meas tran final1 find vd at=275n
@@ -104,7 +105,7 @@ while i < n
     if first1 = 0 & abs(v - before1) > 0.1m
       let first1 = t
     end
-    if abs(v - final1) > 0.5m
+    if abs(v - final1) > 0.5m & t < 105.5n
       let last1 = t
     end
   end
@@ -112,7 +113,7 @@ while i < n
     if first2 = 0 & abs(v - before2) > 0.1m
       let first2 = t
     end
-    if abs(v - final2) > 0.5m
+    if abs(v - final2) > 0.5m & t < 305.5n
       let last2 = t
     end
   end
