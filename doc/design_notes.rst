@@ -269,9 +269,9 @@ The datasheet's HD3 sweep (doc/plots/hd3_sweep.sp) takes each point's drive from
 CPU time of the wake bench from a profile
 -----------------------------------------
 
-A profile of one wake run at typical (perf, 60 s of the run) put 61% of the time in the PSP model's evaluation and another 14% in the maths library that it calls, so the run's cost follows the number of MOS devices and the number of Newton iterations. The circuit had 1315 MOS devices: 860 in the calibration logic (512 of them in its 16 flops), 153 in the trim DAC and 302 in the other analog blocks. The logic's cells are the kit's and stay as they are.
+A profile of one wake run at typical (perf, 60 s of the run) put 61% of the time in the PSP model's evaluation and another 14% in the maths library that it calls, so the run's cost follows the number of MOS devices and the number of Newton iterations. The circuit had 1315 MOS devices: 860 in the calibration logic (512 of them in its 16 flops), 154 in the trim DAC and 301 in the other analog blocks. The logic's cells are the kit's and stay as they are.
 
-The trim DAC drew every unit as its own PMOS over its own rhigh resistor. The kit's mismatch model scales the PMOS threshold and current factor and the rhigh sheet resistance with the inverse root of the area (an operating point of 40 unit devices and 40 devices of 16 units each gave 3.3% and 0.83% for the PMOS current, 1.08% and 0.25% for the resistor's), so a bit drawn as one PMOS of n unit fingers over one resistor of n unit widths has the spread of n separate units. Each resistor's width is n times the unit's effective 0.46 um plus the kit's 0.04 um, so the ratios stay binary. The DAC now has 17 PMOS and 9 resistors in place of 153 and 136.
+The trim DAC drew every unit as its own PMOS over its own rhigh resistor. The kit's mismatch model scales the PMOS threshold and current factor and the rhigh sheet resistance with the inverse root of the area (an operating point of 40 unit devices and 40 devices of 16 units each gave 3.3% and 0.83% for the PMOS current, 1.08% and 0.25% for the resistor's), so a bit drawn as one PMOS of n unit fingers over one resistor of n unit widths has the spread of n separate units. Each resistor's width is n times the unit's effective 0.46 um plus the kit's 0.04 um, so the ratios stay binary. The DAC now has 26 PMOS and 9 resistors in place of 153 and 136.
 
 Each lever was run by hand on copies of the run folder's deck, five runs sharing the machine (user seconds from /usr/bin/time):
 
