@@ -15,18 +15,21 @@ xr6 vcc s6 gnd rhigh w=29.48u l=74u b=0 ; 64 unit widths
 xm6 bit6 idac s6 vcc sg13_hv_pmos w=64u l=2u ng=64 ; 64 unit fingers
 xmp_nap6 nap tb6 bit6 vcc sg13_hv_pmos w=16u l=0.45u ng=1 ; about 60 mV at 88 uA
 xmp_nan6 nan t6 bit6 vcc sg13_hv_pmos w=16u l=0.45u ng=1 ; about 60 mV at 88 uA
+cw_bit6 bit6 gnd 10f ; wire load estimate
 
 * bit 5, 32 units
 xr5 vcc s5 gnd rhigh w=14.76u l=74u b=0 ; 32 unit widths
 xm5 bit5 idac s5 vcc sg13_hv_pmos w=32u l=2u ng=32 ; 32 unit fingers
 xmp_nap5 nap tb5 bit5 vcc sg13_hv_pmos w=8u l=0.45u ng=1 ; small drop at 44 uA
 xmp_nan5 nan t5 bit5 vcc sg13_hv_pmos w=8u l=0.45u ng=1 ; small drop at 44 uA
+cw_bit5 bit5 gnd 10f ; wire load estimate
 
 * bit 4, 16 units
 xr4 vcc s4 gnd rhigh w=7.4u l=74u b=0 ; 16 unit widths
 xm4 bit4 idac s4 vcc sg13_hv_pmos w=16u l=2u ng=16 ; 16 unit fingers
 xmp_nap4 nap tb4 bit4 vcc sg13_hv_pmos w=4u l=0.45u ng=1 ; small drop at 22 uA
 xmp_nan4 nan t4 bit4 vcc sg13_hv_pmos w=4u l=0.45u ng=1 ; small drop at 22 uA
+cw_bit4 bit4 gnd 10f ; wire load estimate
 
 * bit 3, 8 units
 xr3 vcc s3 gnd rhigh w=3.72u l=74u b=0 ; 8 unit widths

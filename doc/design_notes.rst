@@ -319,3 +319,8 @@ Second operating point of the comparator's fold
 -----------------------------------------------
 
 In the same hand runs at ff and 85 C, the deck's own comparator (biased by a plain NMOS mirror from a 10 uA source) made no decision. Its operating point had come from the transient fallback, which ramps the supplies, and it sat with xp and xn at 3.53 V, the pair's tail at 2.90 V and the fold's loads at 4 mV: the power-down clamps xmqp and xmqn, diode-connected from xp and xn to the tail, carried the whole tail current, the npn pair was held off at 0.42 V of base-emitter voltage, and the fold sources were in triode. The comparator inside the analog blocks of the same run sat in its working state (xp 2.92 V, tail 2.71 V). Forcing the transient fallback on the cells as they were before the DAC change (gminsteps and srcsteps at 0) gave the same second state, so it is older than that change. Every wake bench run reaches the working state, but no bench shows that the comparator cannot enter the second one after a supply ramp with pd low. It stays on the pending list (comparator_fold_state) for the comparator's next revision, where a clamp that cannot conduct at the active tail voltage, or a start-up check in the ramp bench, would close it.
+
+Wire loads of the DAC's bit nodes dropped with the merge
+--------------------------------------------------------
+
+The DAC with one device a bit was first committed without the 10 fF wire load estimates on the bit 6, 5 and 4 nodes, which the unit-cell DAC had carried, and the clean-clone run of e6641d2 and the hand runs of flow/delays.sp on it ran without them. They are back, and the figures in the README, the datasheet and the timing constraints are from runs with them.
