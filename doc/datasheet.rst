@@ -218,7 +218,7 @@ Further figures of the blocks, each from the bench or deck named beside it; the 
      - flow/delays.sp, hand run at 0 °C and 85 °C
    * - output within 0.5 mV after a step of trim bit 6
      -
-     - 6.2 ns (0 °C), 14.6 ns (85 °C)
+     - 6.2 ns (0 °C), 13.0 ns (85 °C)
      - 5.2 to 5.6 ns
      - flow/delays.sp, hand run at 0 °C and 85 °C
    * - gain at vgc 0.1, 0.3, 0.5, 0.7, 0.9 V
@@ -232,7 +232,7 @@ Further figures of the blocks, each from the bench or deck named beside it; the 
      - 0.88 ns
      - overload bench
 
-The slow and fast columns of the flow/delays.sp rows are the ss and ff processes at 3.0 V and 1.08 V, and at 3.6 V and 1.32 V, each at 0 °C and 85 °C, run by hand on the cells of commit 297d716. They set the analog delays in the logic's timing constraints. At ff and 85 °C the deck's own comparator, biased by a plain mirror from a 10 uA source, sat in a second operating point and made no decision (design notes, "Second operating point of the comparator's fold").
+The slow and fast columns of the flow/delays.sp rows are the ss and ff processes at 3.0 V and 1.08 V, and at 3.6 V and 1.32 V, each at 0 °C and 85 °C, run by hand on the cells of commit f958f78. They set the analog delays in the logic's timing constraints. At ff and 85 °C the deck's own comparator, biased by a plain mirror from a 10 uA source, sat in a second operating point and made no decision (design notes, "Second operating point of the comparator's fold").
 
 Typical curves
 --------------

@@ -313,7 +313,7 @@ With the trim DAC drawn as one device a bit, the hd3 bench gave no figure at the
 Trim step measured through the comparator's kickback
 ----------------------------------------------------
 
-After the DAC change, flow/delays.sp by hand at ss and 85 C gave 25.8 ns for the outputs to come within 0.5 mV after bit 6 cleared, against 11.1 ns before. The deck took the last time the output was outside 0.5 mV up to the next step, so it counted the kickback of the comparator's own falling edge (at 105.5 ns the output was 0.35 mV from its final value, at 106 ns 0.45 mV, and the band was left between time points). The deck now stops looking at the falling edge where the comparator evaluates. The same runs then gave 6.2 ns (ss, 0 C), 14.6 ns (ss, 85 C), and 5.2 to 5.6 ns (ff), with 0.35 mV of the slow tail left at that edge at ss and 85 C, against 0.31 mV before. 14.6 ns is inside the 15 ns output delay of the timing constraints.
+After the DAC change, flow/delays.sp by hand at ss and 85 C gave 25.8 ns for the outputs to come within 0.5 mV after bit 6 cleared, against 11.1 ns before. The deck took the last time the output was outside 0.5 mV up to the next step, so it counted the kickback of the comparator's own falling edge (at 105.5 ns the output was 0.35 mV from its final value, at 106 ns 0.45 mV, and the band was left between time points). The deck now stops looking at the falling edge where the comparator evaluates. With the bit-node wire loads restored (next note but one), the same runs on the cells of f958f78 gave 6.2 ns (ss, 0 C), 13.0 ns (ss, 85 C), and 5.2 to 5.6 ns (ff), with 0.33 mV of the slow tail left at that edge at ss and 85 C, against 0.31 mV before. 13.0 ns is inside the 15 ns output delay of the timing constraints.
 
 Second operating point of the comparator's fold
 -----------------------------------------------
