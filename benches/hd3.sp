@@ -31,11 +31,11 @@ xdut inp inn outp outn vgc clk pd cal trim6 trim5 trim4 trim3 trim2 trim1 trim0 
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-* At the fast corner gmin stepping from the configuration's 1e-12 S fails, and after the
-* transient operating point that follows, the transient below runs with every source at
-* zero (design notes). Starting the stepping from 1e-11 S solves every corner directly;
-* it adds at most 40 pA a junction.
-.options gmin=1e-11
+* At the fast corner gmin stepping from the configuration's 1e-12 S by factors of 3 can
+* fail, and after the transient operating point that follows, the transient below runs with
+* every source at zero (design notes). Stepping from 1e-11 S by factors of 10 solves every
+* corner; the larger gmin adds at most 40 pA a junction.
+.options gmin=1e-11 gminfactor=10
 
 .control
 save outp outn

@@ -45,6 +45,10 @@ cloadn outn 0 1.2p
 vinj gate_sub gate_amp dc 0 ac 1
 iinj 0 gate_amp dc 0 ac 0
 
+* the operating point as in the hd3 bench: where gmin stepping fails, the ac analyses after
+* the transient fallback run with every source at zero and print a margin of -180 degrees
+.options gmin=1e-11 gminfactor=10
+
 .control
 save gate_sub gate_amp nap rep vinj#branch
 op

@@ -308,7 +308,9 @@ The trimmed offset moves with the DAC change because each bit's current is a lit
 HD3 bench lost at the fast corner after the DAC change
 ------------------------------------------------------
 
-With the trim DAC drawn as one device a bit, the hd3 bench gave no figure at the fast corner in a clean-clone run of c056f84: gmin stepping from the configuration's 1e-12 S, true gmin stepping and source stepping all failed for the ac analysis's operating point, the transient operating point solved it, and the transient that followed in the same circuit started with every source at zero and stopped at 0.3 ps on a quad npn, the trap of "Sweep after a transient operating point runs with the supplies at zero". Hand runs of that operating point alone (the run folder's deck) failed the same way with gmin stepping by factors of 2, with gmin 1e-12 S and with 1e-11 S stepped by factors of 2, and converged by dynamic gmin stepping with gmin 1e-11 S at the configuration's factor of 3, at every corner. The bench now sets gmin 1e-11 S, as the wake and pd benches do, and signoff sim at the three corners solved every operating point without the transient fallback and gave -64.85, -62.50 and -67.40 dBc at 203.6 mVpp, the figures of the runs before the DAC change.
+With the trim DAC drawn as one device a bit, the hd3 bench gave no figure at the fast corner in a clean-clone run of c056f84: gmin stepping from the configuration's 1e-12 S, true gmin stepping and source stepping all failed for the ac analysis's operating point, the transient operating point solved it, and the transient that followed in the same circuit started with every source at zero and stopped at 0.3 ps on a quad npn, the trap of "Sweep after a transient operating point runs with the supplies at zero". Hand runs of that operating point alone (the run folder's deck) failed the same way with gmin stepping by factors of 2, with gmin 1e-12 S and with 1e-11 S stepped by factors of 2, and converged by dynamic gmin stepping with gmin 1e-11 S at the configuration's factor of 3, at every corner. The bench then set gmin 1e-11 S, as the wake and pd benches do, and signoff sim at the three corners solved every operating point without the transient fallback and gave -64.85, -62.50 and -67.40 dBc at 203.6 mVpp, the figures of the runs before the DAC change.
+
+With the DAC's bit-node wire loads restored, which changes no dc solution but the matrix the solver pivots, the clean-clone run of f82c95a lost the same operating point at the fast corner in the hd3 bench again, and in the loop bench, whose two ac analyses then ran with every source at zero and printed a margin of -180 degrees. Op-only hand runs of the hd3 deck at the fast corner show that the npn self-heating makes this operating point hard: with selft = 0 on every npn it converged at once with no stepping, while with self-heating on, the direct solve failed and gmin stepping converged or failed by chance with the starting gmin, the stepping factor and the solver (gmin 1e-10 S, 1e-12 S by factors of 1.5, and 1e-11 S with 20 true gmin steps all fell back to the transient operating point; 1e-11 S by factors of 10, and 1e-11 S on KLU, converged). Setting selft = 0 on any one group of npn devices (pair, quad load side, quad dump side, replica, control pair) did not cure it. Each of the six op-only runs of the hd3 and loop decks at the three corners converged with gmin 1e-11 S stepped by factors of 10, and both benches now use it. signoff sim of both at the three corners solved every operating point without the fallback: -64.85, -62.50 and -67.41 dBc, and 91.25, 91.02 and 91.49 degrees. The operating point at the fast corner stays sensitive to small changes, and a solve that does not rest on the stepping's luck (a start from nodesets, as the command benches have) is the lasting cure.
 
 Trim step measured through the comparator's kickback
 ----------------------------------------------------
