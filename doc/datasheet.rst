@@ -171,7 +171,7 @@ Every row of the specification, over the three corners and the mismatch samples.
 Block characteristics
 ---------------------
 
-Further figures of the blocks, each from the bench or deck named beside it; the bench figures are from the clean-clone run of e6641d2.
+Further figures of the blocks, each from the bench or deck named beside it; the bench figures are from the clean-clone run of 662a2a6.
 
 .. list-table::
    :header-rows: 1
@@ -227,9 +227,9 @@ Further figures of the blocks, each from the bench or deck named beside it; the 
      - -70.6, -45.0, -17.6, 7.0, 16.7 dB
      - steps bench
    * - output back within 10 mV after a 120 mV burst
-     - 1.53 ns
-     - 1.42 ns
-     - 0.88 ns
+     - 1.26 ns
+     - 1.47 ns
+     - 1.07 ns
      - overload bench
 
 The slow and fast columns of the flow/delays.sp rows are the ss and ff processes at 3.0 V and 1.08 V, and at 3.6 V and 1.32 V, each at 0 °C and 85 °C, run by hand on the cells of commit f958f78. They set the analog delays in the logic's timing constraints. At ff and 85 °C the deck's own comparator, biased by a plain mirror from a 10 uA source, sat in a second operating point and made no decision (design notes, "Second operating point of the comparator's fold").

@@ -325,4 +325,4 @@ In the same hand runs at ff and 85 C, the deck's own comparator (biased by a pla
 Wire loads of the DAC's bit nodes dropped with the merge
 --------------------------------------------------------
 
-The DAC with one device a bit was first committed without the 10 fF wire load estimates on the bit 6, 5 and 4 nodes, which the unit-cell DAC had carried, and the clean-clone run of e6641d2 and the hand runs of flow/delays.sp on it ran without them. They are back, and the figures in the README, the datasheet and the timing constraints are from runs with them.
+The DAC with one device a bit was first committed without the 10 fF wire load estimates on the bit 6, 5 and 4 nodes, which the unit-cell DAC had carried, and the runs of the note "CPU time of the wake bench from a profile", the clean-clone run of e6641d2 and the first hand runs of flow/delays.sp on it ran without them. They are back, and the figures in the README, the datasheet and the timing constraints are from runs with them.

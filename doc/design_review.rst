@@ -86,7 +86,7 @@ The plan was reviewed before any circuit work by reading and arithmetic alone. E
      - CI time depends on the whole-circuit run.
      - minor
      - One wake run was timed as soon as the netlist existed, and the part after ready is kept short; the wake bench runs on KLU with a 4 ns step cap at reltol 1e-3, the trim DAC draws each bit as one device with its units' area, and the supply ramp is a bench of its own, beside the pulse bench.
-     - The CI run's time, reported in the README. One wake run alone at typical took 527 s of CPU time before the second review's fixes and 523 s after them, when runs at some corners and samples still stopped early, 619 s once every run completes (clock gate and clock-edge breakpoints), and 464 s with the 16-clock settle window, KLU, a 4 ns step cap and a 2.1 us run. The clean-clone run of 9c3d4f9 took 34.6 minutes on 8 cores, over the 30 minutes aimed at. After a profile, the DAC change and reltol 1e-3 cut one run alone to 112 s, and the clean-clone run of e6641d2 took 14.1 minutes with both configurations at SIGNOFF PASS. Closed.
+     - The CI run's time, reported in the README. One wake run alone at typical took 527 s of CPU time before the second review's fixes and 523 s after them, when runs at some corners and samples still stopped early, 619 s once every run completes (clock gate and clock-edge breakpoints), and 464 s with the 16-clock settle window, KLU, a 4 ns step cap and a 2.1 us run. The clean-clone run of 9c3d4f9 took 34.6 minutes on 8 cores, over the 30 minutes aimed at. After a profile, the DAC change and reltol 1e-3 cut one run alone to 112 s, and the clean-clone runs of e6641d2 and 662a2a6 took 14.1 minutes each with both configurations at SIGNOFF PASS. Closed.
    * - C1
      - With vgc high at power-down, the converter's path from vcc through resistor, NMOS and degeneration to ground stays on.
      - serious
