@@ -1,5 +1,8 @@
 """AC bench: gain and bandwidth at maximum gain, gain at minimum gain, each from a
-continued sweep."""
+continued sweep.
+
+The part runs as after ready, under the conditions of model_bench.LEVELS.
+"""
 
 import math
 import pathlib

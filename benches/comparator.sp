@@ -23,11 +23,12 @@ xmb2 icmp nref 0 0 sg13_hv_nmos w=4u l=2u
 vclk ck 0 pulse({vddd} 0 5n 1n 1n 24n 50n)
 rclk ck clk 100
 
-* awake, pd held low by the logic
-vpd pdl 0 0
-rpd pdl pd 1k
+* calibrating, cal held high by the logic
+vcal call 0 {vddd}
+rcal call cal 1k
+xlscal cal calh calhb vcc vddd 0 level_shifter
 
-xdut inp inn clk pd out icmp vcc vddd 0 comparator
+xdut inp inn clk cal calh calhb out icmp vcc vddd 0 comparator
 
 * logic input and its route
 cout out 0 10f

@@ -2,6 +2,7 @@ import json
 import math
 import os
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -11,27 +12,48 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from model import menvar  # noqa: E402
 
 VGC_POINTS = [0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9]
+FIT_POINTS = [0.15, 0.25, 0.35, 0.45, 0.55, 0.65, 0.75, 0.85]
 REFERENCE_CLOCKS = ["hi", "lo"]
 STEER_SOLVED = 0.14
 STEER_STARTS = [0.0, 0.14]
 STEER_HIGH = 0.30
 STEER_LOW = -0.35
-STEER_PART = -0.12
 STEER_STEP = 0.005
-TEST_CURRENT = 2e-6
 SENSE_RESISTANCE = 10.0
 SHARE_PRECISION = 2e-3
 COMPARATOR_ACCURACY = 0.01
 DRIVE_RESISTANCE = 7e3
-
-# nominal device figures of the kit's npn13G2 model card, one Nx = 1 instance
-INSTANCE_BASE_RESISTANCE = (6.93 + 22.0) * 4 ** 0.95
-INSTANCE_EMITTER_RESISTANCE = 7.13 * 4
+SOURCE_RESISTANCE = 100.0
+SIGNAL_FREQUENCY = 5e6
+HARMONICS = 8
+IMPEDANCE_LEVEL = 0.65
+HD3_LIMIT_DB = 0.0
 PAIR_INSTANCES = 8
 QUAD_INSTANCES = 4
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+            "f": 1e-15}
 
-# logic levels as the calibration leaves them, mid code, with the clock held high so
-# that the comparator's latch rests in reset
+# operating-point vectors of the converter block, by the cell's own instance names
+CONTROL_VECTORS = {
+    "vgc": "v(vgc)",
+    "nf": "v(xgain.nf)",
+    "nr": "v(xgain.nr)",
+    "vmid": "v(xgain.vmid)",
+    "g1": "v(xgain.g1)",
+    "ctlp": "v(ctlp)",
+    "ctln": "v(ctln)",
+    "signal": "@n.xgain.xmc1.nsg13_hv_nmos[ids]",
+    "reference": "@n.xgain.xmc3.nsg13_hv_nmos[ids]",
+    "string": "@n.xgain.xmps.nsg13_hv_pmos[ids]",
+    "tail": "@n.xgain.xmnt.nsg13_hv_nmos[ids]",
+    "collector": "@q.xgain.xqa.qnpn13g2[ic]",
+    "base": "@q.xgain.xqa.qnpn13g2[ib]",
+}
+
+# Logic levels as the calibration leaves them after ready: cal low, so the comparator is
+# off and switched off the outputs, and mid code. An ac or noise analysis cannot run the
+# 20 MHz clock, so it is held; with cal low it reaches only the comparator's closed clock
+# gate, and the hd3 bench, which runs it, finds its component below -160 dBc at maximum gain.
 LEVELS = """
 vlo lo 0 0
 vhi hi 0 {vddd}
@@ -77,24 +99,221 @@ def header(title):
 
 
 def control_deck():
-    """Converter with its bias, once unloaded and once with a test current from ctlp."""
-    body = [header("menvar model, gain-control converter dc transfer"), SUPPLIES, LEVELS]
-    for copy, load in (("a", ""), ("b", f"itest ctlp_b 0 {TEST_CURRENT}")):
-        body.append(f"xbias_{copy} pdh pdhb tail_{copy} rep_{copy} ifix_{copy} iamp_{copy} "
-                    f"ictl_{copy} idac_{copy} icmp_{copy} iclref_{copy} iclamp_{copy} ctlen_{copy} "
-                    f"vcc 0 bias")
-        body.append(f"xgain_{copy} vgc calh calhb ctlp_{copy} ctln_{copy} ictl_{copy} ctlen_{copy} "
-                    f"vcc 0 gain_control")
-        body.append(load)
-    body.append("vgcs vgcs 0 0.9\nrgc vgcs vgc 1k")
-    body.append(""".control
-save vcc ctlp_a ctln_a ctlp_b ctln_b
+    """The converter with its bias and nothing on ctlp and ctln, swept in vgc."""
+    vectors = " ".join(CONTROL_VECTORS.values())
+    return "\n".join([
+        header("menvar model, gain-control converter dc transfer"), SUPPLIES, LEVELS,
+        "xbias pdh pdhb tail rep ifix iamp ictl idac icmp iclref iclamp ctlen vcc 0 bias",
+        "xgain vgc calh calhb ctlp ctln ictl ctlen vcc 0 gain_control",
+        "vgcs vgcs 0 0.9", "rgc vgcs vgc 1k",
+        f""".control
+set filetype=ascii
+save v(vcc) {vectors}
 dc vgcs 0.9 0.1 -0.05
-wrdata control.dat vcc ctlp_a ctln_a ctlp_b ctln_b
+write control.raw
+.endc
+.end
+"""])
+
+
+def impedance_deck():
+    """The converter with its bias and a test current into ctlp, at the harmonics of
+    the signal frequency."""
+    return "\n".join([
+        header("menvar model, quad base drive impedance"), SUPPLIES, LEVELS,
+        "xbias pdh pdhb tail rep ifix iamp ictl idac icmp iclref iclamp ctlen vcc 0 bias",
+        "xgain vgc calh calhb ctlp ctln ictl ctlen vcc 0 gain_control",
+        f"vgcs vgcs 0 {IMPEDANCE_LEVEL}", "rgc vgcs vgc 1k",
+        "itest 0 ctlp dc 0 ac 1",
+        f""".control
+save ctlp
+ac lin {HARMONICS} {SIGNAL_FREQUENCY} {HARMONICS * SIGNAL_FREQUENCY}
+let k = 0
+while k < {HARMONICS}
+  let resistive = real(v(ctlp)[k])
+  let reactive = imag(v(ctlp)[k])
+  echo "impedance $&resistive $&reactive"
+  let k = k + 1
+end
+.endc
+.end
+"""])
+
+
+def spice_number(text):
+    """A SPICE value such as 5.93u or 1.5meg."""
+    lowered = text.lower()
+    for suffix in sorted(SUFFIXES, key=len, reverse=True):
+        if lowered.endswith(suffix):
+            return float(lowered[:-len(suffix)]) * SUFFIXES[suffix]
+    return float(lowered)
+
+
+def cell_lines(netlist, cell):
+    """Element lines of one subcircuit, continuation lines joined and comments dropped."""
+    lines = []
+    inside = False
+    for raw in netlist.splitlines():
+        line = raw.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        lowered = line.lower()
+        if lowered.startswith(".subckt"):
+            inside = lowered.split()[1] == cell.lower()
+        elif lowered.startswith(".ends"):
+            inside = False
+        elif inside and line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif inside:
+            lines.append(line)
+    if not lines:
+        raise BenchError(f"the netlist has no cell {cell}")
+    return lines
+
+
+def drawn_resistors(netlist, cell):
+    """(node, node, geometry) of every rppd in a cell, the geometry as 'w l b'."""
+    found = []
+    for line in cell_lines(netlist, cell):
+        fields = line.split()
+        words = [field.lower() for field in fields if "=" not in field]
+        if line[0] in "xX" and len(words) == 5 and words[4] == "rppd":
+            values = dict(field.lower().split("=", 1) for field in fields if "=" in field)
+            geometry = f"{values['w']} {values['l']} {values.get('b', '0')}"
+            found.append((words[1], words[2], geometry))
+    return found
+
+
+def drawn_capacitance(netlist, cell, first, second):
+    """Capacitance drawn between two nodes of a cell (the extracted wiring), in F."""
+    total = 0.0
+    for line in cell_lines(netlist, cell):
+        fields = line.split()
+        if line[0] in "cC" and len(fields) >= 4 and {fields[1].lower(), fields[2].lower()} == {first, second}:
+            total += spice_number(fields[3])
+    return total
+
+
+def resistor_deck(geometries):
+    """Each rppd geometry alone, 1 V across it, at the corner."""
+    lines = [header("menvar model, drawn resistors at the corner")]
+    for index, geometry in enumerate(geometries):
+        width, length, bends = geometry.split()
+        lines.append(f"xr{index} r{index} 0 0 rppd w={width} l={length} b={bends}")
+        lines.append(f"vr{index} r{index} 0 1")
+    lets = "\n".join(f"let g{index} = -i(vr{index})" for index in range(len(geometries)))
+    values = " ".join(f"$&g{index}" for index in range(len(geometries)))
+    lines.append(f""".control
+op
+{lets}
+echo "conductance {values}"
 .endc
 .end
 """)
-    return "\n".join(body)
+    return "\n".join(lines)
+
+
+def resistance(resistors, values, first, second):
+    """The drawn resistors between two nodes in parallel."""
+    conductance = sum(1 / values[geometry] for one, other, geometry in resistors
+                      if {one, other} == {first, second})
+    if conductance <= 0:
+        raise BenchError(f"no rppd between {first} and {second}")
+    return 1 / conductance
+
+
+def kit_npn(temperature):
+    """npn13G2 figures of one Nx = 1 instance from the kit's model card at the corner
+    (the hbt section that the run's header names), at the temperature given."""
+    header_text = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    match = re.search(r"^\.lib\s+(\S*cornerHBT\.lib)\s+(\S+)", header_text, re.M | re.I)
+    if not match:
+        raise BenchError("the run's header names no hbt corner")
+    corner_file = pathlib.Path(match.group(1))
+    names = {"Nx": 1.0, "selft": 1.0, "sw_nqs": 0.0, "temper": temperature}
+    inside = False
+    for line in corner_file.read_text(errors="replace").splitlines():
+        fields = line.split()
+        if fields[:1] and fields[0].lower() == ".lib":
+            inside = fields[1:2] == [match.group(2)]
+        elif fields[:1] and fields[0].lower() == ".endl":
+            inside = False
+        elif inside and line.startswith(".param"):
+            key, value = line[len(".param"):].split("=")
+            names[key.strip()] = float(value)
+    card = corner_file.with_name("sg13g2_hbt_mod.lib").read_text(errors="replace")
+    start = card.lower().index(".subckt npn13g2 ")
+    body = card[start:card.lower().index(".ends", start)]
+    wanted = ["nf", "tnf", "re", "xre", "rbx", "rbi", "xrb", "rth", "cth", "ea", "xis", "tnom", "ikf", "ver"]
+    figures = {}
+    for line in body.splitlines():
+        item = re.match(r"^\+\s*(\w+)\s*=\s*'?([^']+)'?\s*$", line.strip())
+        if item and item.group(1).lower() in wanted:
+            figures[item.group(1).lower()] = float(eval(item.group(2), {"__builtins__": {}}, names))
+    missing = [key for key in wanted if key not in figures]
+    if missing:
+        raise BenchError(f"npn13G2 model card lacks {', '.join(missing)}")
+    kelvin = temperature + menvar.ZERO_CELSIUS
+    ratio = kelvin / (figures["tnom"] + menvar.ZERO_CELSIUS)
+    ideality = figures["nf"] * (1 + figures["tnf"] * (temperature - figures["tnom"]))
+    slope = ideality * menvar.thermal_voltage(temperature)
+
+    # The knee current raises vbe by about n VT I / IKF, a series resistance, and the
+    # reverse Early voltage steepens the law by n VT / (VER - vbe), taken at 0.8 V.
+    return {
+        "ideality": ideality * (1 + slope / (figures["ver"] - 0.8)),
+        "knee_resistance": slope / figures["ikf"],
+        "emitter_resistance": figures["re"] * ratio ** figures["xre"] + slope / figures["ikf"],
+        "base_resistance": (figures["rbx"] + figures["rbi"]) * ratio ** figures["xrb"],
+        "thermal_resistance": figures["rth"],
+        "thermal_time": figures["rth"] * figures["cth"],
+        "gap": figures["ea"],
+        "saturation_exponent": figures["xis"],
+        "kelvin": kelvin,
+    }
+
+
+def column(names, table, key):
+    """A saved vector; ngspice writes a device's operating-point current as i(@...)."""
+    for name in (key, f"i({key})"):
+        if name in names:
+            return table[:, names.index(name)]
+    raise BenchError(f"{key} was not saved")
+
+
+def fit_converter(names, table, resistances):
+    """Follower, converter and control-pair figures from the converter block's dc sweep,
+    fitted only at the vgc points between those compared."""
+    values = {key: column(names, table, vector) for key, vector in CONTROL_VECTORS.items()}
+    fit = np.isin(np.round(values["vgc"], 4), FIT_POINTS)
+    if np.count_nonzero(fit) != len(FIT_POINTS):
+        raise BenchError("the converter sweep lacks the fit points")
+    current = np.abs(values["signal"])
+
+    # level = c0 + c1 sqrt(I) + c2 I + I RD, with the reference converter's point beside
+    currents = np.concatenate([current[fit], np.abs(values["reference"][fit])])
+    gates = np.concatenate([values["nf"][fit], values["nr"][fit]])
+    levels = gates - currents * resistances["converter"]
+    columns = np.column_stack([np.ones_like(currents), np.sqrt(currents), currents])
+    law, *_ = np.linalg.lstsq(columns, levels, rcond=None)
+    converter_residual = float(np.max(np.abs(columns @ law - levels)))
+    switch = float(np.median(values["g1"][fit] / current[fit]))
+
+    follower, *_ = np.linalg.lstsq(np.column_stack([np.ones(np.count_nonzero(fit)), values["vgc"][fit]]),
+                                   values["nf"][fit], rcond=None)
+    tail, *_ = np.linalg.lstsq(np.column_stack([np.ones(np.count_nonzero(fit)), values["vgc"][fit]]),
+                               np.abs(values["tail"][fit]), rcond=None)
+    return {
+        "converter_law": law.tolist(),
+        "converter_residual": converter_residual,
+        "switch_resistance": switch,
+        "follower_law": follower.tolist(),
+        "string_current": float(np.median(np.abs(values["string"]))),
+        "control_tail": tail.tolist(),
+        "control_beta": float(np.median(values["collector"][fit] / values["base"][fit])),
+        "vmid": float(np.median(values["vmid"])),
+        "nr": float(np.median(values["nr"])),
+    }
 
 
 def analog_lines(ctlp, ctln):
@@ -114,7 +333,7 @@ xbias pdh pdhb tail rep ifix iamp ictl idac icmp iclref iclamp ctlen vcc 0 bias
 xdac t6 t5 t4 t3 t2 t1 t0 tb6 tb5 tb4 tb3 tb2 tb1 tb0 calh nap nan idac vcc 0 trim_dac
 vscp outp cmpp 0
 vscn outn cmpn 0
-xcmp cmpp cmpn clk pd cmp icmp vcc vddd 0 comparator
+xcmp cmpp cmpn clk cal calh calhb cmp icmp vcc vddd 0 comparator
 xls6 trim6 t6 tb6 vcc vddd 0 level_shifter
 xls5 trim5 t5 tb5 vcc vddd 0 level_shifter
 xls4 trim4 t4 tb4 vcc vddd 0 level_shifter
@@ -219,16 +438,117 @@ echo "subtractor_density $&density $&transfer"
 """])
 
 
+def shunt_deck(levels):
+    """Everything on nap and nan but the core, the nodes held at their operating point
+    with a differential ac drive, and the loop amplifier's output cut from the gate,
+    which is held at its level."""
+    lines = analog_lines("ctlp", "ctln").splitlines()
+    kept = [line for line in lines if not line.startswith("xcore ")]
+    if len(kept) != len(lines) - 1:
+        raise BenchError("the analog lines have no core to leave out")
+    circuit = "\n".join(kept).replace("xloop nap nan rep gate ", "xloop nap nan rep loop_output ")
+    if "loop_output" not in circuit:
+        raise BenchError("the analog lines have no loop amplifier on gate")
+    return "\n".join([
+        header("menvar model, admittance at nap and nan"), SUPPLIES, LEVELS, INPUT, circuit,
+        f"vgate gate 0 {levels['v(gate)']!r}",
+        f"vnapc napc 0 dc {levels['v(nap)']!r} ac 0.5",
+        f"vnanc nanc 0 dc {levels['v(nan)']!r} ac -0.5",
+        f"vrepc repc 0 {levels['v(rep)']!r}",
+        f"vtailc tailc 0 {levels['v(tail)']!r}",
+        f"vfixp outp 0 {levels['v(outp)']!r}",
+        f"vfixn outn 0 {levels['v(outn)']!r}",
+        f""".control
+ac lin 1 {SIGNAL_FREQUENCY} {SIGNAL_FREQUENCY}
+let admittance = -(i(vsnap) - i(vsnan))
+let conductance = real(admittance)
+let susceptance = imag(admittance)
+echo "shunt $&conductance $&susceptance"
+.endc
+.end
+"""])
+
+
+def pair_deck(netlist, levels, pair_current):
+    """The drawn input pair and its emitter resistors alone, collectors held at the nap
+    level and the tail fed the pair current, with a differential ac input."""
+    devices = []
+    for line in cell_lines(netlist, "vga_core"):
+        words = [word.lower() for word in line.split() if "=" not in word]
+        pair = len(words) == 6 and words[5] == "npn13g2" and words[2] in ("inp", "inn")
+        degeneration = len(words) == 5 and words[4] == "rppd" and "tail" in words[1:3] \
+            and {words[1], words[2]} & {"e1p", "e1n"}
+        if line[0] in "xX" and (pair or degeneration):
+            devices.append(" ".join("0" if word.lower() == "gnd" else word for word in line.split()))
+    if not devices:
+        raise BenchError("no input pair in vga_core")
+    return "\n".join([
+        header("menvar model, input pair alone"), INPUT, *devices,
+        "vcollectorp nap 0 {!r}".format(levels["v(nap)"]),
+        "vcollectorn nan 0 {!r}".format(levels["v(nan)"]),
+        f"itail tail 0 {pair_current!r}",
+        f""".control
+ac lin 1 {SIGNAL_FREQUENCY} {SIGNAL_FREQUENCY}
+let signal = real(i(vcollectorn) - i(vcollectorp))
+let input = real(v(sp) - v(sn))
+echo "pair $&signal $&input"
+.endc
+.end
+"""])
+
+
+def common_deck(common_mode, drive, nodes):
+    """The core circuit with its quad bases apart by drive and a common test current into
+    nap and nan, for what the blocks besides the core draw of it, loop included, at each
+    harmonic of the signal frequency (the rest enters the core through the sense sources)."""
+    circuit = core_circuit(common_mode, drive).replace(" ac 0.5\n", " ac 0\n").replace(" ac -0.5\n", " ac 0\n")
+    return "\n".join([
+        header("menvar model, common-mode admittance at nap and nan"), circuit, *nodeset_lines(nodes),
+        "itestp 0 nap dc 0 ac 1", "itestn 0 nan dc 0 ac 1",
+        f""".control
+save nap nan i(vsnap) i(vsnan)
+ac lin {HARMONICS} {SIGNAL_FREQUENCY} {HARMONICS * SIGNAL_FREQUENCY}
+let admittance = (2 - i(vsnap) - i(vsnan)) / (v(nap) + v(nan))
+let k = 0
+while k < {HARMONICS}
+  let conductance = real(admittance[k])
+  let susceptance = imag(admittance[k])
+  echo "common $&conductance $&susceptance"
+  let k = k + 1
+end
+.endc
+.end
+"""])
+
+
+def device_deck(current, collector):
+    """One npn13G2 instance as the quad draws it, base grounded, collector at the quad's
+    base-collector voltage and the emitter fed its current, with an ac test current."""
+    return "\n".join([
+        header("menvar model, one quad device"),
+        "xq collector 0 emitter 0 npn13G2 Nx=1",
+        f"vcollector collector 0 {collector!r}",
+        f"iemitter emitter 0 dc {current!r} ac 1",
+        f""".control
+ac lin 1 {SIGNAL_FREQUENCY} {SIGNAL_FREQUENCY}
+let resistance = -real(v(emitter))
+echo "device $&resistance"
+.endc
+.end
+"""])
+
+
 def reference_circuit(level, clock="hi"):
     return "\n".join([SUPPLIES, LEVELS, INPUT, analog_lines("ctlp", "ctln")]).replace(
         "vgcs vgcs 0 0.9", f"vgcs vgcs 0 {level}").replace("rclk hi clk 1k", f"rclk {clock} clk 1k")
 
 
-def reference_deck(clock):
-    """The whole analog circuit swept in vgc from 0.9 V, where gmin stepping converges,
-    continuing from point to point, as in the steps bench."""
+def reference_deck(clock, nodes=None):
+    """The whole analog circuit swept in vgc from 0.9 V, continuing from point to point,
+    as in the steps bench, its first point started from nodesets when given."""
     return "\n".join([
         header("menvar model, transistor operating points against vgc"), reference_circuit(0.9, clock),
+        *nodeset_lines(nodes or {}),
         """.control
 set filetype=ascii
 dc vgcs 0.9 0.1 -0.05
@@ -236,6 +556,38 @@ write reference.raw
 .endc
 .end
 """])
+
+
+def cold_netlist(folder):
+    """The sign-off netlist with the self-heating of every npn turned off."""
+    lines = []
+    for line in pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text().splitlines():
+        if line[:1] in "xX" and re.search(r"\bnpn13g2\b", line, re.I) and "selft" not in line.lower():
+            line += " selft=0"
+        lines.append(line)
+    path = folder / "cold.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def cold_start(clock, folder):
+    """Node voltages at vgc = 0.9 V with self-heating off, where the operating point
+    converges directly, to start the true one from."""
+    deck = "\n".join([
+        "menvar operating point without self-heating",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {cold_netlist(folder)}",
+        reference_circuit(0.9, clock),
+        """.control
+set filetype=ascii
+op
+write cold.raw
+.endc
+.end
+"""])
+    run("cold", deck, folder)
+    names, table = read_raw(folder / "cold.raw")
+    return nodes_at(names, table[0])
 
 
 def read_raw(path):
@@ -400,72 +752,17 @@ def fit_steering(difference, share, current, temperature, uncertainty=None):
     return float(ideality), float(resistance), float(offset), float(np.max(np.abs(residual[trusted])))
 
 
-def fit_core(design, measured):
-    """Pair gain, feedthrough and the quad's electrothermal resistance from the core's ac gains.
-
-    The fully steered gain sets RE (with RL, IP and reint), the gain with the quad
-    off is the feedthrough, and the partly steered gain sets the emitter resistance
-    that acts at 5 MHz, where the devices' temperature no longer follows the signal.
-    """
-    (full, full_difference), (part, part_difference), (off, off_difference) = measured
-    temperature = design["temperature"]
-    slope = design["ideality"] * menvar.thermal_voltage(temperature)
-    re1 = slope / (design["pair_current"] / 2)
-
-    dc_law = menvar.dc_resistance(design)
-    for _ in range(20):
-        fraction = float(menvar.steering_small_signal(
-            full_difference, design["quad_current"], design["quad_emitter_resistance"],
-            design["ideality"], temperature, design["quad_offset"],
-            design["quad_electrothermal_resistance"]))
-        steered_full = abs(full - design["feedthrough"] * np.exp(1j * design["feedthrough_phase"]))
-        design["emitter_resistance"] = design["load_resistance"] * fraction / steered_full - re1 \
-            - design["intrinsic_resistance"]
-
-        residue = off - steered_at(design, off_difference) * np.exp(1j * design["steered_phase"])
-        design["feedthrough"] = float(abs(residue))
-        design["feedthrough_phase"] = float(np.angle(residue))
-
-        # the partly steered gain rises with the emitter resistance that acts at 5 MHz
-        low, high = -20.0, 60.0
-        for _ in range(50):
-            middle = (low + high) / 2
-            trial = dict(design, quad_emitter_resistance=dc_law + middle,
-                         quad_electrothermal_resistance=middle)
-            steered = steered_at(trial, part_difference) * np.exp(1j * design["steered_phase"])
-            if abs(steered + residue) < abs(part):
-                low = middle
-            else:
-                high = middle
-        design["quad_electrothermal_resistance"] = (low + high) / 2
-        design["quad_emitter_resistance"] = dc_law + design["quad_electrothermal_resistance"]
-
-
-def steered_at(design, difference):
-    """The model's steered gain at a given quad base difference."""
-    share = menvar.steering_fraction(difference, design["quad_current"], menvar.dc_resistance(design),
-                                     design["ideality"], design["temperature"], design["quad_offset"])
-    fraction = menvar.steering_small_signal(
-        difference, design["quad_current"], design["quad_emitter_resistance"], design["ideality"],
-        design["temperature"], design["quad_offset"], design["quad_electrothermal_resistance"])
-    entering = menvar.signal_share(design["shunt_resistance"], menvar.quad_input_resistance(
-        share, design["quad_current"], design["quad_emitter_resistance"], design["ideality"],
-        design["temperature"]))
-    pair = menvar.pair_gain(design["load_resistance"], design["emitter_resistance"],
-                            design["pair_current"], design["temperature"],
-                            design["intrinsic_resistance"], design["ideality"])
-    return float(pair * entering * fraction)
-
-
 def reference_sweep(folder, vdd):
     """The whole analog circuit swept in vgc, and the clock level that it needed.
 
-    The sweep's first point may need the transient fallback with the clock held high
-    (the fast corner), so the clock held low is tried next.
+    The npn self-heating makes the first point ill-conditioned at the fast transistors
+    (design notes), so it starts from the solution without self-heating. Should that
+    still need the transient fallback with the clock held high, the clock held low is
+    tried next.
     """
     for clock in REFERENCE_CLOCKS:
         try:
-            run("reference", reference_deck(clock), folder)
+            run("reference", reference_deck(clock, cold_start(clock, folder)), folder)
             break
         except BenchError as error:
             if clock == REFERENCE_CLOCKS[-1]:
@@ -503,15 +800,37 @@ def main():
     folder, vdd = run_folder()
     temperature = float(os.environ["SIGNOFF_TEMP"])
     corner = os.environ.get("SIGNOFF_CORNER", "")
+    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    kit = kit_npn(temperature)
 
-    # converter
+    # drawn resistors, each geometry alone at the corner
+    control_resistors = drawn_resistors(netlist, "gain_control")
+    core_resistors = drawn_resistors(netlist, "vga_core")
+    geometries = sorted({geometry for *_, geometry in control_resistors + core_resistors})
+    text = run("resistors", resistor_deck(geometries), folder)
+    values = dict(zip(geometries, (1 / value for value in tagged(text, "conductance", len(geometries))[0])))
+    resistances = {
+        "string": resistance(control_resistors, values, "vmid", "gnd"),
+        "converter": resistance(control_resistors, values, "sc1", "g1"),
+        "side": resistance(control_resistors, values, "top", "a"),
+        "control_emitter": resistance(control_resistors, values, "ea", "tgc"),
+        "control_load": resistance(control_resistors, values, "vcc", "ctlp"),
+        "load": resistance(core_resistors, values, "vcc", "outp"),
+        "emitter": resistance(core_resistors, values, "e1p", "tail"),
+    }
+
+    # converter block, fitted between the compared vgc points
     run("control", control_deck(), folder)
-    control = read_table(folder / "control.dat", 5)
-    check_supply(control, 0, vdd, "control")
-    converter_vgc = control[:, 5]
-    unloaded = control[:, 1] - control[:, 2]
-    control_resistance = float(np.mean((control[:, 1] - control[:, 3]) / TEST_CURRENT))
-    common_mode = float(np.mean((control[:, 1] + control[:, 2]) / 2))
+    names, table = read_raw(folder / "control.raw")
+    check_supply(table, names.index("v(vcc)"), vdd, "control")
+    converter = fit_converter(names, table, resistances)
+    block_vgc = column(names, table, "v(vgc)")
+    block_difference = column(names, table, "v(ctlp)") - column(names, table, "v(ctln)")
+    common_mode = float(np.mean((column(names, table, "v(ctlp)") + column(names, table, "v(ctln)")) / 2))
+
+    # drive impedance of the quad bases at each harmonic
+    text = run("impedance", impedance_deck(), folder)
+    impedance = [[resistances["control_load"], 0.0]] + tagged(text, "impedance", 2)
 
     # quad steering and base currents
     # Equal bases give an operating point without the transient fallback at the slow
@@ -534,119 +853,178 @@ def main():
     check_supply(core, 0, vdd, "core_dc")
     difference = core[:, 1] - core[:, 2]
     drop = vdd - core[:, 3]
-    full = int(np.argmax(difference))
     pair_current = float(np.median(np.abs(core[:, 10])))
     replica_current = float(np.median(np.abs(core[:, 11])))
+
+    # quad half current at each point, the pair's collector current less the sources' share
     base_total = -(core[:, 8] + core[:, 9])
-
-    # quad half current at each point, the pair side less the sources' share
-    half = np.abs(core[:, 10]) / 2 - np.abs(core[:, 12])
+    alpha = 1.0
+    for _ in range(3):
+        emitters = alpha * np.abs(core[:, 10]) - np.abs(core[:, 12]) - np.abs(core[:, 13]) + replica_current
+        beta = float(np.median(emitters / base_total)) - 1
+        alpha = beta / (beta + 1)
+    half = alpha * np.abs(core[:, 10]) / 2 - np.abs(core[:, 12])
     quad_current = float(np.median(half))
-    beta = float(np.median((2 * half + replica_current) / base_total))
+    comparator = np.abs(core[:, 14])
+    share = (drop / resistances["load"] - comparator) / (alpha * half)
+    ideality, quad_resistance, quad_offset, fit_error = fit_steering(
+        difference, share, half, temperature, COMPARATOR_ACCURACY * comparator / half + 1e-9 / half)
+    quad_derived = (kit["emitter_resistance"] + kit["base_resistance"] / (beta + 1)) / QUAD_INSTANCES
 
-    # The load also carries the comparator's input current, which grows to a few uA as
-    # the outputs near vcc at the fast corner. The load's resistance is taken at both
-    # ends of the sweep and interpolated in its drop, because rppd moves by about 1%
-    # over the 0.3 V of drop there.
-    comparator = core[:, 14]
-    empty = int(np.argmin(difference))
-    if comparator[empty] <= 0:
-        raise BenchError("no comparator input current with the quad steered off")
-    resistance_full = drop[full] / (half[full] + comparator[full])
-    resistance_empty = drop[empty] / comparator[empty]
-    load = resistance_empty + (resistance_full - resistance_empty) * drop / drop[full]
-    load_resistance = float(resistance_full)
-    share = (drop / load - comparator) / half
-    ideality, quad_emitter_resistance, quad_offset, fit_error = fit_steering(
-        difference, share, half, temperature, COMPARATOR_ACCURACY * comparator / half)
-    solved = int(np.argmin(np.abs(difference - STEER_SOLVED)))
-    nap_level = float(core[solved, 5])
-    gate_level = float(core[solved, 6])
+    # levels at the fully steered point
+    names, sweep = read_raw(folder / "core_high.raw")
+    drives = 2 * (column(names, sweep, "v(v-sweep)") - common_mode)
+    solved = sweep[int(np.argmin(np.abs(drives - STEER_SOLVED)))]
+    level = dict(zip(names, solved))
+    for key in ("v(nap)", "v(nan)", "v(gate)", "v(rep)", "v(tail)", "v(outp)", "v(outn)"):
+        if key not in level:
+            raise BenchError(f"core_high.raw lacks {key}")
 
-    # subtractor noise and output resistance, at the operating point of vgc = 0.9 V
-    text = run("subtractor", subtractor_deck(nap_level, gate_level), folder)
+    # the pair alone at the signal frequency, self-heating included
+    level = {key: float(value) for key, value in level.items()}
+    text = run("pair", pair_deck(netlist, level, pair_current), folder)
+    signal, driven = tagged(text, "pair", 2)[0]
+    pair_slope = kit["ideality"] * menvar.thermal_voltage(temperature) / (pair_current / 2)
+    pair_resistance = driven / signal - resistances["emitter"] - pair_slope
+    intrinsic = (kit["emitter_resistance"] + kit["base_resistance"] / (beta + 1)) / PAIR_INSTANCES \
+        + SOURCE_RESISTANCE / (beta + 1)
+
+    # ngspice's ac analysis gives the npn's self-heating the opposite sign to its dc and
+    # transient solutions, so the quad's emitter resistance at 5 MHz is taken from one
+    # device alone in the same analysis
+    text = run("device", device_deck(quad_current / QUAD_INSTANCES, vdd - float(solved[names.index("v(qn)")])),
+               folder)
+    device = tagged(text, "device", 1)[0][0]
+    quad_ac = (device - kit["ideality"] * menvar.thermal_voltage(temperature) * QUAD_INSTANCES / quad_current) \
+        / QUAD_INSTANCES
+
+    # what loads nap and nan besides the core
+    text = run("shunt", shunt_deck(level), folder)
+    conductance, susceptance = tagged(text, "shunt", 2)[0]
+    if conductance <= 0:
+        raise BenchError(f"shunt conductance {conductance} at nap is not positive")
+
+    # the same blocks for a common-mode swing, where the dc loop answers
+    index = int(np.argmin(np.abs(drives - STEER_SOLVED)))
+    text = run("common", common_deck(common_mode, float(drives[index]), nodes_at(names, sweep[index])), folder)
+    common = tagged(text, "common", 2)
+
+    # subtractor noise, at the fully steered operating point
+    text = run("subtractor", subtractor_deck(level["v(nap)"], level["v(gate)"]), folder)
     density, transfer = tagged(text, "subtractor_density", 2)[0]
     if not 0 < transfer < 1:
         raise BenchError(f"subtractor transfer {transfer} out of range")
     subtractor_noise = density / SENSE_RESISTANCE / math.sqrt(2)
 
-    # core gain fully steered, partly steered and fully off, each in a fresh circuit
-    measured = []
-    for name, drive in (("core_full", STEER_SOLVED), ("core_part", STEER_PART), ("core_off", STEER_LOW)):
-        names, sweep = read_raw(folder / ("core_high.raw" if drive > 0 else "core_low.raw"))
-        if "v(v-sweep)" not in names:
-            raise BenchError(f"{name}: the sweep has no sweep variable")
-        drives = 2 * (sweep[:, names.index("v(v-sweep)")] - common_mode)
-        index = int(np.argmin(np.abs(drives - drive)))
-        if abs(drives[index] - drive) > 1e-6:
-            raise BenchError(f"{name}: no sweep point at {drive} V")
-        values = point(name, point_deck("menvar model, core gain at one steering",
-                                        core_circuit(common_mode, drives[index]),
-                                        nodes_at(names, sweep[index]), ("qp", "qn")), folder)
-        check_point(name, values, names, sweep[index])
-        measured.append((complex(values[0], values[1]), values[2]))
+    feedthrough = (drawn_capacitance(netlist, "vga_core", "nap", "outp")
+                   - drawn_capacitance(netlist, "vga_core", "nan", "outp")
+                   - drawn_capacitance(netlist, "vga_core", "nap", "outn")
+                   + drawn_capacitance(netlist, "vga_core", "nan", "outn")) / 2
     design = {
         "temperature": temperature,
+        "signal_frequency": SIGNAL_FREQUENCY,
+        "follower_law": converter["follower_law"],
+        "converter_law": converter["converter_law"],
+        "converter_resistance": resistances["converter"],
+        "string_current": converter["string_current"],
+        "string_resistance": resistances["string"],
+        "control_load": resistances["side"],
+        "control_tail": converter["control_tail"],
+        "control_beta": converter["control_beta"],
+        "control_ideality": kit["ideality"],
+        "control_emitter_resistance": resistances["control_emitter"] + kit["emitter_resistance"]
+        + kit["base_resistance"] / (converter["control_beta"] + 1),
+        "control_resistance": resistances["control_load"],
+        "base_impedance": impedance,
         "ideality": ideality,
-        "converter_vgc": converter_vgc.tolist(),
-        "converter_difference": unloaded.tolist(),
-        "control_resistance": control_resistance,
+        "quad_emitter_resistance": quad_resistance,
+        "quad_offset": quad_offset,
+        "quad_ac_resistance": quad_ac,
         "beta": beta,
         "pair_current": pair_current,
         "quad_current": quad_current,
         "replica_current": replica_current,
-        "load_resistance": load_resistance,
-        "intrinsic_resistance": INSTANCE_EMITTER_RESISTANCE / PAIR_INSTANCES,
-        "quad_emitter_resistance": quad_emitter_resistance,
-        "quad_electrothermal_resistance": 0.0,
-        "quad_offset": quad_offset,
-        "shunt_resistance": SENSE_RESISTANCE * transfer / (1 - transfer),
+        "load_resistance": resistances["load"],
+        "emitter_resistance": resistances["emitter"],
+        "pair_ideality": kit["ideality"],
+        "intrinsic_resistance": intrinsic,
+        "pair_resistance": pair_resistance,
+        "feedthrough_capacitance": feedthrough,
+        "shunt_admittance": [conductance, susceptance],
+        "common_admittance": common,
         "subtractor_noise": subtractor_noise,
-        "pair_base_resistance": INSTANCE_BASE_RESISTANCE / PAIR_INSTANCES,
-        "quad_base_resistance": INSTANCE_BASE_RESISTANCE / QUAD_INSTANCES,
-        "feedthrough": 0.0,
-        "feedthrough_phase": 0.0,
-        "steered_phase": float(np.angle(measured[0][0])),
+        "pair_base_resistance": kit["base_resistance"] / PAIR_INSTANCES,
+        "quad_base_resistance": kit["base_resistance"] / QUAD_INSTANCES,
     }
-    fit_core(design, measured)
-    core_gain = abs(measured[0][0])
-
     (folder / "design.json").write_text(json.dumps(design, indent=1))
 
+    law = menvar.control_difference(block_vgc, design)
+    compared = np.isin(np.round(block_vgc, 4), VGC_POINTS)
+    law_error = float(np.max(np.abs(law[compared] - block_difference[compared])))
+    follower_offset, follower_slope = converter["follower_law"]
+    c0, c1, c2 = converter["converter_law"]
     print(f"corner {corner}, {vdd} V, {temperature} C")
-    print(f"converter: ctlp - ctln from {unloaded.min() * 1e3:.1f} to {unloaded.max() * 1e3:.1f} mV, "
-          f"load {control_resistance:.0f} ohm, common mode {common_mode:.4f} V")
+    print("drawn at the corner: " + ", ".join(f"{key} {value:.1f} ohm" for key, value in resistances.items()))
+    print(f"follower (fitted): nf = {follower_offset:.4f} V + {follower_slope:.4f} vgc "
+          f"(an ideal follower has slope 1)")
+    print(f"converter vgs (fitted): {c0:.4f} V + {c1:.4f} sqrt(I) + {c2:.1f} ohm I, largest residual "
+          f"{converter['converter_residual'] * 1e3:.3f} mV; switch at the operating point "
+          f"{converter['switch_resistance']:.1f} ohm")
+    print(f"string {converter['string_current'] * 1e6:.3f} uA (drawn 20 uA), vmid "
+          f"{converter['string_current'] * resistances['string']:.4f} V (operating point "
+          f"{converter['vmid']:.4f} V), control tail {converter['control_tail'][0] * 1e6:.3f} uA "
+          f"{converter['control_tail'][1] * 1e6:+.3f} uA/V vgc (drawn 100 uA), control beta "
+          f"{converter['control_beta']:.0f}")
+    print(f"converter law against the block alone at the compared vgc points: largest "
+          f"{law_error * 1e3:.3f} mV")
+    print(f"quad drive impedance at 5 MHz {abs(complex(*impedance[1])):.0f} ohm "
+          f"({impedance[1][0]:.0f} {impedance[1][1]:+.0f}j), at 10 MHz {abs(complex(*impedance[2])):.0f} ohm")
     print(f"pair {pair_current * 1e3:.4f} mA, quad half {quad_current * 1e3:.4f} mA, "
-          f"replica {replica_current * 1e6:.1f} uA, beta {beta:.0f}, comparator input "
-          f"{comparator.min() * 1e6:.3f} to {comparator.max() * 1e6:.3f} uA")
-    print(f"load {resistance_full:.1f} ohm fully steered, {resistance_empty:.1f} ohm steered off")
-    print(f"steering law at dc: ideality {ideality:.4f}, resistance {quad_emitter_resistance:.2f} ohm, "
-          f"offset {quad_offset * 1e3:.3f} mV, largest residual {fit_error * 1e3:.3f} mV")
-    print(f"quad emitter resistance at 5 MHz {design['quad_emitter_resistance']:.2f} ohm "
-          f"(electrothermal {design['quad_electrothermal_resistance']:.2f} ohm)")
-    print(f"core gain fully steered {20 * math.log10(core_gain):.3f} dB, RL {load_resistance:.1f} ohm, "
-          f"RE {design['emitter_resistance']:.2f} ohm, feedthrough "
-          f"{20 * math.log10(max(design['feedthrough'], 1e-30)):.1f} dB")
-    print(f"subtractor current noise {subtractor_noise * 1e12:.2f} pA/rtHz a side, "
-          f"output resistance {design['shunt_resistance'] / 1e3:.1f} kohm")
+          f"replica {replica_current * 1e6:.1f} uA, beta {beta:.0f}")
+    print(f"steering law at dc (fitted): ideality {ideality:.4f} (model card {kit['ideality']:.4f}), "
+          f"resistance {quad_resistance:.2f} ohm (model card without self-heating {quad_derived:.2f} ohm), "
+          f"offset {quad_offset * 1e3:.3f} mV (drawn 0), largest residual {fit_error * 1e3:.3f} mV; "
+          f"at 5 MHz (one device alone, ac) {quad_ac:.2f} ohm")
+    print(f"pair: RL {resistances['load']:.1f} ohm, RE {resistances['emitter']:.2f} ohm; devices at 5 MHz "
+          f"(pair alone) {pair_resistance:.2f} ohm a side beside re1 {pair_slope:.2f} ohm, model card "
+          f"without self-heating {intrinsic:.2f} ohm")
+    print(f"feedthrough {feedthrough * 1e15:.2f} fF (extracted wiring); nap and nan loaded by "
+          f"{1 / conductance / 1e3:.1f} kohm and {susceptance / (2 * math.pi * SIGNAL_FREQUENCY) * 1e15:.0f} fF "
+          f"besides the core, {1 / abs(complex(*common[1])):.0f} ohm a side for a common swing at 10 MHz; "
+          f"subtractor current noise {subtractor_noise * 1e12:.2f} pA/rtHz a side")
 
     # transistors, each vgc point in a fresh circuit started from the sweep
     clock, names, sweep = reference_sweep(folder, vdd)
     print("vgc V    transistor dB   model dB   error dB   ctlp - ctln mV (transistor, model)")
     worst = 0.0
+    distorted = []
     for level in VGC_POINTS:
         gain, transistor_difference = transistor_gain(level, clock, names, sweep, folder)
-        transistor = abs(gain)
+        transistor_db = 20 * math.log10(abs(gain))
         model_db = float(menvar.gain_db(level, design))
-        transistor_db = 20 * math.log10(transistor)
         model_difference = float(menvar.base_difference(level, design))
         error = model_db - transistor_db
         worst = max(worst, abs(error))
         print(f"{level:5.2f}  {transistor_db:12.3f}  {model_db:10.3f}  {error:9.3f}   "
               f"{transistor_difference * 1e3:8.2f} {model_difference * 1e3:8.2f}")
+        if transistor_db >= HD3_LIMIT_DB:
+            distorted.append(level)
+
+    # HD3 at each point of 0 dB or more, the model at the transistors' own output level
+    sys.modules.setdefault("model_bench", sys.modules[__name__])
+    import hd3_bench
+    print("vgc V    gain dB   output mVpp   transistor HD3 dBc   model HD3 dBc   difference dB")
+    hd3_worst = 0.0
+    for level in distorted:
+        result = hd3_bench.transistor_hd3(level, clock, names, sweep, folder)
+        model = menvar.hd3_at_output(result["level_mvpp"] / 2e3, level, design)
+        hd3_worst = max(hd3_worst, abs(model - result["hd3_dbc"]))
+        print(f"{level:5.2f}  {result['gain_db']:8.3f}  {result['level_mvpp']:11.2f}  "
+              f"{result['hd3_dbc']:19.2f}  {model:14.2f}  {model - result['hd3_dbc']:13.2f}")
+    if not distorted:
+        raise BenchError("no vgc point has a gain of 0 dB or more")
 
     noise_high = menvar.input_noise(0.9, design)
-    hd3 = menvar.hd3_at_output(0.1, 0.9, design)
     dynamic_range = menvar.dynamic_range_db(design)
     print("model input noise at vgc 0.9 V, by part (nV/rtHz):")
     for part, value in menvar.noise_parts(0.9, design).items():
@@ -658,8 +1036,9 @@ def main():
     print(f"model_gain_max_db = {gain_high:.3f}")
     print(f"model_gain_range_db = {gain_high - gain_low:.3f}")
     print(f"model_noise_nv = {noise_high * 1e9:.4f}")
-    print(f"model_hd3_dbc = {hd3:.2f}")
+    print(f"model_hd3_dbc = {menvar.hd3_at_output(0.1, 0.9, design):.2f}")
     print(f"gain_error_db = {worst:.4f}")
+    print(f"hd3_error_db = {hd3_worst:.3f}")
     print(f"dr_db = {dynamic_range:.3f}")
 
 

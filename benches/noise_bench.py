@@ -1,5 +1,8 @@
 """Noise bench: input-referred noise at maximum gain, source noise removed, from a
-continued sweep."""
+continued sweep.
+
+The part runs as after ready, under the conditions of model_bench.LEVELS.
+"""
 
 import pathlib
 import sys

@@ -1,58 +1,95 @@
 * bias start-up time after power-down and after a slow supply ramp
+* every bias output loaded by the block that uses it, wired as in menvar_analog, with the
+* tail current sensed between the bias and the core; mid code, vgc 0.9 V, clock held low
 
+.subckt startup_analog inp inn outp outn vgc clk pd cal tail_bias tail_core vcc vddd gnd
+xcore inp inn outp outn ctlp ctln nap nan rep tail_core vcc gnd vga_core
+xsub nap nan gate ifix pd pdhb vcc gnd subtractor
+xloop nap nan rep gate iamp pdh vcc gnd loop_amp
+xgain vgc calh calhb ctlp ctln ictl ctlen vcc gnd gain_control
+xclamp nap nan rep iclref iclamp ctlen vcc gnd overload_clamp
+xbias pdh pdhb tail_bias rep ifix iamp ictl idac icmp iclref iclamp ctlen vcc gnd bias
+xdac t6 t5 t4 t3 t2 t1 t0 tb6 tb5 tb4 tb3 tb2 tb1 tb0 calh nap nan idac vcc gnd trim_dac
+xcmp outp outn clk cal calh calhb cmp icmp vcc vddd gnd comparator
+xlspd pd pdh pdhb vcc vddd gnd level_shifter
+xlscal cal calh calhb vcc vddd gnd level_shifter
+xls6 vddd t6 tb6 vcc vddd gnd level_shifter
+xls5 gnd t5 tb5 vcc vddd gnd level_shifter
+xls4 gnd t4 tb4 vcc vddd gnd level_shifter
+xls3 gnd t3 tb3 vcc vddd gnd level_shifter
+xls2 gnd t2 tb2 vcc vddd gnd level_shifter
+xls1 gnd t1 tb1 vcc vddd gnd level_shifter
+xls0 gnd t0 tb0 vcc vddd gnd level_shifter
+.ends startup_analog
 
-* wake from power-down at 100 ns, starting with every node at rest
-vcc_wake vcc_wake 0 {vdd}
-vpdh_wake pdh_wake_src 0 pwl(0 {vdd} 100n {vdd} 101n 0)
-vpdhb_wake pdhb_wake_src 0 pwl(0 0 100n 0 101n {vdd})
-rpdh_wake pdh_wake_src pdh_wake 1k
-rpdhb_wake pdhb_wake_src pdhb_wake 1k
-vpdh_half pdh_half 0 {vdd/2}
+vddd vddd 0 {vddd}
+vlo lo 0 0
 btemp celsius 0 v=temper
-xwake pdh_wake pdhb_wake tail_wake rep_wake fix_wake amp_wake ctl_wake dac_wake cmp_wake clref_wake clamp_wake ctlen_wake vcc_wake 0 bias
-vtail_wake tail_wake_src 0 1.0
-rtail_wake tail_wake_src tail_wake 50
-vrep_wake rep_wake 0 {vdd-1.2}
-vfix_wake fix_wake 0 {vdd-1.0}
-vamp_wake amp_wake 0 {vdd-1.0}
-vctl_wake ctl_wake 0 {vdd-1.0}
-vdac_wake dac_wake 0 {vdd-1.0}
-vcmp_wake cmp_wake 0 {vdd-1.0}
-vclref_wake clref_wake 0 {vdd-1.8}
-vclamp_wake clamp_wake 0 0.8
-cctlen_wake ctlen_wake 0 20f
 
-* supply ramp from 0 in 10 us, power-down held low
+* Wake from power-down at 100 ns, starting with every node at rest. cal rises 75 ns after
+* pd falls, on the second clock edge as in the wake bench, and falls at ready 1.28 us after pd.
+vcc_wake vcc_wake 0 {vdd}
+vpd_wake pd_wake_src 0 pwl(0 {vddd} 100n {vddd} 101n 0)
+vcal_wake cal_wake_src 0 pwl(0 0 175n 0 176n {vddd} 1.375u {vddd} 1.376u 0)
+rpd_wake pd_wake_src pd_wake 1k
+rcal_wake cal_wake_src cal_wake 1k
+rclk_wake lo clk_wake 1k
+vhalf_wake half_wake 0 {vdd/2}
+vcm_wake cm_wake 0 {vdd-1.3}
+rsp_wake cm_wake inp_wake 100
+rsn_wake cm_wake inn_wake 100
+vgc_wake vgcs_wake 0 0.9
+rgc_wake vgcs_wake vgc_wake 1k
+xwake inp_wake inn_wake outp_wake outn_wake vgc_wake clk_wake pd_wake cal_wake tailb_wake tailc_wake
++ vcc_wake vddd 0 startup_analog
+vtail_wake tailc_wake tailb_wake 0
+cloadp_wake outp_wake 0 1p
+cloadn_wake outn_wake 0 1p
+
+* supply ramp from 0 in 10 us with pd and cal low, the input following vcc - 1.3 V
 vcc_ramp vcc_ramp 0 pwl(0 0 10u {vdd})
-vpdh_ramp pdh_ramp_src 0 0
-vpdhb_ramp pdhb_ramp_src 0 pwl(0 0 10u {vdd})
-rpdh_ramp pdh_ramp_src pdh_ramp 1k
-rpdhb_ramp pdhb_ramp_src pdhb_ramp 1k
-xramp pdh_ramp pdhb_ramp tail_ramp rep_ramp fix_ramp amp_ramp ctl_ramp dac_ramp cmp_ramp clref_ramp clamp_ramp ctlen_ramp vcc_ramp 0 bias
-vtail_ramp tail_ramp_src 0 1.0
-rtail_ramp tail_ramp_src tail_ramp 50
-vrep_ramp rep_ramp 0 pwl(0 0 10u {vdd-1.2})
-vfix_ramp fix_ramp 0 pwl(0 0 10u {vdd-1.0})
-vamp_ramp amp_ramp 0 pwl(0 0 10u {vdd-1.0})
-vctl_ramp ctl_ramp 0 pwl(0 0 10u {vdd-1.0})
-vdac_ramp dac_ramp 0 pwl(0 0 10u {vdd-1.0})
-vcmp_ramp cmp_ramp 0 pwl(0 0 10u {vdd-1.0})
-vclref_ramp clref_ramp 0 pwl(0 0 10u {vdd-1.8})
-vclamp_ramp clamp_ramp 0 pwl(0 0 10u 0.8)
-cctlen_ramp ctlen_ramp 0 20f
+rpd_ramp lo pd_ramp 1k
+rcal_ramp lo cal_ramp 1k
+rclk_ramp lo clk_ramp 1k
+vcm_ramp cm_ramp 0 pwl(0 0 {10u*1.3/vdd} 0 10u {vdd-1.3})
+rsp_ramp cm_ramp inp_ramp 100
+rsn_ramp cm_ramp inn_ramp 100
+vgc_ramp vgcs_ramp 0 0.9
+rgc_ramp vgcs_ramp vgc_ramp 1k
+xramp inp_ramp inn_ramp outp_ramp outn_ramp vgc_ramp clk_ramp pd_ramp cal_ramp tailb_ramp tailc_ramp
++ vcc_ramp vddd 0 startup_analog
+vtail_ramp tailc_ramp tailb_ramp 0
+cloadp_ramp outp_ramp 0 1p
+cloadn_ramp outn_ramp 0 1p
+
+* The npn junctions at zero current need a gmin of 1e-11 S for the power-down operating
+* point, as in the pd and wake benches. KLU, as in the ramp and wake benches, because with
+* the default solver the wake at the slow corner stopped at 0.42 us on a core npn. With the
+* comparator's mirrors held off outside calibration it stopped there on KLU too, and up to
+* 200 iterations a time point with a charge tolerance of 1e-15 C carry it through.
+.options gmin=1e-11 klu itl4=200 chgtol=1e-15
 
 .control
-save time i(vtail_wake) i(vtail_ramp) v(pdh_wake) v(pdh_half) v(celsius)
-tran 1n 16u 0 1n
+save time i(vtail_wake) i(vtail_ramp) v(xwake.pdh) v(half_wake) v(celsius)
 
-* last time outside 5% of the final current
-* t_ramp_us counts from the start of the supply ramp.
-let tail_wake = -i(vtail_wake)
-let tail_ramp = -i(vtail_ramp)
-let wake_final = tail_wake[length(tail_wake)-1]
+* The wake is timed in a 2 us run with 1 ns steps, and the ramp and both final currents
+* come from a 16 us run with 10 ns steps in a freshly loaded circuit, which costs a quarter
+* of one 16 us run with 1 ns steps.
+tran 1n 2u 0 1n
+let tail_wake = i(vtail_wake)
+meas tran pdh_fall when v(xwake.pdh)=v(half_wake) fall=1
+set wake_plot = $curplot
+reset
+tran 10n 16u 0 10n
+
+* Last time outside 5% of the final current. t_ramp_us counts from the start of the supply
+* ramp, and with the input at vcc - 1.3 V the tail reaches its current only once the ramp
+* gives the core headroom.
+let tail_ramp = i(vtail_ramp)
+let tail_late = i(vtail_wake)
+let wake_final = tail_late[length(tail_late)-1]
 let ramp_final = tail_ramp[length(tail_ramp)-1]
-meas tran pdh_fall when v(pdh_wake)=v(pdh_half) fall=1
-let wake_out = abs(tail_wake/wake_final - 1) gt 0.05
+let wake_out = abs({$wake_plot}.tail_wake/wake_final - 1) gt 0.05
 let ramp_out = abs(tail_ramp/ramp_final - 1) gt 0.05
 let i_tail_ma = wake_final/1m
 let i_ramp_ma = ramp_final/1m
@@ -68,7 +105,7 @@ let high = 1.3 * i_design_ma
 let sane = (i_tail_ma gt low) * (i_tail_ma lt high) * (i_ramp_ma gt low) * (i_ramp_ma lt high)
 let apart = abs(i_ramp_ma/i_tail_ma - 1)
 if sane * (apart lt 0.05)
-  let t_ref_us = (vecmax(wake_out*time) - pdh_fall)/1u
+  let t_ref_us = (vecmax(wake_out*{$wake_plot}.time) - {$wake_plot}.pdh_fall)/1u
   let t_ramp_us = vecmax(ramp_out*time)/1u
   echo "t_ref_us = $&t_ref_us"
   echo "t_ramp_us = $&t_ramp_us"

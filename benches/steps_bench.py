@@ -1,4 +1,7 @@
-"""Steps bench: the 5 MHz gain at vgc 0.1 to 0.9 V, each point from a continued sweep."""
+"""Steps bench: the 5 MHz gain at vgc 0.1 to 0.9 V, each point from a continued sweep.
+
+The part runs as after ready, under the conditions of model_bench.LEVELS.
+"""
 
 import math
 import pathlib

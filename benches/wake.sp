@@ -16,9 +16,11 @@ vstopn sn sn1 sin(0 5m 5e6 1.65u)
 rsp sp inp 100
 rsn sn inn 100
 
-* gain control held at maximum, swept down through mid gain and back, so that
-* power-down is entered at maximum gain
-vgc vgcs 0 pwl(0 0.9 1.65u 0.9 1.75u 0.1 1.85u 0.1 1.9u 0.9)
+* Gain control held at maximum, swept down through mid gain and back, so that power-down
+* is entered at maximum gain. vgc stays at 0.1 V for 0.5 us after the step, four time
+* constants of the dc loop at minimum gain at the slow corner (unity gain at 1.26 MHz in
+* the loop bench, 126 ns), and the offset is read over the last clock period of that hold.
+vgc vgcs 0 pwl(0 0.9 1.65u 0.9 1.75u 0.1 2.3u 0.1 2.35u 0.9)
 rgc vgcs vgc 1k
 
 * 20 MHz clock and power-down with 1 ns edges through 200 ohm, a 20 ns pulse after the trim.
@@ -27,7 +29,7 @@ rgc vgcs vgc 1k
 vclk clks 0 pwl(0 0 0.25n {vddd/4} 0.5n {vddd/2} 0.75n {3*vddd/4} 1n {vddd} 25n {vddd}
 + 25.25n {3*vddd/4} 25.5n {vddd/2} 25.75n {vddd/4} 26n 0 50n 0) r=0 td=25n
 rclk clks clk 200
-vpd pds 0 pwl(0 {vddd} 0.1u {vddd} 0.101u 0 1.92u 0 1.921u {vddd} 1.94u {vddd} 1.941u 0 2.0u 0 2.001u {vddd})
+vpd pds 0 pwl(0 {vddd} 0.1u {vddd} 0.101u 0 2.37u 0 2.371u {vddd} 2.39u {vddd} 2.391u 0 2.45u 0 2.451u {vddd})
 rpd pds pd 200
 cwclk clk 0 20f
 cwpd pd 0 20f
@@ -37,24 +39,25 @@ cloadp outp 0 1p
 cloadn outn 0 1p
 
 * the npn junctions at zero current need a gmin of 1e-11 S for the power-down operating
-* point at the fast corner; it adds at most 40 pA a junction. gmin stepping by factors of 2
-* (not 3) finds that operating point at the fast corner with the 16-clock logic. KLU
+* point at the fast corner; it adds at most 40 pA a junction. gmin stepping by factors of 10
+* finds that operating point at the fast corner with the comparator switched off outside
+* calibration, where factors of 2 and 3 fail (design notes). KLU
 * solves the transient in 0.8 to 0.9 of the default solver's time, and reltol 1e-3 in
 * half of the time points of 1e-4, with the same code, ready time and offsets to 0.2 uV
 * (design notes, CPU time of the wake bench from a profile)
-.options gmin=1e-11 gminfactor=2 klu reltol=1e-3
+.options gmin=1e-11 gminfactor=10 klu reltol=1e-3
 
 .control
 save outp outn ready i(vcc) i(vddd) xdut.trim6 xdut.trim5 xdut.trim4 xdut.trim3 xdut.trim2 xdut.trim1 xdut.trim0
 + xdut.xanalog.nap xdut.xanalog.nan xdut.xanalog.rep xdut.xanalog.xcore.e1p xdut.xanalog.xcore.e1n
 + xdut.xanalog.ctlp xdut.xanalog.ctln xdut.xanalog.xgain.ea xdut.xanalog.xgain.eb vcc vddd
 + xdut.xanalog.xcmp.xp xdut.xanalog.xcmp.xn xdut.xanalog.xcmp.tail
-tran 4n 2.1u 0 4n
+tran 4n 2.55u 0 4n
 
 * a run that stopped early prints no figure
 let last = length(time) - 1
 let tend = time[last]
-if tend < 2.09e-6
+if tend < 2.54e-6
   echo "the transient stopped at $&tend s"
   quit
 end
@@ -87,7 +90,7 @@ echo "code = $&code"
 * times the gain, which is what the trim has to null
 meas tran raw avg vout from=0.9u to=1.0u
 meas tran trimmed avg vout from=1.4u to=1.45u
-meas tran min_gain avg vout from=1.8u to=1.85u
+meas tran min_gain avg vout from=2.25u to=2.3u
 let offset_raw_mv = abs(raw) * 1e3
 let offset_mv = abs(trimmed) * 1e3
 let offset_min_gain_mv = abs(min_gain) * 1e3

@@ -1,10 +1,29 @@
-.subckt comparator inp inn clk pd out icmp vcc vddd gnd
+.subckt comparator inp inn clk cal calh calhb out icmp vcc vddd gnd
+
+* enable
+* Outside calibration the reference is cut from icmp and every fold, tail and base node is
+* held at vcc, so the comparator draws nothing and its npn sit at zero bias behind open
+* input switches. The amplifier outputs then see only the switches' off capacitance.
+xmen nref calhb icmp vcc sg13_hv_pmos w=4u l=0.5u ; passes the 10 uA reference during calibration
+xmoff nref calh vcc vcc sg13_hv_pmos w=1u l=0.5u ; turns every source off outside calibration
+xmsip bp calhb inp vcc sg13_hv_pmos w=4u l=0.5u ; input switch, 1.5 kohm on, 15 fF off
+xmsin bn calhb inn vcc sg13_hv_pmos w=4u l=0.5u ; input switch, matched
+xmhbp bp calh vcc vcc sg13_hv_pmos w=1u l=0.5u ; holds the bases at vcc when open
+xmhbn bn calh vcc vcc sg13_hv_pmos w=1u l=0.5u ; matched
+xmht tail calh vcc vcc sg13_hv_pmos w=1u l=0.5u ; emitters to vcc, so no junction conducts
+xmhxp xp calh vcc vcc sg13_hv_pmos w=1u l=0.5u ; collectors to vcc, zero vce
+xmhxn xn calh vcc vcc sg13_hv_pmos w=1u l=0.5u ; matched
+xmhc casc calh vcc vcc sg13_hv_pmos w=1u l=0.5u ; cascodes off, or xmhxp would feed the loads
+xmhn nbias calhb gnd gnd sg13_hv_nmos w=1u l=0.5u ; tail and cascode mirrors held off, no node left floating
+xmhk nsink calhb gnd gnd sg13_hv_nmos w=1u l=0.5u ; load sinks held off
+xmcbn calb cal gnd gnd sg13_lv_nmos w=0.5u l=0.13u ; logic-rail complement of cal
+xmcbp calb cal vddd vddd sg13_lv_pmos w=1u l=0.13u ; logic-rail complement of cal
 
 * reference, two 5 uA units
 xrr1 vcc sr1 gnd rppd w=0.5u l=76u b=0 ; 0.19 V degeneration at 5 uA
 xrr2 vcc sr2 gnd rppd w=0.5u l=76u b=0 ; 0.19 V degeneration at 5 uA
-xmr1 icmp icmp sr1 vcc sg13_hv_pmos w=5u l=2u ; 5 uA unit, 10 um2 for matching
-xmr2 icmp icmp sr2 vcc sg13_hv_pmos w=5u l=2u ; 5 uA unit, 10 um2 for matching
+xmr1 nref nref sr1 vcc sg13_hv_pmos w=5u l=2u ; 5 uA unit, 10 um2 for matching
+xmr2 nref nref sr2 vcc sg13_hv_pmos w=5u l=2u ; 5 uA unit, 10 um2 for matching
 
 * fold sources, nine units a side
 xrfp1 vcc sfp1 gnd rppd w=0.5u l=76u b=0 ; 0.19 V degeneration at 5 uA
@@ -16,15 +35,15 @@ xrfp6 vcc sfp6 gnd rppd w=0.5u l=76u b=0 ; 0.19 V degeneration at 5 uA
 xrfp7 vcc sfp7 gnd rppd w=0.5u l=76u b=0 ; 0.19 V degeneration at 5 uA
 xrfp8 vcc sfp8 gnd rppd w=0.5u l=76u b=0 ; 0.19 V degeneration at 5 uA
 xrfp9 vcc sfp9 gnd rppd w=0.5u l=76u b=0 ; 0.19 V degeneration at 5 uA
-xmfp1 xp icmp sfp1 vcc sg13_hv_pmos w=5u l=2u ; 45 uA a side, more than the whole tail
-xmfp2 xp icmp sfp2 vcc sg13_hv_pmos w=5u l=2u ; 45 uA a side, more than the whole tail
-xmfp3 xp icmp sfp3 vcc sg13_hv_pmos w=5u l=2u ; 45 uA a side, more than the whole tail
-xmfp4 xp icmp sfp4 vcc sg13_hv_pmos w=5u l=2u ; 45 uA a side, more than the whole tail
-xmfp5 xp icmp sfp5 vcc sg13_hv_pmos w=5u l=2u ; 45 uA a side, more than the whole tail
-xmfp6 xp icmp sfp6 vcc sg13_hv_pmos w=5u l=2u ; 45 uA a side, more than the whole tail
-xmfp7 xp icmp sfp7 vcc sg13_hv_pmos w=5u l=2u ; 45 uA a side, more than the whole tail
-xmfp8 xp icmp sfp8 vcc sg13_hv_pmos w=5u l=2u ; 45 uA a side, more than the whole tail
-xmfp9 xp icmp sfp9 vcc sg13_hv_pmos w=5u l=2u ; 45 uA a side, more than the whole tail
+xmfp1 xp nref sfp1 vcc sg13_hv_pmos w=5u l=2u ; 45 uA a side, more than the whole tail
+xmfp2 xp nref sfp2 vcc sg13_hv_pmos w=5u l=2u ; 45 uA a side, more than the whole tail
+xmfp3 xp nref sfp3 vcc sg13_hv_pmos w=5u l=2u ; 45 uA a side, more than the whole tail
+xmfp4 xp nref sfp4 vcc sg13_hv_pmos w=5u l=2u ; 45 uA a side, more than the whole tail
+xmfp5 xp nref sfp5 vcc sg13_hv_pmos w=5u l=2u ; 45 uA a side, more than the whole tail
+xmfp6 xp nref sfp6 vcc sg13_hv_pmos w=5u l=2u ; 45 uA a side, more than the whole tail
+xmfp7 xp nref sfp7 vcc sg13_hv_pmos w=5u l=2u ; 45 uA a side, more than the whole tail
+xmfp8 xp nref sfp8 vcc sg13_hv_pmos w=5u l=2u ; 45 uA a side, more than the whole tail
+xmfp9 xp nref sfp9 vcc sg13_hv_pmos w=5u l=2u ; 45 uA a side, more than the whole tail
 xrfn1 vcc sfn1 gnd rppd w=0.5u l=76u b=0 ; 0.19 V degeneration at 5 uA
 xrfn2 vcc sfn2 gnd rppd w=0.5u l=76u b=0 ; 0.19 V degeneration at 5 uA
 xrfn3 vcc sfn3 gnd rppd w=0.5u l=76u b=0 ; 0.19 V degeneration at 5 uA
@@ -34,21 +53,21 @@ xrfn6 vcc sfn6 gnd rppd w=0.5u l=76u b=0 ; 0.19 V degeneration at 5 uA
 xrfn7 vcc sfn7 gnd rppd w=0.5u l=76u b=0 ; 0.19 V degeneration at 5 uA
 xrfn8 vcc sfn8 gnd rppd w=0.5u l=76u b=0 ; 0.19 V degeneration at 5 uA
 xrfn9 vcc sfn9 gnd rppd w=0.5u l=76u b=0 ; 0.19 V degeneration at 5 uA
-xmfn1 xn icmp sfn1 vcc sg13_hv_pmos w=5u l=2u ; 45 uA a side, more than the whole tail
-xmfn2 xn icmp sfn2 vcc sg13_hv_pmos w=5u l=2u ; 45 uA a side, more than the whole tail
-xmfn3 xn icmp sfn3 vcc sg13_hv_pmos w=5u l=2u ; 45 uA a side, more than the whole tail
-xmfn4 xn icmp sfn4 vcc sg13_hv_pmos w=5u l=2u ; 45 uA a side, more than the whole tail
-xmfn5 xn icmp sfn5 vcc sg13_hv_pmos w=5u l=2u ; 45 uA a side, more than the whole tail
-xmfn6 xn icmp sfn6 vcc sg13_hv_pmos w=5u l=2u ; 45 uA a side, more than the whole tail
-xmfn7 xn icmp sfn7 vcc sg13_hv_pmos w=5u l=2u ; 45 uA a side, more than the whole tail
-xmfn8 xn icmp sfn8 vcc sg13_hv_pmos w=5u l=2u ; 45 uA a side, more than the whole tail
-xmfn9 xn icmp sfn9 vcc sg13_hv_pmos w=5u l=2u ; 45 uA a side, more than the whole tail
+xmfn1 xn nref sfn1 vcc sg13_hv_pmos w=5u l=2u ; 45 uA a side, more than the whole tail
+xmfn2 xn nref sfn2 vcc sg13_hv_pmos w=5u l=2u ; 45 uA a side, more than the whole tail
+xmfn3 xn nref sfn3 vcc sg13_hv_pmos w=5u l=2u ; 45 uA a side, more than the whole tail
+xmfn4 xn nref sfn4 vcc sg13_hv_pmos w=5u l=2u ; 45 uA a side, more than the whole tail
+xmfn5 xn nref sfn5 vcc sg13_hv_pmos w=5u l=2u ; 45 uA a side, more than the whole tail
+xmfn6 xn nref sfn6 vcc sg13_hv_pmos w=5u l=2u ; 45 uA a side, more than the whole tail
+xmfn7 xn nref sfn7 vcc sg13_hv_pmos w=5u l=2u ; 45 uA a side, more than the whole tail
+xmfn8 xn nref sfn8 vcc sg13_hv_pmos w=5u l=2u ; 45 uA a side, more than the whole tail
+xmfn9 xn nref sfn9 vcc sg13_hv_pmos w=5u l=2u ; 45 uA a side, more than the whole tail
 
 * tail, eight units
 xrtf1 vcc stf1 gnd rppd w=0.5u l=76u b=0 ; 0.19 V degeneration at 5 uA
 xrtf2 vcc stf2 gnd rppd w=0.5u l=76u b=0 ; 0.19 V degeneration at 5 uA
-xmtf1 nbias icmp stf1 vcc sg13_hv_pmos w=5u l=2u ; unit, feeds the tail diode
-xmtf2 nbias icmp stf2 vcc sg13_hv_pmos w=5u l=2u ; unit, feeds the tail diode
+xmtf1 nbias nref stf1 vcc sg13_hv_pmos w=5u l=2u ; unit, feeds the tail diode
+xmtf2 nbias nref stf2 vcc sg13_hv_pmos w=5u l=2u ; unit, feeds the tail diode
 xmd1 nbias nbias gnd gnd sg13_hv_nmos w=2u l=2u ; 5 uA unit, long for ratio accuracy
 xmd2 nbias nbias gnd gnd sg13_hv_nmos w=2u l=2u ; 5 uA unit, long for ratio accuracy
 xmt1 tail nbias gnd gnd sg13_hv_nmos w=2u l=2u ; one of eight units, 40 uA tail
@@ -81,8 +100,8 @@ xrlp lp gnd gnd rppd w=0.5u l=112u b=0 ; 57 kohm, gain of 45
 xrln ln gnd gnd rppd w=0.5u l=112u b=0 ; 57 kohm, gain of 45
 xrk1 vcc sk1 gnd rppd w=0.5u l=76u b=0 ; 0.19 V degeneration at 5 uA
 xrk2 vcc sk2 gnd rppd w=0.5u l=76u b=0 ; 0.19 V degeneration at 5 uA
-xmk1 nsink icmp sk1 vcc sg13_hv_pmos w=5u l=2u ; unit, feeds the sink diode
-xmk2 nsink icmp sk2 vcc sg13_hv_pmos w=5u l=2u ; unit, feeds the sink diode
+xmk1 nsink nref sk1 vcc sg13_hv_pmos w=5u l=2u ; unit, feeds the sink diode
+xmk2 nsink nref sk2 vcc sg13_hv_pmos w=5u l=2u ; unit, feeds the sink diode
 xrkd nsd gnd gnd rppd w=0.5u l=38u b=0 ; 0.2 V degeneration at 10 uA
 xmkd nsink nsink nsd gnd sg13_hv_nmos w=12u l=3u ; sink diode, 10 uA
 xrkp skp gnd gnd rppd w=0.5u l=30u b=0 ; 0.2 V degeneration at 12.5 uA
@@ -99,106 +118,100 @@ xmcl2 ln ln lp gnd sg13_lv_nmos w=1u l=0.13u ; off below 0.3 V of difference
 
 * input pair
 * self-heating is turned off because each device dissipates only 0.2 uW, and the thermal nodes stall the operating point
-xqp1 xp inp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqp2 xp inp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqp3 xp inp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqp4 xp inp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqp5 xp inp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqp6 xp inp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqp7 xp inp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqp8 xp inp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqp9 xp inp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqp10 xp inp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqp11 xp inp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqp12 xp inp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqp13 xp inp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqp14 xp inp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqp15 xp inp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqp16 xp inp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqp17 xp inp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqp18 xp inp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqp19 xp inp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqp20 xp inp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqp21 xp inp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqp22 xp inp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqp23 xp inp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqp24 xp inp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqp25 xp inp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqp26 xp inp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqp27 xp inp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqp28 xp inp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqp29 xp inp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqp30 xp inp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqp31 xp inp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqp32 xp inp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqp33 xp inp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqp34 xp inp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqp35 xp inp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqp36 xp inp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqp37 xp inp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqp38 xp inp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqp39 xp inp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqp40 xp inp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqn1 xn inn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqn2 xn inn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqn3 xn inn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqn4 xn inn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqn5 xn inn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqn6 xn inn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqn7 xn inn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqn8 xn inn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqn9 xn inn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqn10 xn inn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqn11 xn inn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqn12 xn inn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqn13 xn inn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqn14 xn inn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqn15 xn inn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqn16 xn inn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqn17 xn inn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqn18 xn inn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqn19 xn inn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqn20 xn inn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqn21 xn inn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqn22 xn inn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqn23 xn inn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqn24 xn inn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqn25 xn inn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqn26 xn inn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqn27 xn inn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqn28 xn inn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqn29 xn inn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqn30 xn inn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqn31 xn inn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqn32 xn inn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqn33 xn inn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqn34 xn inn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqn35 xn inn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqn36 xn inn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqn37 xn inn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqn38 xn inn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqn39 xn inn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-xqn40 xn inn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
-
-* power-down clamps
-* with icmp off, leakage can lift xp and xn to vcc while the emitters follow the inputs down to
-* vcc - 1.4 V, so a diode from each fold node to the tail holds the pair's vce under 1.3 V
-xmqp xp xp tail gnd sg13_hv_nmos w=5u l=1u ; body effect keeps it off below 0.8 V
-xmqn xn xn tail gnd sg13_hv_nmos w=5u l=1u ; body effect keeps it off below 0.8 V
+xqp1 xp bp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqp2 xp bp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqp3 xp bp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqp4 xp bp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqp5 xp bp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqp6 xp bp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqp7 xp bp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqp8 xp bp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqp9 xp bp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqp10 xp bp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqp11 xp bp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqp12 xp bp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqp13 xp bp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqp14 xp bp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqp15 xp bp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqp16 xp bp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqp17 xp bp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqp18 xp bp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqp19 xp bp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqp20 xp bp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqp21 xp bp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqp22 xp bp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqp23 xp bp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqp24 xp bp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqp25 xp bp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqp26 xp bp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqp27 xp bp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqp28 xp bp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqp29 xp bp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqp30 xp bp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqp31 xp bp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqp32 xp bp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqp33 xp bp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqp34 xp bp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqp35 xp bp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqp36 xp bp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqp37 xp bp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqp38 xp bp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqp39 xp bp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqp40 xp bp tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqn1 xn bn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqn2 xn bn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqn3 xn bn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqn4 xn bn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqn5 xn bn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqn6 xn bn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqn7 xn bn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqn8 xn bn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqn9 xn bn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqn10 xn bn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqn11 xn bn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqn12 xn bn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqn13 xn bn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqn14 xn bn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqn15 xn bn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqn16 xn bn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqn17 xn bn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqn18 xn bn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqn19 xn bn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqn20 xn bn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqn21 xn bn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqn22 xn bn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqn23 xn bn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqn24 xn bn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqn25 xn bn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqn26 xn bn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqn27 xn bn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqn28 xn bn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqn29 xn bn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqn30 xn bn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqn31 xn bn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqn32 xn bn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqn33 xn bn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqn34 xn bn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqn35 xn bn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqn36 xn bn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqn37 xn bn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqn38 xn bn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqn39 xn bn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
+xqn40 xn bn tail gnd npn13G2 Nx=1 selft=0 ; one of 40 a side for 0.58 mV sigma
 
 * clock gate
-* pd holds clki low, so the latch stays in reset and draws nothing in power-down
+* calb holds clki low, so the latch stays in reset and draws nothing outside calibration
 xmck1na clkn clk gnd gnd sg13_lv_nmos w=0.5u l=0.13u ; small input load
-xmck1nb clkn pd gnd gnd sg13_lv_nmos w=0.5u l=0.13u ; minimum
+xmck1nb clkn calb gnd gnd sg13_lv_nmos w=0.5u l=0.13u ; minimum
 xmck1pa ck1 clk vddd vddd sg13_lv_pmos w=2u l=0.13u ; two in series, small input load
-xmck1pb clkn pd ck1 vddd sg13_lv_pmos w=2u l=0.13u ; two in series
+xmck1pb clkn calb ck1 vddd sg13_lv_pmos w=2u l=0.13u ; two in series
 xmck2n clkd clkn gnd gnd sg13_lv_nmos w=0.5u l=0.13u ; minimum, drives the last stage
 xmck2p clkd clkn vddd vddd sg13_lv_pmos w=1u l=0.13u ; minimum, drives the last stage
 xmck3n clki clkd gnd gnd sg13_lv_nmos w=2u l=0.13u ; drives the latch tail and resets
 xmck3p clki clkd vddd vddd sg13_lv_pmos w=4u l=0.13u ; drives the latch tail and resets
 cw_clki clki gnd 5f ; wire load estimate
 cw_clk clk gnd 30f ; wire load estimate, clock route shared with the logic
-cw_pd pd gnd 10f ; wire load estimate
+cw_cal cal gnd 10f ; wire load estimate
 
 * regenerative latch, evaluates while clki is high (clk low)
 * ln rises with inp, so the ln side falls first and sets the output latch
@@ -223,13 +236,13 @@ xmirn r rb gnd gnd sg13_lv_nmos w=0.5u l=0.13u ; minimum, light load on the latc
 xmirp r rb vddd vddd sg13_lv_pmos w=1u l=0.13u ; minimum, light load on the latch
 
 * output latch, nor pair
-* pd clears q, so the latch wakes holding out low instead of balanced at mid-rail
+* calb clears q, so the latch starts each calibration holding out low instead of balanced at mid-rail
 xmsa1 q r ua vddd sg13_lv_pmos w=1u l=0.13u ; three in series
 xmsa2 ua qb uc vddd sg13_lv_pmos w=1u l=0.13u ; three in series
-xmsa5 uc pd vddd vddd sg13_lv_pmos w=1u l=0.13u ; three in series
+xmsa5 uc calb vddd vddd sg13_lv_pmos w=1u l=0.13u ; three in series
 xmsa3 q r gnd gnd sg13_lv_nmos w=0.5u l=0.13u ; minimum
 xmsa4 q qb gnd gnd sg13_lv_nmos w=0.5u l=0.13u ; minimum
-xmsa6 q pd gnd gnd sg13_lv_nmos w=0.5u l=0.13u ; minimum
+xmsa6 q calb gnd gnd sg13_lv_nmos w=0.5u l=0.13u ; minimum
 xmsb1 qb s ub vddd sg13_lv_pmos w=1u l=0.13u ; two in series
 xmsb2 ub q vddd vddd sg13_lv_pmos w=1u l=0.13u ; two in series
 xmsb3 qb s gnd gnd sg13_lv_nmos w=0.5u l=0.13u ; minimum

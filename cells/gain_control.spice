@@ -40,8 +40,8 @@ xrea ea tgc gnd rppd w=1u l=7.5u b=0 ; 2 kohm degeneration, linear over 65 mV
 xreb eb tgc gnd rppd w=1u l=7.5u b=0 ; matched
 xrcp vcc ctlp gnd rppd w=1u l=27.1u b=0 ; 7 kohm, quad bases at vcc - 0.35 V, 90 mV each way
 xrcn vcc ctln gnd rppd w=1u l=27.1u b=0 ; matched
-xcbp ctlp vcc cap_cmim w=40u l=40u ; 2.4 pF bypass, holds the quad bases at signal frequencies
-xcbn ctln vcc cap_cmim w=40u l=40u ; matched
+xcbp ctlp vcc cap_cmim w=80u l=80u ; 9.6 pF, 1.1 kohm at 15 MHz, where the quad's base currents carry its third harmonic
+xcbn ctln vcc cap_cmim w=80u l=80u ; matched
 
 * wire load estimates
 cwctlp ctlp gnd 20f

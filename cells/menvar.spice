@@ -10,7 +10,7 @@ xclamp nap nan rep iclref iclamp ctlen vcc gnd overload_clamp
 * bias and trim
 xbias pdh pdhb tail rep ifix iamp ictl idac icmp iclref iclamp ctlen vcc gnd bias
 xdac t6 t5 t4 t3 t2 t1 t0 tb6 tb5 tb4 tb3 tb2 tb1 tb0 calh nap nan idac vcc gnd trim_dac
-xcmp outp outn clk pd cmp icmp vcc vddd gnd comparator
+xcmp outp outn clk cal calh calhb cmp icmp vcc vddd gnd comparator
 
 * level shifters
 xlspd pd pdh pdhb vcc vddd gnd level_shifter

@@ -23,7 +23,7 @@ Operation
 
 When pd falls, the bias reference, the gain control, the replica sink and the overload clamp start at once, and the clamp pulls nap and nan to their active level before the pair conducts. The input pair's tail sink starts once a copy of the reference current has charged a capacitor for about 100 ns, and the subtractor and trim sources once a second capacitor has charged for about 100 ns after the tail, so neither can start ahead of the reference. The calibration logic releases pd through a two-flop synchroniser, forces maximum gain (cal = 1) and holds the trim at mid code for 16 clocks, and then runs a 7-bit successive approximation at one clock a bit. A half-LSB source into nan is on only while cal is high, so the residual of the search is centred on zero once cal falls. The timing is given under Wake timing.
 
-A pd pulse of any length resets the logic asynchronously, so ready never rises on an interrupted trim. In power-down the comparator's latch clock is held low, so its regenerative latch stays in reset, and pd clears its output latch, so cmp is low and the logic rail draws no static current. On entry to power-down the subtractor and trim sources stop at once, the tail about 10 ns later, and the reference, the gain control and the clamp only once the tail gate has fallen, so the pair never sees its collectors pulled up by the PMOS sources or the quad bases. A pd pulse long enough to stop the tail restarts the whole order, and a shorter one leaves the tail and the quad bases running.
+A pd pulse of any length resets the logic asynchronously, so ready never rises on an interrupted trim. The comparator runs only while cal is high. Outside calibration, in power-down and after ready alike, its reference is cut from icmp, its inputs are switched off outp and outn, and every node of its npn pair is held at vcc, so it draws no current and loads the outputs only with its open switches (about 15 fF a side). Its latch clock is held low and its output latch cleared, so cmp is low and the logic rail draws no static current. Switching it off after ready saves 0.14 mA and keeps its preamplifier's distortion off the outputs (design notes, "Comparator preamplifier distortion on the outputs"). On entry to power-down the subtractor and trim sources stop at once, the tail about 10 ns later, and the reference, the gain control and the clamp only once the tail gate has fallen, so the pair never sees its collectors pulled up by the PMOS sources or the quad bases. A pd pulse long enough to stop the tail restarts the whole order, and a shorter one leaves the tail and the quad bases running.
 
 The overload clamp holds nap and nan within about 35 mV of the replica emitter rep whenever a quad half would otherwise turn off, for example under a large input burst or while a supply ramp leaves the input too low for the pair to conduct. It is off in normal operation, and in a hand run at the typical corner it took 0.03 dB from the gain.
 
@@ -197,15 +197,15 @@ Further figures of the blocks, each from the bench or deck named beside it; the 
      - 0.28 us
      - startup bench
    * - PTAT reference within 5% from the start of a 10 us supply ramp
-     - 5.35 us
-     - 5.56 us
-     - 5.20 us
-     - startup bench
+     - 8.27 us
+     - 8.56 us
+     - 8.07 us
+     - startup bench, loaded by its blocks (signoff sim on the working tree after 3a29068)
    * - trim LSB at the output
      - 2.2 mV
      - 2.0 mV
      - 2.3 mV
-     - trim bench (span / 63.5)
+     - trim bench ((span_up_mv + span_down_mv) / 127)
    * - comparator decision, 0.5 mV overdrive
      -
      - 0.90 to 1.13 ns
@@ -320,14 +320,16 @@ Its testbench (benches/logic, Icarus Verilog 13) runs the RTL and the synthesise
 
 The reset test starts eight copies of the logic from an all-unknown state (clock unknown, low, high or running, and pd unknown or low), raises pd and checks that no output bit is unknown 1, 10 and 210 ns later, on the RTL and on the netlist.
 
-The logic goes through the kit's stock OpenROAD flow (flow/run, `make flow`) with the slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty, a 5% derate and the analog timing in flow/calibration.sdc: cmp arrives up to 2.5 ns after the falling edge at which the comparator evaluates, and each trial code must settle at the comparator within 15 ns of the rising edge that sets it, ahead of that falling edge. It places 97 cells (clock-tree, hold and port buffers included) on a 103 x 103 um die (flow bench of the clean-clone run of 9c3d4f9), and each corner is then timed alone with its wiring 11% above or below the nominal extraction.
+The logic goes through the kit's stock OpenROAD flow (flow/run, `make flow`) with the slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty, a 5% derate and the analog timing in flow/calibration.sdc: cmp arrives up to 2.5 ns after the falling edge at which the comparator evaluates, and each trial code must reach the trim ports within 10 ns of the rising edge that sets it, which leaves 15 ns before that falling edge for the level shifters, the trim DAC and the outputs to settle. After the largest step, trim bit 6, the outputs were within 0.5 mV of their final value 6.2 ns (ss, 0 °C) and 13.0 ns (ss, 85 °C) after trim switched (flow/delays.sp, hand runs on the cells of commit f958f78). It places 97 cells (clock-tree, hold and port buffers included) on a 103 x 103 um die (flow bench of the clean-clone run of 9c3d4f9), and each corner is then timed alone with its wiring 11% above or below the nominal extraction.
 
 Model
 -----
 
 model/menvar.py computes the gain, the input-referred noise, the distortion and the residual offset from the design's quantities by name, following Sansen, "Optimum Design of Integrated Variable-Gain Amplifiers", section 5.7. The gain is the converter's law from vgc to the quad's base difference, loaded by the quad's base current, into the quad's steering law with its emitter resistance, times the degenerated pair's transconductance into RL, with the share of the signal current that the subtractor's output resistance leaves to the quad. The noise sums the degeneration, the pair's shot and base-resistance noise, the subtractor sources and the loads, referred to the input through the gain. The distortion is the third harmonic of the degenerated pair and the quad, computed from their large-signal laws against amplitude and gain. The offset error is the search's residual, the comparator's offset and the DAC step, and the trimmed offset's move with the gain setting.
 
-The model bench (benches/model_bench.py) takes the model's parameters at each corner from simulations of the blocks: the converter's dc transfer, the core's steering law and its ac gain at three steerings with the sources and loop, and the subtractor's noise and output resistance. It then compares the model with the transistors' 5 MHz gain at nine vgc points, each solved in a fresh circuit started from a vgc sweep, and prints both side by side in its log. The agreement and the model's dynamic range are rows of the electrical characteristics. The model's HD3 at 200 mVpp and maximum gain, about -92 dBc, is far below the transistors' (the HD3 row), because the distortion that dominates in the circuit is not in the model, so its dynamic range is optimistic. Longer records over amplitude, gain and offset draws are in the Model records document, made by ``make records``.
+The model bench (benches/model_bench.py) derives the model's parameters at each corner instead of fitting them to the figures it is judged on: the resistances from the drawn widths and lengths with the kit's rppd sheet and end resistance, the pair, quad and replica currents and beta from dc operating points, and the converter as its own law from the follower, the degenerated converter, its loads and the degenerated control pair. What cannot be derived is fitted to dc runs of its block alone and printed beside its drawn or derived value. The model is compared with the transistors' 5 MHz gain at nine vgc points that no fit used (model_gain), and with the transistors' HD3 at 200 mVpp at every vgc point of the hd3_gain bench (model_hd3), both printed side by side in the bench's log. Its distortion holds the pair's compression with its degeneration, the quad's steering with its base resistance and the impedance of the drive at the quad bases, and the current that the blocks at nap and nan draw for the quad's emitter swing. Longer records over amplitude, gain and offset draws are in the Model records document, made by ``make records``.
+
+Where the design sits against Sansen's design equations at the three corners is tabled in the Design space document (doc/design_space.rst).
 
 Planted faults
 --------------
@@ -368,13 +370,13 @@ Blocks
    * - loop_amp
      - two-stage sg13_hv amplifier, nap and nan averaged at its input gates, 0.2 pF Miller capacitor with nulling resistor
    * - gain_control
-     - PMOS followers ahead of degenerated NMOS converters, override at the vgc = 0.9 V level, degenerated npn pair with 7 kohm loads and 2.4 pF base bypass
+     - PMOS followers ahead of degenerated NMOS converters, override at the vgc = 0.9 V level, degenerated npn pair with 7 kohm loads and 9.6 pF base bypass
    * - bias
      - subthreshold PTAT reference on rppd, cascoded mirrors, staged enables
    * - trim_dac
      - binary-weighted degenerated PMOS sources of 1 to 64 unit fingers (127 in all) with differential steering, half-LSB source
    * - comparator
-     - npn preamplifier (40 a side) folded into rppd loads, sg13_lv latch and SR latch
+     - npn preamplifier (40 a side) folded into rppd loads, sg13_lv latch and SR latch, all switched off and its inputs opened while cal is low
    * - overload_clamp
      - on each of nap and nan, a sense PMOS from the node against a level one source-gate drop under rep, a 5 uA threshold and a diode-loaded sg13_hv NMOS clamp of up to about 2 mA
    * - level_shifter
@@ -411,7 +413,7 @@ The core is drawn by layout/vga_core.py from the kit's npn13G2 and rppd PCells, 
      - each split into two parallel halves, ABBA, with a shorted rppd at each end
      - centre of the load row
 
-Odd rows swap each net's bus slot with its twin's, so both sides of every pair see the same wiring. The npn rows have no dummies, because a shorted npn at zero current stalls the extracted core's operating point (see the design notes).
+Odd rows swap each net's bus slot with its twin's, so both sides of every pair see the same wiring. The dummy places at the ends of the npn rows are left empty, because a shorted npn dummy sits at zero current with its own thermal node and stalled the extracted core's operating point (design notes, "Shorted npn dummies in the drawn core"). The cost is that a device beside an empty place sees another neighbourhood than the inner devices, so it can differ from them in etch, stress and temperature, while the centroids stay common. In the pair rows two of the eight devices of each side are at a row end, so both sides see the same. In the quad rows one device of lp and one of dn are beside an empty place and none of ln or dp, so there the twins are not balanced, and the replica devices take the other two row ends. This systematic error was not simulated, because the extracted core carries capacitance only, so no figure is given.
 
 Logic-rail current in power-down
 --------------------------------

@@ -201,7 +201,7 @@ With the quad steered off, the outputs sit within 3 mV of vcc, and at the fast c
 Model distortion below the transistors'
 ---------------------------------------
 
-The model's third harmonic at 200 mVpp out and maximum gain is about -92 dBc at the three corners (model bench logs), while the hd3 bench gives -62.5 to -67.4 dBc on the transistors. The model holds the degenerated pair, the quad and the sources' output resistance at the quad's emitters, and none of them comes near the transistors' figure, so the distortion that dominates in the circuit is outside the model. Its source was not traced. The model's HD3 records and its dynamic range (a stretch row) are optimistic by that margin, and the datasheet's HD3 curves come from transistor-level sweeps instead.
+The model's third harmonic at 200 mVpp out and maximum gain is about -92 dBc at the three corners (model bench logs), while the hd3 bench gives -62.5 to -67.4 dBc on the transistors. The model holds the degenerated pair, the quad and the sources' output resistance at the quad's emitters, and none of them comes near the transistors' figure, so the distortion that dominates in the circuit is outside the model. Its source was not traced. The model's HD3 records and its dynamic range (a stretch row) are optimistic by that margin, and the datasheet's HD3 curves come from transistor-level sweeps instead. The gap was the comparator's preamplifier on the outputs (note "Comparator preamplifier distortion on the outputs"), which the model did not hold. With the comparator off after calibration the transistors give -87 to -92 dBc at maximum gain, and the model, now with the pair's compression, the quad base drive, the current drawn at nap and nan and the dc loop's common-mode response, is within 1.3 to 5.5 dB of them over the gain range (signoff sim of the model bench at tt, slow and fast, 2026-12-24).
 
 Settle window cut from 20 clocks to 16
 --------------------------------------
@@ -320,9 +320,127 @@ After the DAC change, flow/delays.sp by hand at ss and 85 C gave 25.8 ns for the
 Second operating point of the comparator's fold
 -----------------------------------------------
 
-In the same hand runs at ff and 85 C, the deck's own comparator (biased by a plain NMOS mirror from a 10 uA source) made no decision. Its operating point had come from the transient fallback, which ramps the supplies, and it sat with xp and xn at 3.53 V, the pair's tail at 2.90 V and the fold's loads at 4 mV: the power-down clamps xmqp and xmqn, diode-connected from xp and xn to the tail, carried the whole tail current, the npn pair was held off at 0.42 V of base-emitter voltage, and the fold sources were in triode. The comparator inside the analog blocks of the same run sat in its working state (xp 2.92 V, tail 2.71 V). Forcing the transient fallback on the cells as they were before the DAC change (gminsteps and srcsteps at 0) gave the same second state, so it is older than that change. Every wake bench run reaches the working state, but no bench shows that the comparator cannot enter the second one after a supply ramp with pd low. It stays on the pending list (comparator_fold_state) for the comparator's next revision, where a clamp that cannot conduct at the active tail voltage, or a start-up check in the ramp bench, would close it.
+In the same hand runs at ff and 85 C, the deck's own comparator (biased by a plain NMOS mirror from a 10 uA source) made no decision. Its operating point had come from the transient fallback, which ramps the supplies, and it sat with xp and xn at 3.53 V, the pair's tail at 2.90 V and the fold's loads at 4 mV: the power-down clamps xmqp and xmqn, diode-connected from xp and xn to the tail, carried the whole tail current, the npn pair was held off at 0.42 V of base-emitter voltage, and the fold sources were in triode. The comparator inside the analog blocks of the same run sat in its working state (xp 2.92 V, tail 2.71 V). Forcing the transient fallback on the cells as they were before the DAC change (gminsteps and srcsteps at 0) gave the same second state, so it is older than that change. Every wake bench run reaches the working state, but no bench shows that the comparator cannot enter the second one after a supply ramp with pd low. It stays on the pending list (comparator_fold_state) for the comparator's next revision, where a clamp that cannot conduct at the active tail voltage, or a start-up check in the ramp bench, would close it. The clamps were removed with the comparator's enable (next note but one), but the deck's own comparator still made no decision at ff and 85 C after the same fallback (hand run on the cells after 3a29068, with cal held high): the pair at 0.44 V of base-emitter voltage, xp and xn at 3.53 V, the reference diode's node at 3.09 V and its degeneration dropping 3.5 mV, so the reference carried about a tenth of a microampere although the deck's sink is set for 10 uA. The comparator inside the analog blocks of the same run was in its working state. The cause is not traced, and the item stays on the pending list.
 
 Wire loads of the DAC's bit nodes dropped with the merge
 --------------------------------------------------------
 
 The DAC with one device a bit was first committed without the 10 fF wire load estimates on the bit 6, 5 and 4 nodes, which the unit-cell DAC had carried, and the runs of the note "CPU time of the wake bench from a profile", the clean-clone run of e6641d2 and the first hand runs of flow/delays.sp on it ran without them. They are back, and the figures in the README, the datasheet and the timing constraints are from runs with them.
+
+CPU time of the wake run by block, from stand-ins
+-------------------------------------------------
+
+After the DAC merge and reltol 1e-3, one wake run at typical still takes about 110 s of CPU time alone and 170 to 192 s on a shared machine. To find where the time goes, the run folder of signoff sim of the wake bench at tt (cells of commit 1abdcc8) was copied and run by hand with `ngspice -b`, as it is and with one block at a time replaced by its simplest stand-in, two runs at a time beside up to five other simulations on the 8 cores (user seconds from /usr/bin/time, 2026-12-24):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wake deck at typical
+     - CPU time
+     - Time points
+     - Figures
+   * - as it is, three runs
+     - 170, 183, 192 s
+     - 4591
+     - code 74, 0.530 mV, ready 1.2761 us
+   * - logic as a state machine, two runs
+     - 46, 46 s
+     - 4402
+     - code 74, 0.530 mV, ready 1.2769 us
+   * - trim DAC as ideal switched current sources, two runs
+     - 172, 187 s
+     - 4579
+     - code 74, 0.746 mV, ready 1.2761 us
+   * - comparator as an ideal comparator and latch, two runs
+     - 135, 135 s
+     - 4027 to 4050
+     - code 74, 0.531 mV, ready 1.2761 us
+   * - all three stand-ins together
+     - 17 s
+     - 3693
+     - code 74, 0.746 mV, ready 1.2769 us
+
+The logic's stand-in is an XSPICE d_state machine with the 401 states of rtl/calibration.sv (synchroniser, settle count, successive approximation, cal and ready), clocked by the rising clock edge and reset by pd through adc_bridge, and driving the nine outputs through dac_bridge with 0.2 ns edges. The DAC's stand-in keeps the reference PMOS and its rhigh as the bias cell's load and steers B-source copies of that current, 2^k eighths of it for bit k and one eighth for the half-LSB source, into nap or nan by the level-shifted bit pair. The comparator's stand-in keeps its bias diodes and wire loads and feeds the sign of outp - outn into an XSPICE D flop clocked by the falling clock edge, reset by pd, with 0.8 ns clock to output (in the second run the sign passes a single 0.6 V threshold instead of 0.5 and 0.7 V, with the same figures). ngspice lowers trtol from 7 to 1 for the whole circuit whenever it contains XSPICE devices, so these decks set xtrtol to 7 to keep the bench's own time step control.
+
+The logic takes three quarters of the run. Its 70 cells hold 860 of the circuit's 1188 MOS devices, and without them the run kept nearly every time point and took a quarter of the time, so the cost is the evaluation of the logic's devices at every time point, although they switch only at the clock edges. The comparator (84 MOS devices and 80 of the circuit's 116 npn13G2) takes about a quarter, part of it through the 13% more time points at its latch's decisions. The trim DAC, at 27 devices since the merge, costs nothing that these runs resolve, because the runs as it is spread by 13% on the shared machine. Its ideal ratios move the trimmed offset within the same code. With all three replaced, the rest of the circuit takes 17 s.
+
+The logic is the only large lever left, and it is not used. The specification asks for the wake on transistors with the logic, and the state machine models the RTL, not the synthesised netlist that is signed off, so it would not check the cells that are built. The comparator's cost was measured on the revision that stays on after calibration, and its next revision was not profiled.
+
+Comparator preamplifier distortion on the outputs
+-------------------------------------------------
+
+With the comparator on outp and outn after calibration, the hd3 bench gave -64.8 dBc at typical and -62.5 dBc at slow (maximum gain, 200 mVpp), and -88.9 and -86.5 dBc with only the comparator's inputs moved to a fixed 3.06 V. A hand run of the hd3 deck at typical on the cells of 1abdcc8, with zero-volt sources in the comparator's inputs, gave the cause. The 40 + 40 undegenerated npn of the preamplifier switch fully over the 100 mV peak of the output, so their base current and base charge follow a limited waveform. The differential input current was 0.84 uA at 5 MHz with 79 nA at 15 MHz, and 79 nA in the 800 ohm loads gives 63 uV, against the 58 uV of third harmonic at the output. The latch's kickback is not the cause (the 20 MHz component was -101 dBc with the clock running).
+
+The comparator now runs only while cal is high. Outside calibration a PMOS switch cuts its reference from icmp, PMOS switches open its inputs, and every fold, tail, cascode and base node is held at vcc, so it draws no current and its npn sit at zero bias. The latch clock and the output latch are held by the complement of cal. The power-down clamps from the fold nodes to the tail are gone, because no node of the pair can now be lifted while its emitters fall. signoff sim of the hd3 bench at tt on 3a29068 gives -89.3 dBc, and the wake bench at tt draws 4.529 mA after ready against 4.668 mA before (signoff sim on 3a29068 and the clean-clone run of 662a2a6), so the comparator off saves 0.14 mA.
+
+Distortion at mid gain
+----------------------
+
+With the comparator off the outputs, HD3 at maximum gain fell to -85 to -89 dBc, but the points of 0.1 V steps near 6 dB of gain stayed near -59 dBc: -59.08 dBc at vgc = 0.7 V (7.1 dB) at the fast corner and -59.0 dBc at 0.5 V (5.7 dB) at slow (signoff sim of the hd3_gain bench on 3a29068). Hand runs of the point at the fast corner, each a copy of the bench's tone deck with one change, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change at vgc = 0.7 V, fast corner
+     - HD3 (dBc)
+   * - none, extracted core and schematic core
+     - -59.2, -59.1
+   * - quad bases driven by ideal buffers of ctlp and ctln
+     - -61.4
+   * - quad instances doubled, replica doubled so the quad current stays
+     - -60.1
+   * - self-heating off in the core
+     - -57.6
+   * - overload clamp disconnected from nap and nan
+     - -59.8
+   * - 3 pF more on nap and on nan
+     - -56.9
+   * - 20 kohm between nap and nan
+     - -58.1
+   * - 90 uA of ideal dc current into nap and into nan
+     - -63.9
+   * - quad base bypass 2.4 pF raised to 9.6 pF, and to 21.6 pF
+     - -62.1, -62.8
+
+The quad's ohmic emitter and base resistance is not what dominates (doubling the quad moves 1 dB), and neither the clamp nor self-heating does. Two parts are sensitive. The impedance of the quad's base nodes at the harmonic frequencies, where the sum of the base currents on ctlp and on ctln carries the quad's even and third order, is one. The subtractor's loop part at nap is the other: at the fast corner its steering device xmap is 0.10 V above its saturation voltage and its source xmlp 0.05 V, and 90 uA taken off the loop part by an ideal source gave 4.8 dB. Widening the steering devices or lowering their reference lost the loop's range or its operating point in these runs, so that part was left as it is. The bypass went from 2.4 pF to 9.6 pF a side (80 um square cap_cmim), which holds 1.1 kohm at 15 MHz and gives -61.91 dBc at fast (7.1 dB), -60.10 dBc at slow (5.7 dB) and -67.01 dBc at typical (8.8 dB), in signoff sim of the hd3_gain bench on the working tree after 3a29068. The control path's time constant rises from 17 ns to 67 ns, well inside the 0.8 us before the first trial.
+
+Operating point at ff, 0 C and 3.6 V
+------------------------------------
+
+At the fast transistors with 0 C and 3.6 V the command benches' vgc sweep found no first point: dynamic and true gmin stepping and source stepping failed and the transient operating point stopped on a quad npn. The same deck with self-heating turned off in every npn converged at once, and its node voltages as nodesets then let the true operating point converge with the configuration's own settings. The sweep now always starts that way, from a copy of the sign-off netlist with selft = 0 added to every npn instance.
+
+
+Trim bench read an output with its supplies at zero
+---------------------------------------------------
+
+In signoff sim of the trim bench with 16 samples at tt (cells of 1abdcc8), sample 12 found its code-127 operating point only through the transient fallback, and the next operating point in the same circuit ran with its sources at zero and printed -1.3e-73 mV at code 0, a span of 8.47 mV. Solving each code in a fresh circuit with gmin 1e-11 S stepped by factors of 10 then failed samples 2 and 4 at code 64, and on the cells with the 9.6 pF bypass the typical corner's code 0 failed every stepping and the fallback. The bench now settles codes 64, 127 and 0 in one transient that starts with the supplies at zero and ramps them over 2 us, and averages each output at the end of a 1 us hold. It gives the operating points' outputs at all three corners, completes all 16 samples and takes about 14 s a run. The span is taken from the mid-code output, and the side from code 64 to code 127 is the smaller one, by about 2.8 mV, at every corner.
+
+Offset at minimum gain read before it settled
+---------------------------------------------
+
+The wake bench read the offset 50 ns after vgc reached 0.1 V, under one time constant of the dc loop at minimum gain (unity gain at 1.26 MHz at slow in the loop bench, 126 ns). In hand runs of two mismatch samples at tt that window read 9 to 10 % above the settled offset, which was reached about 150 ns after the step. vgc now holds 0.1 V for 0.5 us, about four time constants, and the offset is read over the last clock period of the hold, which added 1.4 % to the run's CPU time.
+
+Start-up bench stalled with the blocks as loads
+-----------------------------------------------
+
+With every bias output loaded by the block that uses it, in place of ideal sources, the start-up bench's wake at the slow corner stopped at 0.42 us (timestep too small, on a core npn) with the default solver. KLU, as in the ramp and wake benches, completes it. With the input following vcc - 1.3 V, the tail reaches its current only once the ramp gives the core headroom, so the ramp start rose from 5.35 us to 8.27 us at tt (signoff sim of the start-up bench, 8.56 us at slow, inside the 10 us of the startup_ramp row).
+
+Wake bench's power-down operating point with the comparator off
+---------------------------------------------------------------
+
+With the comparator switched off outside calibration, the wake bench's first operating point, in power-down, failed at the fast corner: gmin stepping from 1e-11 S by factors of 2, true gmin stepping, source stepping and the transient fallback all failed, with singular-matrix warnings at the comparator's tail mirror gate. Pull-downs on that gate and on the load sinks' gate, so that no node of the unpowered comparator is left without a dc path, did not cure it alone. Op-only hand runs of the run folder's deck converged with gmin stepping by factors of 10 (with KLU) and by factors of 2 on the default solver, and failed with gmin 1e-12 S and with factors of 3. The bench steps by factors of 10, and signoff sim of the wake bench at tt, slow and fast then gave codes 74, 75 and 73, ready at 1.276 us, and trimmed offsets of 0.54, 0.50 and 0.64 mV. This operating point rests on the stepping, as the notes on the hd3 bench say, and a start from a solution without self-heating, as the command benches now have, would be the lasting cure for the deck benches too.
+
+Start-up bench at the slow corner after the comparator's pull-downs
+-------------------------------------------------------------------
+
+Once the comparator's tail and load mirror gates were pulled down outside calibration, the start-up bench's wake at the slow corner stopped at 0.418 us (timestep too small on a core npn) on KLU as well. Hand runs of the run folder's deck with the default solver, with reltol 1e-3 and with gmin 1e-12 S stopped at the same point, and 200 iterations a time point with a charge tolerance of 1e-15 C completed it. signoff sim of the bench with that setting gives 0.316, 0.371 and 0.280 us for the reference and 8.27, 8.55 and 8.07 us for the ramp start at tt, slow and fast.
+
+ngspice's ac analysis and the npn self-heating
+----------------------------------------------
+
+In an ac analysis the self-heating of npn13G2 enters with the opposite sign to its dc and transient solutions. For one Nx=1 instance at 200 uA and 1 V of collector voltage (tt), the emitter impedance is 191.4 ohm in ac at 100 Hz, 152.8 ohm from a 100 kHz transient, and 170.2 ohm with selft = 0 (hand runs of one device). The thermal pole is near 30 MHz, so the 5 MHz gains of the ac benches carry the error, and at tt the quad reads 13.1 ohm in ac against 7.0 ohm from its dc law. The model takes the quad's and the pair's resistance at 5 MHz from ac runs of one device and of the pair alone, so that it is compared with the ac gains on the same terms, and its distortion uses the dc law.
+
+Third harmonic where the quad halves share their current
+--------------------------------------------------------
+
+The model bench's runs found the dc loop to be the largest part of the mid-gain HD3. The second harmonic common to both halves' emitter swings reaches the loop amplifier, which averages nap and nan, and the loop's sources answer it with an admittance of 3.6 mS at 10 MHz at the fast corner. That common current mixes back into the steering (fast, vgc = 0.7 V: -61.9 dBc on the transistors, -61.6 dBc in the model, -67.8 dBc in the model without the loop). This agrees with the hand runs of "Distortion at mid gain", where a dc current into nap, which moves the loop part's operating point, changed HD3 by 4.8 dB. Lowering the loop's common-mode admittance near 10 MHz is the lever, and it was not attempted.

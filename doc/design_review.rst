@@ -152,3 +152,43 @@ The plan was reviewed before any circuit work by reading and arithmetic alone. E
      - minor
      - Every run uses gentler gmin stepping (factor 3, 200 iterations a step), and the pd and wake benches a gmin of 1e-11 S (the wake bench with steps of 2). No bench runs a second analysis on a circuit whose operating point came from the transient fallback, because ngspice then runs it with every source at zero. The ac, steps, noise and model benches run a continued vgc sweep first and solve each of their points in a fresh circuit started from the sweep's node voltages (nodesets), refusing a point whose log shows the transient fallback, because an ac analysis after the fallback gave wrong gains (design notes, "Wrong ac gain after the transient operating point"). The pd bench solves each of its 30 points, and the overload bench each of its two levels, from a freshly loaded circuit. The idle override follower's drain in gain_control is tied, and the clamp's sense gates are held at vcc in power-down.
      - Steps bench in the clean-clone run of 9c3d4f9: smallest rise 0.41 dB (typical), 0.07 dB (slow), 3.01 dB (fast), met. pd bench at fast in the same run: 0.42 uA, 1.22 V. Crossing x4 by hand with the new pd bench: 28 of 30 points solved, 0.29 uA and 1.24 V over them, the two points with the input at vcc - 0.8 V fail with NaN node voltages and stay listed. Crossings in the Crossings document.
+   * - E1
+     - The comparator's npn preamplifier (40 + 40 devices, undegenerated, 40 uA tail) stayed on outp and outn after calibration and set the amplifier's HD3: -64.8 dBc (typical) and -62.5 dBc (slow) at 200 mVpp and maximum gain, against -88.9 and -86.5 dBc with its inputs on a fixed 3.06 V. Its input current (0.84 uA at 5 MHz, 79 nA at 15 MHz) in the 800 ohm loads is the mechanism (design notes, "Comparator preamplifier distortion on the outputs").
+     - serious
+     - The comparator runs only while cal is high: its reference is cut from icmp, its inputs are switched off the outputs, every fold, tail, cascode and base node is held at vcc and its mirrors at ground, and its latch clock and output latch are held by the complement of cal. The power-down clamps are gone.
+     - hd3 bench (cal low, clock running): -89.3 dBc at typical in signoff sim on 3a29068, -91.5 dBc at ff, 0 C, 3.6 V; the 20 MHz component -163 dBc. The wake bench draws 4.527 mA after ready at typical against 4.668 mA before (0.14 mA saved), and wakes at every corner with codes 74, 75 and 73 (signoff sim on the working tree after the last comparator change). vce_wake, vce_pulses and vce_pd cover every npn of it in and out of calibration. The project row hd3_after_ready holds the hd3 bench's figure to -80 dBc, which the comparator left on the outputs (-64.8 dBc) fails. Met.
+   * - E2
+     - The hd3 bench ran ac and then tran in the same circuit, refused no transient-fallback operating point and did not check its own level (203.6 mVpp at typical).
+     - serious
+     - benches/hd3_bench.py: each point is a freshly loaded circuit started from the vgc sweep by nodesets, a log that shows the transient fallback is refused, the tone is reset from the transient's own fundamental until the output is within 0.5 % of 200 mVpp, and a point more than 1 % off fails. The 20 MHz component is printed beside HD3.
+     - hd3 bench at tt in signoff sim on 3a29068: 200.00 mVpp, -89.34 dBc, 20 MHz at -162.9 dBc. Met.
+   * - E3
+     - The model's gain was fitted to the core's own 5 MHz gains at three steerings, and the converter was a simulated table, so model_gain tested interpolation.
+     - serious
+     - See the model section of the datasheet: the converter as its own law, RE and RL from the drawn values, currents and beta from dc operating points, each fitted value printed beside its derived one, compared at vgc points that no fit used.
+     - signoff sim of the model bench at tt, slow and fast on the working tree of 2026-12-24 (commit 9ea4aea and after): largest gain error 0.039, 0.091 and 0.106 dB over nine vgc points, met. The fitted steering ideality (1.024, 1.019, 1.034) sits beside the model card's (1.024, 1.019, 1.034).
+   * - E4
+     - The model's HD3 (about -92 dBc) was 25 to 30 dB from the transistors', and the mid-gain distortion was not in it.
+     - serious
+     - The model's distortion, and the project row model_hd3 (model.hd3_error_db at most 6 dB over the points of the hd3_gain bench).
+     - signoff sim of the model bench at tt, slow and fast on the same tree: model_hd3 5.39, 5.49 and 1.29 dB (at most 6), met with a thin margin at tt and slow; the model finds the dc loop's common-mode response at 10 MHz to be the largest mid-gain term (design notes).
+   * - E5
+     - No row judged distortion below maximum gain. The datasheet's sweep had -47 dBc at +2 dB of gain (fast), and with the comparator off the points near 6 dB were at -59.1 dBc (fast, 7.1 dB) and -59.0 dBc (slow, 5.7 dB).
+     - minor
+     - The hd3_gain bench and the project rows hd3_gain_range (at most -50 dBc at every vgc of 0.1 V steps with a gain of 0 dB or more) and hd3_gain_high (at most -60 dBc where the gain is 6 dB or more). Hand runs traced what dominates (design notes, "Distortion at mid gain"): the quad base nodes' impedance at the harmonic frequencies and the subtractor's loop part at nap, not the quad's ohmic resistance. The quad base bypass went from 2.4 pF to 9.6 pF a side.
+     - hd3_gain bench in signoff sim on the working tree after 3a29068: -67.01 dBc at 8.8 dB (typical), -60.10 dBc at 5.7 dB (slow), -61.91 dBc at 7.1 dB (fast), -65.16 dBc at ff, 0 C, 3.6 V. With the 2.4 pF bypass the fast point is -59.08 dBc, which fails hd3_gain_high. Met.
+   * - E6
+     - At ff, 0 C and 3.6 V the ac, noise and steps benches found no operating point, the hd3 bench's transient stopped and the loop bench printed -180 degrees.
+     - minor
+     - The command benches start their vgc sweep from the solution without self-heating (design notes, "Operating point at ff, 0 C and 3.6 V"); the loop bench refuses the transient fallback. Every short bench was run at the eight crossings of {ss, ff} x {0, 85 C} x {3.0, 3.6 V} and the two mixed-passive crossings (Crossings). Project rows hold the ac, noise, steps, hd3 and loop figures at ff, 0 C, 3.6 V.
+     - At ff, 0 C, 3.6 V in signoff sim: gain 17.93 dB, range 95.5 dB, bandwidth 217 MHz, noise 2.03 nV/rtHz, smallest gain step 0.25 dB, HD3 -91.5 dBc, phase margin 91.2 degrees. The other crossings are in the Crossings document.
+   * - E7
+     - The trim span was taken against zero at the nominal corner only; the start-up bench loaded the bias with ideal sources; the loop bench ran only at maximum gain with cal low; the minimum-gain offset was read 50 ns after the gain step.
+     - minor
+     - The span from the mid-code output, also over 16 mismatch samples (project row trim_span_samples); the start-up bench loaded by the blocks as menvar_analog wires them; the loop bench at maximum gain with cal high and low and at minimum gain, printing the smallest margin; the minimum-gain offset read after 0.5 us, four time constants of the loop at minimum gain (126 ns at slow).
+     - signoff sim on the working tree: trim span 136.9, 125.2 and 142.4 mV (typical, slow, fast), 129.4 to 147.5 mV over 16 samples at tt; loop margins 90.9 to 91.6 degrees over the three cases and corners; start-up reference 0.32, 0.37, 0.28 us and ramp start 8.27, 8.56, 8.07 us. Met.
+   * - E8
+     - The empty dummy places of the core were not costed, .ci/run installed Python packages into the system interpreter, and the datasheet's trim-settling sentence and the timing constraints disagreed.
+     - minor
+     - The datasheet's matching table says what the empty places cost and why they are empty; .ci/run makes a virtual environment under build/ with the system's site packages; the datasheet and the SDC give the same 15 ns from trim to the falling edge with the delays deck's 6.2 and 13.0 ns.
+     - The venv part of .ci/run in a scratch copy with an empty HOME, on the pyenv python3 and on a Debian python3 that refuses system installs (both passed, and a failed install stopped the script), and the clean-clone CI runs of this revision with an empty HOME.

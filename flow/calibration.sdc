@@ -28,9 +28,10 @@ set_input_delay -clock clk -clock_fall -min 0.15 [get_ports cmp]
 
 # trial code
 # A code set on a rising edge must pass the level shifters and the trim DAC, and the
-# outputs must settle, before the comparator evaluates on the falling edge. After the
-# largest step the outputs were within 0.5 mV of their final value 6.2 ns (ss, 0 C)
-# and 13.0 ns (ss, 85 C) after trim switched, and 15 ns is allowed. The code must also
+# outputs must settle, before the comparator evaluates on the falling edge. 15 ns is
+# allowed from trim to that edge, so the logic has 10 ns after the rising edge. After
+# the largest step (bit 6) the outputs were within 0.5 mV of their final value 6.2 ns
+# (ss, 0 C) and 13.0 ns (ss, 85 C) after trim switched. The code must also
 # hold until the decision is made. The outputs first moved 0.08 ns after trim (ff), so
 # the level shifters get no credit and the whole 2.5 ns decision is required.
 # cal switches the gain override and the half-lsb source and is held to the same times.

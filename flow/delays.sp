@@ -24,7 +24,8 @@ cin cinn 0 1p
 iref vcc nref 10u
 xmb1 nref nref 0 0 sg13_hv_nmos w=4u l=2u
 xmb2 icmpx nref 0 0 sg13_hv_nmos w=4u l=2u
-xcmp cinp cinn clk pd cmpx icmpx vcc vddd 0 comparator
+xlscmp cal calhx calhbx vcc vddd 0 level_shifter
+xcmp cinp cinn clk cal calhx calhbx cmpx icmpx vcc vddd 0 comparator
 cout cmpx 0 10f
 
 * whole analog part, awake at maximum gain with the half-lsb source on

@@ -20,27 +20,65 @@ def thermal_voltage(temperature):
 
 # gain control
 
-def converter_difference(vgc, table_vgc, table_difference):
-    """ctlp - ctln of the unloaded converter, from its dc transfer."""
-    table_vgc = np.asarray(table_vgc, float)
-    order = np.argsort(table_vgc)
+def converter_current(gate, design):
+    """Drain current of a degenerated NMOS converter for its gate level.
+
+    The gate level is vgs(I) plus the drop on the degeneration resistor, with
+    vgs(I) (switch included) written as c0 + c1 sqrt(I) + c2 I.
+    """
+    c0, c1, c2 = design["converter_law"]
+    resistance = design["converter_resistance"] + c2
+    headroom = np.asarray(gate, float) - c0
+    root = (-c1 + np.sqrt(np.maximum(c1 ** 2 + 4 * resistance * headroom, 0.0))) / (2 * resistance)
+    return np.maximum(root, 0.0) ** 2
+
+
+def follower_level(gate, design):
+    offset, slope = design["follower_law"]
+    return offset + slope * np.asarray(gate, float)
+
+
+def control_difference(vgc, design):
+    """ctlp - ctln of the converter with nothing on ctlp and ctln.
+
+    The followers lift vgc and the string's mid level, the degenerated NMOS
+    converters turn them into currents, and the loads set a - b. The degenerated
+    control pair steers its tail between the 7 kohm loads, with its base currents
+    on a and b.
+    """
     vgc = np.asarray(vgc, float)
-    if np.any(vgc < table_vgc[order][0] - 1e-9) or np.any(vgc > table_vgc[order][-1] + 1e-9):
-        raise ValueError("vgc outside the converter's transfer")
-    return np.interp(vgc, table_vgc[order], np.asarray(table_difference, float)[order])
+    temperature = design["temperature"]
+    signal = converter_current(follower_level(vgc, design), design)
+    reference = converter_current(follower_level(design["string_current"] * design["string_resistance"],
+                                                 design), design)
+    tail_offset, tail_slope = design["control_tail"]
+    tail = tail_offset + tail_slope * vgc
+    beta = design["control_beta"]
+    alpha = beta / (beta + 1)
+    base_a = base_b = np.zeros_like(vgc)
+    for _ in range(20):
+        inputs = design["control_load"] * (reference + base_b - signal - base_a)
+        x = pair_fraction(inputs, design["control_emitter_resistance"], tail, temperature,
+                          design["control_ideality"])
+        collector_a = alpha * tail * (1 + x) / 2
+        collector_b = alpha * tail * (1 - x) / 2
+        base_a, base_b = collector_a / beta, collector_b / beta
+    return design["control_resistance"] * (collector_b - collector_a)
 
 
 def quad_base_difference(unloaded, control_resistance, steered_current, beta,
-                         emitter_resistance, ideality, temperature):
+                         emitter_resistance, ideality, temperature, quad_current=None, offset=0.0):
     """Quad base difference once the quad and replica base currents load the converter.
 
     The load-side bases on ctlp carry f * I / beta and the dump-side bases on ctln
     carry (1 - f) * I / beta, each through the converter's load resistance.
     """
+    if quad_current is None:
+        quad_current = steered_current
     difference = np.array(unloaded, float)
     for _ in range(50):
-        share = steering_fraction(difference, steered_current, emitter_resistance,
-                                  ideality, temperature)
+        share = steering_fraction(difference, quad_current, emitter_resistance,
+                                  ideality, temperature, offset)
         loading = control_resistance * (2 * share - 1) * steered_current / beta
         updated = np.asarray(unloaded, float) - loading
         if np.max(np.abs(updated - difference)) < 1e-9:
@@ -60,9 +98,10 @@ def steering_fraction(difference, current, emitter_resistance=0.0, ideality=1.0,
     """
     slope = ideality * thermal_voltage(temperature)
     drive = (np.asarray(difference, float) - offset) / slope
-    resistive = emitter_resistance * current / slope
-    low = np.full(np.shape(drive), -60.0)
-    high = np.full(np.shape(drive), 60.0)
+    resistive = emitter_resistance * np.asarray(current, float) / slope
+    shape = np.broadcast(drive, resistive).shape
+    low = np.full(shape, -60.0)
+    high = np.full(shape, 60.0)
 
     # u = ln(Il / Id), monotonic in drive
     for _ in range(80):
@@ -75,16 +114,9 @@ def steering_fraction(difference, current, emitter_resistance=0.0, ideality=1.0,
 
 
 def steering_small_signal(difference, current, emitter_resistance=0.0, ideality=1.0,
-                          temperature=27.0, offset=0.0, electrothermal_resistance=0.0):
-    """Share of a small emitter current that reaches the load side.
-
-    The dc operating point follows the law with the electrothermal resistance taken
-    off the emitter resistance (a device that carries more current runs hotter, so its
-    base-emitter voltage rises less). At signal frequencies the temperature no longer
-    follows, and the full emitter resistance acts.
-    """
-    share = steering_fraction(difference, current, emitter_resistance - electrothermal_resistance,
-                              ideality, temperature, offset)
+                          temperature=27.0, offset=0.0):
+    """Share of a small emitter current that reaches the load side."""
+    share = steering_fraction(difference, current, emitter_resistance, ideality, temperature, offset)
     slope = ideality * thermal_voltage(temperature)
     load = slope / np.maximum(share * current, 1e-30) + emitter_resistance
     dump = slope / np.maximum((1 - share) * current, 1e-30) + emitter_resistance
@@ -100,58 +132,58 @@ def pair_gain(load_resistance, emitter_resistance, pair_current, temperature,
     return load_resistance / (emitter_resistance + re1 + intrinsic_resistance)
 
 
-def quad_input_resistance(share, current, emitter_resistance, ideality, temperature):
-    slope = ideality * thermal_voltage(temperature)
-    load = slope / np.maximum(share * current, 1e-30) + emitter_resistance
-    dump = slope / np.maximum((1 - share) * current, 1e-30) + emitter_resistance
-    return load * dump / (load + dump)
+def pair_degeneration(design):
+    """Emitter-side resistance of a pair side besides re1: RE and what the devices add at
+    the signal frequency (their emitter, base and source resistances and self-heating)."""
+    return design["emitter_resistance"] + design["pair_resistance"]
 
 
-def signal_share(shunt_resistance, input_resistance):
-    """Part of the pair's signal current that enters the quad rather than the sources."""
-    return shunt_resistance / (shunt_resistance + input_resistance)
-
-
-def dc_resistance(design):
-    return design["quad_emitter_resistance"] - design["quad_electrothermal_resistance"]
+def shunt_admittance(design, harmonic=1):
+    """Admittance at nap (and nan) of everything but the core, at a harmonic of the signal."""
+    conductance, susceptance = design["shunt_admittance"]
+    return conductance + 1j * susceptance * harmonic
 
 
 def base_difference(vgc, design):
     """ctlp - ctln at vgc, with the quad's base currents on the converter."""
-    unloaded = converter_difference(vgc, design["converter_vgc"], design["converter_difference"])
     steered = 2 * design["quad_current"] + design["replica_current"]
-    return quad_base_difference(unloaded, design["control_resistance"], steered, design["beta"],
-                                dc_resistance(design), design["ideality"], design["temperature"])
+    return quad_base_difference(control_difference(vgc, design), design["control_resistance"], steered,
+                                design["beta"], design["quad_emitter_resistance"], design["ideality"],
+                                design["temperature"], design["quad_current"], design["quad_offset"])
 
 
-def steered_gain(vgc, design):
-    """Gain through the pair and the quad's steering, as a real number."""
+def quad_share(vgc, design):
+    return steering_fraction(base_difference(vgc, design), design["quad_current"],
+                             design["quad_emitter_resistance"], design["ideality"],
+                             design["temperature"], design["quad_offset"])
+
+
+def transfer(vgc, design):
+    """Complex differential voltage gain at the signal frequency.
+
+    The steered signal adds to the feedthrough of the wiring capacitance from nap
+    and nan to the outputs, which the emitter signal at nap drives.
+    """
     temperature = design["temperature"]
     ideality = design["ideality"]
     current = design["quad_current"]
-    difference = base_difference(vgc, design)
-    share = steering_fraction(difference, current, dc_resistance(design), ideality,
-                              temperature, design["quad_offset"])
-    fraction = steering_small_signal(difference, current, design["quad_emitter_resistance"],
-                                     ideality, temperature, design["quad_offset"],
-                                     design["quad_electrothermal_resistance"])
-    entering = signal_share(design["shunt_resistance"],
-                            quad_input_resistance(share, current, design["quad_emitter_resistance"],
-                                                  ideality, temperature))
-    pair = pair_gain(design["load_resistance"], design["emitter_resistance"],
-                     design["pair_current"], temperature, design["intrinsic_resistance"], ideality)
-    return pair * entering * fraction
+    resistance = design["quad_ac_resistance"]
+    share = quad_share(vgc, design)
+    slope = ideality * thermal_voltage(temperature)
+    load = slope / np.maximum(share * current, 1e-30) + resistance
+    dump = slope / np.maximum((1 - share) * current, 1e-30) + resistance
+    fraction = dump / (load + dump)
+    emitter = load * dump / (load + dump)
+    entering = (1 / emitter) / (1 / emitter + shunt_admittance(design))
+    pair = pair_gain(design["load_resistance"], pair_degeneration(design), design["pair_current"],
+                     temperature, 0.0, design["pair_ideality"])
+    frequency = 2 * math.pi * design["signal_frequency"]
+    return pair * entering * (fraction + 1j * frequency * design["feedthrough_capacitance"] * emitter)
 
 
 def gain(vgc, design):
-    """Magnitude of the differential voltage gain at vgc.
-
-    The steered signal adds to the feedthrough that reaches the outputs with the
-    quad fully off (Sansen, chapter 3), with the phases measured for both.
-    """
-    steered = steered_gain(vgc, design) * np.exp(1j * design["steered_phase"])
-    feedthrough = design["feedthrough"] * np.exp(1j * design["feedthrough_phase"])
-    return np.abs(steered + feedthrough)
+    """Magnitude of the differential voltage gain at vgc."""
+    return np.abs(transfer(vgc, design))
 
 
 def gain_db(vgc, design):
@@ -165,13 +197,11 @@ def noise_parts(vgc, design):
     temperature = design["temperature"]
     kt = BOLTZMANN * (temperature + ZERO_CELSIUS)
     slope = design["ideality"] * thermal_voltage(temperature)
-    re1 = slope / (design["pair_current"] / 2)
+    re1 = design["pair_ideality"] * thermal_voltage(temperature) / (design["pair_current"] / 2)
     degeneration = design["emitter_resistance"] + design["intrinsic_resistance"]
     total_gain = gain(vgc, design)
 
-    difference = base_difference(vgc, design)
-    share = steering_fraction(difference, design["quad_current"], dc_resistance(design),
-                              design["ideality"], temperature, design["quad_offset"])
+    share = quad_share(vgc, design)
     half = design["quad_current"]
     load = design["load_resistance"]
 
@@ -218,61 +248,117 @@ def pair_fraction(voltage, emitter_resistance, pair_current, temperature, ideali
     """
     slope = ideality * thermal_voltage(temperature)
     voltage = np.asarray(voltage, float)
+    resistive = emitter_resistance * np.asarray(pair_current, float)
     low = np.full(voltage.shape, -1.0)
     high = np.full(voltage.shape, 1.0)
     for _ in range(60):
         middle = (low + high) / 2
         excess = 2 * slope * np.arctanh(np.clip(middle, -1 + 1e-15, 1 - 1e-15)) \
-            + emitter_resistance * pair_current * middle - voltage
+            + resistive * middle - voltage
         low = np.where(excess < 0, middle, low)
         high = np.where(excess >= 0, middle, high)
     return (low + high) / 2
 
 
-def quad_half_output(emitter_current, difference, design):
-    """Load-side current of a quad half for a (time-varying) emitter current.
+def base_drive(current, design, static):
+    """Change of a quad base node for the wave of the base currents it carries.
 
-    A quad half cuts off when its emitter current would go negative. The base
-    resistance adds r_B / beta to the emitter resistance, as in equation 2.33.
+    The drive's impedance is taken at each harmonic of the signal frequency (at dc it
+    is the converter's load), so the even harmonics of the two halves' base currents,
+    which add on the shared node, come back as a common steering voltage.
     """
-    resistance = design["quad_emitter_resistance"] + design["quad_base_resistance"] / design["beta"]
-    current = np.maximum(np.asarray(emitter_current, float), 1e-15)
-    share = steering_fraction(np.full(current.shape, difference), current, resistance,
-                              design["ideality"], design["temperature"], design["quad_offset"])
-    return share * current
+    spectrum = np.fft.rfft(current)
+    impedance = np.zeros(len(spectrum), complex)
+    table = np.asarray(design["base_impedance"], float)
+    count = min(len(table), len(spectrum))
+    impedance[:count] = table[:count, 0] + 1j * table[:count, 1]
+    spectrum[0] -= static * len(current)
+    return -np.fft.irfft(spectrum * impedance, len(current))
 
 
-def output_wave(amplitude, vgc, design, points=256):
-    """Differential output over one period for a sine of this peak differential input."""
+def shunted(level, other, design):
+    """Change of a quad half's current for the waves of its own and the other half's
+    emitter level about rest: as nap falls, the blocks besides the core give more of the
+    pair's current and the half less. The difference sees the admittance of those blocks,
+    and the common part also the dc loop, which answers the even harmonics."""
+    difference = np.fft.rfft((level - other) / 2)
+    common = np.fft.rfft((level + other) / 2)
+    count = len(difference)
+    admittance = np.array([shunt_admittance(design, harmonic) for harmonic in range(count)])
+    admittance[0] = design["shunt_admittance"][0]
+    loop = admittance.copy()
+    table = np.asarray(design["common_admittance"], float).reshape(-1, 2)
+    harmonics = min(len(table), count - 1)
+    loop[1:harmonics + 1] = table[:harmonics, 0] + 1j * table[:harmonics, 1]
+    return np.fft.irfft(difference * admittance + common * loop, len(level))
+
+
+def output_wave(amplitude, vgc, design, points=64, iterations=40):
+    """Differential output over one period for a sine of this peak differential input.
+
+    Quasi-static at each sample: the degenerated pair, each quad half's steering with
+    its series resistance, the sources' output resistance at nap and nan, and the
+    drive impedance of the shared quad bases at each harmonic.
+    """
+    temperature = design["temperature"]
+    ideality = design["ideality"]
+    slope = ideality * thermal_voltage(temperature)
+    resistance = design["quad_emitter_resistance"]
+    offset = design["quad_offset"]
+    beta = design["beta"]
+    half = design["quad_current"]
     phase = 2 * np.pi * np.arange(points) / points
-    x = pair_fraction(amplitude * np.sin(phase),
-                      design["emitter_resistance"] + design["intrinsic_resistance"],
-                      design["pair_current"], design["temperature"], design["ideality"])
-    difference = float(base_difference(vgc, design))
+    x = pair_fraction(amplitude * np.sin(phase), pair_degeneration(design), design["pair_current"],
+                      temperature, design["pair_ideality"])
     swing = design["pair_current"] / 2 * x
-    positive = quad_half_output(shunted(design["quad_current"] + swing, design), difference, design)
-    negative = quad_half_output(shunted(design["quad_current"] - swing, design), difference, design)
-    return design["load_resistance"] * (positive - negative)
+    difference = float(base_difference(vgc, design))
+    share = float(steering_fraction(difference, half, resistance, ideality, temperature, offset))
+    load_static = 2 * share * half / beta
+    dump_static = 2 * (1 - share) * half / beta
+
+    def emitter_level(control_load, control_dump, load, dump):
+        # the side that carries more current fixes the level better
+        load_side = control_load - slope * np.log(np.maximum(load, 1e-30)) - resistance * load - offset / 2
+        dump_side = control_dump - slope * np.log(np.maximum(dump, 1e-30)) - resistance * dump + offset / 2
+        return np.where(load >= dump, load_side, dump_side)
+
+    zero = np.zeros(points)
+    static_level = float(emitter_level(0.0, -difference, share * half, (1 - share) * half))
+    control_load, control_dump = zero.copy(), zero.copy()
+    shunt = {1: zero.copy(), -1: zero.copy()}
+    for _ in range(iterations):
+        loads, dumps, levels = {}, {}, {}
+        for sign in (1, -1):
+            total = np.maximum(half + sign * swing + shunt[sign], 1e-15)
+            fraction = steering_fraction(difference + control_load - control_dump, total, resistance,
+                                         ideality, temperature, offset)
+            loads[sign] = fraction * total
+            dumps[sign] = (1 - fraction) * total
+            levels[sign] = emitter_level(control_load, control_dump - difference, loads[sign], dumps[sign])
+        updated_load = base_drive((loads[1] + loads[-1]) / beta, design, load_static)
+        updated_dump = base_drive((dumps[1] + dumps[-1]) / beta, design, dump_static)
+        updated_shunt = {sign: shunted(levels[sign] - static_level, levels[-sign] - static_level, design)
+                         for sign in (1, -1)}
+        change = max(np.max(np.abs(updated_load - control_load)), np.max(np.abs(updated_dump - control_dump)),
+                     *(np.max(np.abs(updated_shunt[sign] - shunt[sign])) * 1e3 for sign in (1, -1)))
+        control_load, control_dump, shunt = updated_load, updated_dump, updated_shunt
+        if change < 1e-12:
+            break
+    return design["load_resistance"] * (loads[1] - loads[-1])
 
 
-def shunted(drive, design):
-    """Quad half emitter current once the sources' output resistance at nap takes its part.
-
-    nap falls by n VT ln(Ie / IEE) as the half's current rises, and the sources then
-    deliver that drop over their resistance, which is the compression of equation 2.48.
-    """
-    slope = design["ideality"] * thermal_voltage(design["temperature"])
-    current = np.maximum(np.asarray(drive, float), 1e-15)
-    for _ in range(30):
-        drop = slope * np.log(np.maximum(current, 1e-15) / design["quad_current"])
-        current = np.maximum(drive - drop / design["shunt_resistance"], 1e-15)
-    return current
+def input_for_output(output_peak, vgc, design):
+    """Peak differential input whose output fundamental has the peak given."""
+    amplitude = output_peak / float(gain(vgc, design))
+    for _ in range(4):
+        fundamental = harmonics(output_wave(amplitude, vgc, design))[1]
+        amplitude *= output_peak / fundamental
+    return amplitude
 
 
 def hd3_at_output(output_peak, vgc, design):
     """HD3 in dBc for a given peak differential output at vgc."""
-    amplitude = output_peak / gain(vgc, design)
-    return hd3_dbc(output_wave(float(amplitude), vgc, design))
+    return hd3_dbc(output_wave(input_for_output(output_peak, vgc, design), vgc, design))
 
 
 def largest_input(vgc, design, distortion=0.01, steps=60):

@@ -19,27 +19,38 @@ VT27 = 0.025865
 def design(**changes):
     values = {
         "temperature": 27.0,
+        "signal_frequency": 5e6,
         "ideality": 1.0,
-        "converter_vgc": [0.1, 0.5, 0.9],
-        "converter_difference": [-0.2, 0.0, 0.2],
+        "follower_law": [0.0, 1.0],
+        "converter_law": [0.0, 0.0, 0.0],
+        "converter_resistance": 20e3,
+        "string_current": 25e-6,
+        "string_resistance": 20e3,
+        "control_load": 5e3,
+        "control_tail": [100e-6, 0.0],
+        "control_beta": 1e12,
+        "control_ideality": 1.0,
+        "control_emitter_resistance": 2e3,
         "control_resistance": 7e3,
+        "base_impedance": [[7e3, 0.0]],
         "beta": 1e9,
         "pair_current": 3.2e-3,
         "quad_current": 0.3e-3,
         "replica_current": 75e-6,
         "load_resistance": 800.0,
         "emitter_resistance": 80.0,
+        "pair_ideality": 1.0,
         "intrinsic_resistance": 0.0,
+        "pair_resistance": 0.0,
         "quad_emitter_resistance": 0.0,
-        "quad_electrothermal_resistance": 0.0,
+        "quad_ac_resistance": 0.0,
         "quad_offset": 0.0,
-        "shunt_resistance": 1e15,
+        "shunt_admittance": [1e-15, 0.0],
+        "common_admittance": [],
+        "feedthrough_capacitance": 0.0,
         "pair_base_resistance": 0.0,
         "quad_base_resistance": 0.0,
         "subtractor_noise": 0.0,
-        "feedthrough": 0.0,
-        "feedthrough_phase": 0.0,
-        "steered_phase": 0.0,
     }
     values.update(changes)
     return values
@@ -107,9 +118,29 @@ def test_gain_rises_with_vgc():
     assert np.all(np.diff(gains) > 0)
 
 
-def test_converter_outside_its_table_fails():
-    with pytest.raises(ValueError):
-        menvar.gain(0.95, design())
+def test_converter_current_by_hand():
+    # 1 V over an ideal 20 kohm converter: 50 uA; with vgs = 0.5 V + 1 kohm I: 0.5 V / 21 kohm
+    assert menvar.converter_current(1.0, design()) == pytest.approx(50e-6, rel=1e-9)
+    law = design(converter_law=[0.5, 0.0, 1e3])
+    assert menvar.converter_current(1.0, law) == pytest.approx(0.5 / 21e3, rel=1e-9)
+
+
+def test_converter_current_with_a_square_root_term():
+    # 1.2 V = 0.2 V + 10 sqrt(I) + 20 kohm I: 20e3 s^2 + 10 s - 1 = 0, s = 6.8255e-3, I = 46.59 uA
+    law = design(converter_law=[0.2, 10.0, 0.0])
+    assert menvar.converter_current(1.2, law) == pytest.approx(46.59e-6, rel=1e-3)
+
+
+def test_control_difference_is_zero_where_the_converters_balance():
+    # the string's level is 25 uA * 20 kohm = 0.5 V, so vgc = 0.5 V balances the two sides
+    assert float(menvar.control_difference(0.5, design())) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_control_difference_by_hand():
+    # vgc 0.6 V: 30 uA against 25 uA, a - b = 5 kohm * -5 uA = -25 mV across a pair of
+    # 2 kohm emitters and 100 uA: -25 mV = 2 VT atanh(x) + 0.2 V x, x = -0.09924
+    # (x + x^3 / 3 for atanh), and ctlp - ctln = 7 kohm * 100 uA * 0.09924 = 69.47 mV
+    assert float(menvar.control_difference(0.6, design())) == pytest.approx(0.06947, rel=2e-3)
 
 
 def test_base_currents_pull_the_difference_toward_zero():
@@ -121,8 +152,10 @@ def test_base_currents_pull_the_difference_toward_zero():
 
 
 def test_feedthrough_sets_the_floor():
-    floor = design(converter_difference=[-2.0, 0.0, 0.2], feedthrough=1e-4)
-    assert menvar.gain(0.1, floor) == pytest.approx(1e-4, rel=1e-3)
+    # quad off: the dump side's emitter is VT / 0.3 mA = 86.22 ohm, and the pair's 5 mA/V a
+    # side drive 10 fF at 5 MHz: 2 RL i (w C Z) = 8.319 * 2 pi 5 MHz * 10 fF * 86.22 ohm = 2.253e-4
+    floor = design(string_current=100e-6, feedthrough_capacitance=10e-15)
+    assert menvar.gain(0.1, floor) == pytest.approx(2.253e-4, rel=2e-3)
 
 
 # noise
@@ -175,7 +208,7 @@ def test_hd3_rises_12_db_for_twice_the_amplitude():
 def test_shunt_at_the_quad_emitters_compresses():
     # a linear pair swings a fully steered half by i = 0.5; with k = VT / (RS IEE) = 0.0862,
     # HD3 = k i^2 / (12 (1 + k)^3) = -57.07 dBc
-    linear = design(emitter_resistance=1e6, shunt_resistance=1e3, converter_difference=[-0.2, 0.0, 0.6])
+    linear = design(emitter_resistance=1e6, shunt_admittance=[1e-3, 0.0], string_current=0.0)
     amplitude = 0.5 * 0.3e-3 * 2 / 3.2e-3 * (1e6 * 3.2e-3)
     assert menvar.hd3_dbc(menvar.output_wave(amplitude, 0.9, linear)) == pytest.approx(-57.07, abs=0.1)
 
@@ -360,3 +393,57 @@ def test_steering_fit_discounts_points_it_cannot_trust():
     assert resistance == pytest.approx(5.0, rel=0.05)
     plain = bench.fit_steering(difference, measured, current, 27.0)
     assert abs(plain[0] - 1.03) > abs(ideality - 1.03)
+
+
+NETLIST = """* cells
+.subckt gain_control vgc ctlp ctln vcc gnd
+xrcp vcc ctlp gnd rppd w=1u l=27.1u b=0 ; 7 kohm
+xrcn vcc ctln gnd rppd
++ w=1u l=27.1u b=0
+xqa ctlp a ea gnd npn13G2 Nx=1
+.ends gain_control
+.subckt vga_core outp outn nap nan vcc gnd
+X3 vcc outp gnd rppd l=5.93u w=1u b=0
+X6 vcc outp gnd rppd l=5.93u w=1u b=0
+Cw79 nap outp 8.44795e-15
+Cw75 nan outp 0.4f
+.ends vga_core
+"""
+
+
+def test_spice_numbers():
+    assert bench.spice_number("5.93u") == pytest.approx(5.93e-6)
+    assert bench.spice_number("1.5meg") == pytest.approx(1.5e6)
+    assert bench.spice_number("0.4f") == pytest.approx(0.4e-15)
+    assert bench.spice_number("7000") == 7000.0
+
+
+def test_drawn_resistors_join_continuation_lines():
+    found = bench.drawn_resistors(NETLIST, "gain_control")
+    assert found == [("vcc", "ctlp", "1u 27.1u 0"), ("vcc", "ctln", "1u 27.1u 0")]
+
+
+def test_parallel_resistors_between_two_nodes():
+    # two 1594 ohm legs: 797 ohm
+    resistors = bench.drawn_resistors(NETLIST, "vga_core")
+    assert bench.resistance(resistors, {"1u 5.93u 0": 1594.0}, "vcc", "outp") == pytest.approx(797.0)
+    with pytest.raises(bench.BenchError):
+        bench.resistance(resistors, {"1u 5.93u 0": 1594.0}, "vcc", "outn")
+
+
+def test_drawn_capacitance_between_two_nodes():
+    assert bench.drawn_capacitance(NETLIST, "vga_core", "outp", "nap") == pytest.approx(8.44795e-15)
+    assert bench.drawn_capacitance(NETLIST, "vga_core", "nan", "outn") == 0.0
+
+
+def test_missing_cell_fails():
+    with pytest.raises(bench.BenchError):
+        bench.cell_lines(NETLIST, "comparator")
+
+
+def test_shunt_splits_difference_and_common_swing():
+    # at the fundamental a difference sees the blocks' 50 uS and a common swing the loop's 1 mS
+    wave = 1e-3 * np.sin(2 * np.pi * np.arange(64) / 64)
+    blocks = design(shunt_admittance=[50e-6, 0.0], common_admittance=[[1e-3, 0.0]])
+    assert menvar.shunted(wave, -wave, blocks) == pytest.approx(50e-6 * wave, abs=1e-15)
+    assert menvar.shunted(wave, wave, blocks) == pytest.approx(1e-3 * wave, abs=1e-15)

@@ -1,0 +1,163 @@
+"""Writes doc/design_space.rst, a generated file: run by hand as
+
+    python3 doc/design_space.py OUTPUT SOURCE CORNER=RUN_FOLDER [CORNER=RUN_FOLDER ...]
+
+where each RUN_FOLDER is a model bench run folder of signoff sim (with design.json and
+header.spice) and SOURCE names the runs in the document. f_T comes from a short ngspice
+run of one npn13G2 at the quad's instance current in each folder's corner.
+"""
+
+import json
+import math
+import pathlib
+import shutil
+import subprocess
+import sys
+import tempfile
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from model import menvar, sansen  # noqa: E402
+from model.records import table  # noqa: E402
+
+BAND = 5e6
+SIGNAL_TO_NOISE = 1.0
+DISTORTION = 0.01
+LOSS_DB = 3.0
+QUAD_INSTANCES = 4
+PAIR_INSTANCES = 8
+SOURCE_RESISTANCE = 100.0
+PROBE_FREQUENCY = 1e9
+
+TRANSIT = """npn13G2 f_T
+.include {header}
+vcc c 0 1.0
+ib 0 b dc {base!r} ac 1
+xq c b 0 0 npn13G2 Nx=1
+.control
+op
+let collector = -i(vcc)
+echo "collector $&collector"
+ac lin 1 {frequency} {frequency}
+let gain = mag(i(vcc) / 1)
+echo "gain $&gain"
+.endc
+.end
+"""
+
+
+def run_ngspice(deck, folder, spiceinit):
+    with tempfile.TemporaryDirectory() as scratch:
+        path = pathlib.Path(scratch)
+        if spiceinit.exists():
+            shutil.copy(spiceinit, path / ".spiceinit")
+        (path / "probe.sp").write_text(deck)
+        result = subprocess.run(["ngspice", "-b", "probe.sp"], cwd=path, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise SystemExit(f"ngspice failed in {folder}: {result.stdout[-400:]}")
+    return result.stdout
+
+
+def tagged(text, tag):
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[:1] == [tag]:
+            return float(fields[1])
+    raise SystemExit(f"no '{tag}' in the ngspice log")
+
+
+def transit_frequency(folder, collector_current, beta):
+    """f_T of one instance at the collector current given, from |h21| at 1 GHz."""
+    spiceinit = folder.parent.parent.parent / "spice" / ".spiceinit"
+    base = collector_current / beta
+    for _ in range(3):
+        deck = TRANSIT.format(header=folder / "header.spice", base=base, frequency=PROBE_FREQUENCY)
+        text = run_ngspice(deck, folder, spiceinit)
+        collector = tagged(text, "collector")
+        base *= collector_current / collector
+    return tagged(text, "gain") * PROBE_FREQUENCY
+
+
+def figures(folder):
+    design = json.loads((folder / "design.json").read_text())
+    kelvin = design["temperature"] + menvar.ZERO_CELSIUS
+    beta = design["beta"]
+    quad_base = design["quad_base_resistance"]
+    pair_base = design["pair_base_resistance"] + SOURCE_RESISTANCE / PAIR_INSTANCES
+    load = design["load_resistance"]
+    emitter = design["emitter_resistance"]
+    thermal = sansen.thermal_voltage(kelvin)
+    ratio = math.sqrt(3 / (8 * DISTORTION)) * quad_base / (2 * beta * thermal)
+    return {
+        "r_B quad device (ohm)": quad_base,
+        "r_B pair side with source (ohm)": pair_base,
+        "f_T at the quad's density (GHz)": transit_frequency(folder, design["quad_current"] / QUAD_INSTANCES,
+                                                             beta) / 1e9,
+        "beta": beta,
+        "n DR_MM, 5 MHz (5.13) (dB)": sansen.maximum_dynamic_range(quad_base, kelvin, BAND, SIGNAL_TO_NOISE),
+        "I_EElo, 1% IM3 (5.5) (mA)": 10 ** (LOSS_DB / 20) / ratio * 1e3,
+        "DRD at Menvar's I_EE (5.5) (dB)": sansen.distortion_range_loss(2 * design["quad_current"], quad_base, beta,
+                                                                       kelvin, DISTORTION),
+        "I_EBL (4.34) (mA)": sansen.noise_balance_current(load, quad_base, kelvin) * 1e3,
+        "I_PE (5.22) (mA)": sansen.pair_current_for_distortion(emitter, quad_base, beta, kelvin) * 1e3,
+        "I_EN (5.23) (mA)": sansen.quad_current_for_noise(design["pair_current"], emitter, pair_base, quad_base,
+                                                          quad_base, kelvin) * 1e3,
+        "Menvar I_EE, both quad halves (mA)": 2 * design["quad_current"] * 1e3,
+        "Menvar I_P, whole pair (mA)": design["pair_current"] * 1e3,
+        "Menvar R_L, R_E (ohm)": f"{load:.0f}, {emitter:.1f}",
+    }
+
+
+def cell(value):
+    if isinstance(value, str):
+        return value
+    if abs(value) >= 100:
+        return f"{value:.0f}"
+    return f"{value:.3g}" if abs(value) < 1 else f"{value:.2f}"
+
+
+def main(arguments):
+    if len(arguments) < 3:
+        raise SystemExit("usage: design_space.py OUTPUT SOURCE CORNER=RUN_FOLDER ...")
+    output = pathlib.Path(arguments[0])
+    source = arguments[1]
+    corners = []
+    for argument in arguments[2:]:
+        corner, _, path = argument.partition("=")
+        corners.append((corner, figures(pathlib.Path(path))))
+    names = list(corners[0][1])
+    rows = [[name] + [cell(values[name]) for _, values in corners] for name in names]
+    typical = dict(corners)[corners[0][0]]
+    lines = [
+        ".. Generated by doc/design_space.py from model bench runs; do not edit by hand.", "",
+        "Design space", "============", "",
+        "The quad and pair currents of Menvar are set against the design equations of Sansen, "
+        '"Optimum Design of Integrated Variable-Gain Amplifiers", in the manner of its table 5.1. '
+        "The device figures are those of npn13G2 at the currents Menvar runs: r_B is the kit model "
+        "card's base resistance at the corner's temperature for a quad device of four instances and "
+        "for a pair side of eight with its 100 ohm source, beta comes from the operating point, and "
+        "f_T from one instance at the quad's instance current (|h21| at 1 GHz). The dynamic range "
+        "is for a signal-to-noise ratio of one in 5 MHz, so it reads as n DR_MM of the table.", "",
+        table(["quantity"] + [f"{corner}" for corner, _ in corners], rows), "",
+        f"With beta of {min(values['beta'] for _, values in corners):.0f} to "
+        f"{max(values['beta'] for _, values in corners):.0f} and a base resistance of a few tens of ohms, "
+        "r_B / beta is a few hundredths of an ohm, so base-resistance distortion (equation 2.38) allows, "
+        f"at the {corners[0][0]} corner, a quad current "
+        f"of about {typical['I_EElo, 1% IM3 (5.5) (mA)']:.0f} mA before it costs 3 dB of range, and at "
+        f"Menvar's {typical['Menvar I_EE, both quad halves (mA)']:.2f} mA it takes nothing "
+        "(a negative DRD). The quad current sits above I_EBL, where the base-resistance noise peak "
+        "passes the loads' noise, and above I_EN, so the pair's noise stays below the quad's. The pair "
+        "current is under I_PE, which would hold the pair's compression under the quad's base-resistance "
+        "distortion at full swing; because that distortion is so small here, other mechanisms set "
+        "the third harmonic, as the model bench finds: near full gain the pair's compression and "
+        "the current that the blocks at nap and nan draw for the quad's emitter swing, and where the "
+        "halves share their current, the dc loop, whose sources answer the second harmonic that the "
+        "two halves' emitter swings have in common. The shared drive of the quad bases "
+        "carries only even harmonics of the two halves' base currents, which is why it is left out "
+        "of r_B here.", "",
+        f"Source: {source}.", ""]
+    output.write_text("\n".join(lines))
+    print(f"{output}: {len(corners)} corners")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -18,7 +18,7 @@ The signal path is the improved AGC amplifier (Sansen, "Optimum Design of Integr
 
 ## Results
 
-The table is spec/table.md as written by `signoff run signoff/menvar.toml` in a clean clone of commit 662a2a6 (`CI=true bash .ci/run` with the shared folder beside it and an empty HOME, ngspice 45, 8 cores). The whole CI run took 14.1 minutes (`time`, 846 s wall and 5794 s of user CPU time), 12.4 minutes of it in the specification's benches and 1.5 minutes in the planted faults, and both configurations ended SIGNOFF PASS. The datasheet's electrical characteristics and curves come from the same run. Worst is the worst figure over the typical, slow and fast corners, with the corner that gave it, and Least and Greatest span the corners or mismatch samples. The core (vga_core) is simulated from its extracted layout (capacitance only) in every bench that contains it, and every other block from its schematic, although the tool's status column says "on the schematic" for all. The model, logic, reset and flow rows come from the model bench, Icarus and OpenROAD, as the datasheet's electrical characteristics say.
+The table below predates the comparator's switch-off after calibration, the 9.6 pF quad base bypass and the rows added with them (HD3 after ready, HD3 over the gain range, the model's HD3, the mismatch trim span and the crossing rows); the signoff sim figures for those are in the design review (E1 to E8) and the Crossings document. The table is spec/table.md as written by `signoff run signoff/menvar.toml` in a clean clone of commit 662a2a6 (`CI=true bash .ci/run` with the shared folder beside it and an empty HOME, ngspice 45, 8 cores). The whole CI run took 14.1 minutes (`time`, 846 s wall and 5794 s of user CPU time), 12.4 minutes of it in the specification's benches and 1.5 minutes in the planted faults, and both configurations ended SIGNOFF PASS. The datasheet's electrical characteristics and curves come from the same run. Worst is the worst figure over the typical, slow and fast corners, with the corner that gave it, and Least and Greatest span the corners or mismatch samples. The core (vga_core) is simulated from its extracted layout (capacitance only) in every bench that contains it, and every other block from its schematic, although the tool's status column says "on the schematic" for all. The model, logic, reset and flow rows come from the model bench, Icarus and OpenROAD, as the datasheet's electrical characteristics say.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -73,7 +73,7 @@ The kit (`PDK_ROOT`, default `/opt/pdk`), ngspice, Yosys with read_slang, Icarus
 
 ```
 make wake           # whole-circuit wake at the typical corner, printing its figures
-make test           # the netlist writer's and the model's tests
+make test           # the netlist writer's, the model's and the design equations' tests
 make logic          # the calibration logic's testbench and reset test in Icarus
 make flow           # the calibration logic through the stock OpenROAD flow (about 50 s)
 make records        # the model's long records, written to doc/model_records.rst
@@ -85,7 +85,7 @@ make records        # the model's long records, written to doc/model_records.rst
 
 `signoff` is the project's sign-off tool and must be installed; `signoff run signoff/menvar.toml` runs every check at the typical, slow and fast corners with the mismatch samples, and `signoff run signoff/vga_core.toml` judges the drawn core. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, which CI prints.
 
-CI (`.ci/run`) builds the logic netlist and the core's layout from source, runs `make test`, and then `signoff run` on each configuration in `signoff/`. It fails on SIGNOFF FAIL or ERROR.
+CI (`.ci/run`) installs pytest, numpy and klayout into a virtual environment under build/venv that also sees the system's site packages, builds the logic netlist and the core's layout from source, runs `make test`, and then `signoff run` on each configuration in `signoff/`. It fails on SIGNOFF FAIL or ERROR.
 
 ## Repository
 
