@@ -46,8 +46,8 @@ def main():
 
     # maximum gain and bandwidth
     row = bench.sweep_point(0.9, names, sweep)
-    text = bench.run("response", response_deck(bench.reference_circuit(0.9, clock),
-                                               bench.nodes_at(names, row)), folder)
+    text = bench.run_point("response", lambda nodes: response_deck(bench.reference_circuit(0.9, clock), nodes),
+                           0.9, clock, names, row, folder)
     values = bench.tagged(text, "point", 7)[0]
     bench.check_point("response", values, names, row)
     gain_max, bandwidth = values[0], values[1]

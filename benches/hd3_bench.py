@@ -1,5 +1,7 @@
-"""HD3 benches: the third harmonic at 200 mVpp differential output and 5 MHz, at maximum
-gain (hd3) and at each vgc of 0.1 V steps whose gain is at least 0 dB (hd3_gain).
+"""HD3 bench: the third harmonic at 200 mVpp differential output and 5 MHz, at maximum
+gain. The same point at each vgc of 0.1 V steps whose gain is at least 0 dB is run by the
+model bench, which compares the model with it and prints the rows of HD3 over the gain
+range.
 
 The part runs as after ready: cal low, mid code, and the 20 MHz clock running, so the
 20 MHz component at the output is printed beside HD3. Each point is a freshly loaded
@@ -20,9 +22,7 @@ OUTPUT_PEAK = 0.1
 AIM = 0.005
 TOLERANCE = 0.01
 TRIES = 3
-LEVELS = [step / 10 for step in range(1, 10)]
 FULL_GAIN = 0.9
-LOW_LIMIT_DB = 0.0
 HIGH_LIMIT_DB = 6.0
 
 
@@ -46,14 +46,17 @@ def toned(circuit):
     return circuit
 
 
-def tone_deck(level, clock, nodes, amplitude=None):
+def tone_deck(level, clock, nodes, amplitude=None, correction=1.0):
     """The 5 MHz gain, then a transient of four periods after 0.6 us of settling.
 
-    Without an amplitude, the tone is set for 200 mVpp from the ac gain.
+    Without an amplitude, the tone is set for 200 mVpp from the ac gain times the
+    correction. The ac gain reads about 2 % under the transient's, because ngspice's ac
+    analysis gives the npn self-heating the wrong sign (design notes), so a sweep passes
+    the ratio found at one point on to the next.
     """
     circuit = toned(clocked(bench.reference_circuit(level, clock), clock))
     if amplitude is None:
-        tone = "let amp = 0.5 * {peak} / gain".format(peak=OUTPUT_PEAK)
+        tone = f"let amp = 0.5 * {OUTPUT_PEAK} / gain * {correction!r}"
     else:
         tone = f"let amp = {amplitude!r}"
     return "\n".join([
@@ -99,14 +102,15 @@ echo "wave $amplitude $&h1 $&h3 $&h4"
 """])
 
 
-def transistor_hd3(level, clock, names, sweep, folder):
-    """HD3 and the 20 MHz component at 200 mVpp out, at one vgc."""
+def transistor_hd3(level, clock, names, sweep, folder, correction=1.0):
+    """HD3 and the 20 MHz component at 200 mVpp out, at one vgc, and the ratio of the tone
+    that gave it to the one that the ac gain asks for."""
     row = bench.sweep_point(level, names, sweep)
-    nodes = bench.nodes_at(names, row)
     amplitude = None
     for attempt in range(TRIES):
         name = f"tone_{round(level * 100):03d}_{attempt}"
-        text = bench.run(name, tone_deck(level, clock, nodes, amplitude), folder)
+        text = bench.run_point(name, lambda nodes: tone_deck(level, clock, nodes, amplitude, correction),
+                               level, clock, names, row, folder)
         point = bench.tagged(text, "point", 7)[0]
         bench.check_point(name, point, names, row)
         amplitude, first, third, fourth = bench.tagged(text, "wave", 4)[0]
@@ -123,6 +127,8 @@ def transistor_hd3(level, clock, names, sweep, folder):
         "hd3_dbc": 20 * math.log10(third / first),
         "spur_dbc": 20 * math.log10(max(fourth, 1e-30) / first),
         "level_mvpp": 2e3 * first,
+        "correction": amplitude * abs(complex(point[0], point[1])) / (0.5 * OUTPUT_PEAK),
+        "tries": attempt + 1,
     }
 
 
@@ -141,22 +147,9 @@ def full_gain():
     print(f"spur_20mhz_dbc = {result['spur_dbc']:.2f}")
 
 
-def gain_range():
-    folder, vdd = bench.run_folder()
-    clock, names, sweep = bench.reference_sweep(folder, vdd)
-
-    # points below 0 dB are left out; a gain below its neighbours would hide a point, so
-    # every gain is printed
-    judged = []
-    for level in LEVELS:
-        gain, _ = bench.transistor_gain(level, clock, names, sweep, folder)
-        gain_db = 20 * math.log10(abs(gain))
-        if gain_db < LOW_LIMIT_DB:
-            print(f"vgc {level:.1f} V: gain {gain_db:.3f} dB, below 0 dB, not judged")
-            continue
-        result = transistor_hd3(level, clock, names, sweep, folder)
-        report(level, result)
-        judged.append(result)
+def gain_range_figures(judged):
+    """The rows of HD3 over the gain range, from the points of 0 dB or more. The model
+    bench runs these points, since it compares the model with the same transistor runs."""
     if not judged:
         raise bench.BenchError("no vgc point has a gain of 0 dB or more")
     high = [result for result in judged if result["gain_db"] >= HIGH_LIMIT_DB]
@@ -169,10 +162,4 @@ def gain_range():
 
 
 if __name__ == "__main__":
-    if sys.argv[1:] == ["full"]:
-        bench.run_bench("hd3", full_gain)
-    elif sys.argv[1:] == ["range"]:
-        bench.run_bench("hd3_gain", gain_range)
-    else:
-        print("usage: hd3_bench.py full|range")
-        sys.exit(2)
+    bench.run_bench("hd3", full_gain)

@@ -14,6 +14,11 @@ from model import menvar  # noqa: E402
 VGC_POINTS = [0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9]
 FIT_POINTS = [0.15, 0.25, 0.35, 0.45, 0.55, 0.65, 0.75, 0.85]
 REFERENCE_CLOCKS = ["hi", "lo"]
+HEATING_STEPS = [0, 0.5, 0.75]
+# gmin from 1e-11 S in steps of 10, as in the loop and pd decks: with the configuration's
+# gentler stepping some vgc points at the fast corner converge only through the transient
+# fallback (design notes, "Operating points at the mixed-passive crossing")
+STEPPING = ".options gmin=1e-11 gminfactor=10"
 STEER_SOLVED = 0.14
 STEER_STARTS = [0.0, 0.14]
 STEER_HIGH = 0.30
@@ -94,6 +99,7 @@ def header(title):
         title,
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
+        STEPPING,
         "",
     ])
 
@@ -558,36 +564,51 @@ write reference.raw
 """])
 
 
-def cold_netlist(folder):
-    """The sign-off netlist with the self-heating of every npn turned off."""
+def heating_netlist(folder, share):
+    """The sign-off netlist with the self-heating of every npn scaled by share."""
     lines = []
     for line in pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text().splitlines():
         if line[:1] in "xX" and re.search(r"\bnpn13g2\b", line, re.I) and "selft" not in line.lower():
-            line += " selft=0"
+            line += f" selft={share}"
         lines.append(line)
-    path = folder / "cold.spice"
+    path = folder / f"heating_{round(share * 100):03d}.spice"
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
-def cold_start(clock, folder):
-    """Node voltages at vgc = 0.9 V with self-heating off, where the operating point
-    converges directly, to start the true one from."""
-    deck = "\n".join([
-        "menvar operating point without self-heating",
-        f".include {os.environ['SIGNOFF_HEADER']}",
-        f".include {cold_netlist(folder)}",
-        reference_circuit(0.9, clock),
-        """.control
+def warm_start(title, circuit, folder):
+    """Node voltages of a circuit, found with the npn self-heating off and then raised in
+    steps, to start the true operating point from.
+
+    Without self-heating the operating point converges directly. At the fast transistors
+    with wcs passives the true one does not always converge from there, but does from the
+    partly heated ones, and only if the npn thermal nodes get no nodeset (design notes,
+    "Operating points at the mixed-passive crossing").
+    """
+    nodes = {}
+    for share in HEATING_STEPS:
+        name = f"heating_{round(share * 100):03d}"
+        deck = "\n".join([
+            f"{title}, self-heating at {share} of its value",
+            f".include {os.environ['SIGNOFF_HEADER']}",
+            f".include {heating_netlist(folder, share)}",
+            STEPPING, circuit, *nodeset_lines(nodes),
+            f""".control
 set filetype=ascii
 op
-write cold.raw
+write {name}.raw
 .endc
 .end
 """])
-    run("cold", deck, folder)
-    names, table = read_raw(folder / "cold.raw")
-    return nodes_at(names, table[0])
+        run(name, deck, folder)
+        names, table = read_raw(folder / f"{name}.raw")
+        nodes = nodes_at(names, table[0])
+    return nodes
+
+
+def cold_start(clock, folder):
+    """Node voltages at vgc = 0.9 V, to start the true vgc sweep from."""
+    return warm_start("menvar operating point", reference_circuit(0.9, clock), folder)
 
 
 def read_raw(path):
@@ -634,13 +655,12 @@ def run_bench(name, main):
 
 
 def nodes_at(names, row):
-    """Node voltages of one sweep point, for nodesets; device-internal nodes are left out."""
+    """Node voltages of one sweep point, for nodesets. Device-internal nodes are left out,
+    and so are the npn thermal nodes, whose nodesets stall the operating point at the
+    mixed-passive crossing (design notes)."""
     return {name: float(value) for name, value in zip(names, row)
-            if name.startswith("v(") and "#" not in name and name != "v(v-sweep)"}
-
-
-def point(name, deck, folder):
-    return tagged(run(name, deck, folder), "point", 7)[0]
+            if name.startswith("v(") and "#" not in name and name != "v(v-sweep)"
+            and not name.endswith(".t)")}
 
 
 def check_point(name, values, names, row):
@@ -784,14 +804,31 @@ def sweep_point(level, names, sweep):
     return sweep[index]
 
 
+def run_point(name, deck, level, clock, names, row, folder):
+    """Runs a freshly loaded point deck, deck(nodes), started from the sweep's node voltages.
+
+    At the mixed-passive crossing some points converge from neither the sweep's node
+    voltages nor the transient fallback. Such a point is started once more from its own
+    solution with the self-heating off and then raised in steps, as the sweep's first
+    point is.
+    """
+    try:
+        return run(name, deck(nodes_at(names, row)), folder)
+    except BenchError as error:
+        print(f"{name}: {error}; started again from the partly heated solutions")
+    nodes = warm_start(f"menvar operating point at vgc {level} V", reference_circuit(level, clock), folder)
+    return run(name, deck(nodes), folder)
+
+
 def transistor_gain(level, clock, names, sweep, folder):
     """The transistors' 5 MHz gain and ctlp - ctln at one vgc, in a fresh circuit started
     from the sweep."""
     row = sweep_point(level, names, sweep)
     name = f"reference_{round(level * 100):03d}"
-    values = point(name, point_deck("menvar model, transistor gain at one vgc",
-                                    reference_circuit(level, clock), nodes_at(names, row),
-                                    ("ctlp", "ctln")), folder)
+    text = run_point(name, lambda nodes: point_deck("menvar model, transistor gain at one vgc",
+                                                   reference_circuit(level, clock), nodes, ("ctlp", "ctln")),
+                     level, clock, names, row, folder)
+    values = tagged(text, "point", 7)[0]
     check_point(name, values, names, row)
     return complex(values[0], values[1]), values[2]
 
@@ -1015,14 +1052,20 @@ def main():
     import hd3_bench
     print("vgc V    gain dB   output mVpp   transistor HD3 dBc   model HD3 dBc   difference dB")
     hd3_worst = 0.0
+    judged = []
+    correction = 1.0
     for level in distorted:
-        result = hd3_bench.transistor_hd3(level, clock, names, sweep, folder)
+        result = hd3_bench.transistor_hd3(level, clock, names, sweep, folder, correction)
+        correction = result["correction"]
+        judged.append(result)
         model = menvar.hd3_at_output(result["level_mvpp"] / 2e3, level, design)
         hd3_worst = max(hd3_worst, abs(model - result["hd3_dbc"]))
         print(f"{level:5.2f}  {result['gain_db']:8.3f}  {result['level_mvpp']:11.2f}  "
               f"{result['hd3_dbc']:19.2f}  {model:14.2f}  {model - result['hd3_dbc']:13.2f}")
     if not distorted:
         raise BenchError("no vgc point has a gain of 0 dB or more")
+    # the same transistor points are the rows of HD3 over the gain range
+    hd3_bench.gain_range_figures(judged)
 
     noise_high = menvar.input_noise(0.9, design)
     dynamic_range = menvar.dynamic_range_db(design)

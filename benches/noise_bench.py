@@ -48,8 +48,9 @@ def main():
     if bench.INPUT not in bench.reference_circuit(0.9, clock):
         raise bench.BenchError("the reference circuit's input is not where the noise input goes")
     circuit = bench.reference_circuit(0.9, clock).replace(bench.INPUT, NOISE_INPUT)
-    nodes = {name: value for name, value in bench.nodes_at(names, row).items() if name not in ("v(sp)", "v(sn)")}
-    text = bench.run("noise", noise_deck(circuit, nodes), folder)
+    text = bench.run_point("noise", lambda nodes: noise_deck(circuit, {name: value for name, value in nodes.items()
+                                                                 if name not in ("v(sp)", "v(sn)")}),
+                           0.9, clock, names, row, folder)
     density, frequency_error = bench.tagged(text, "density", 2)[0]
     values = [density, frequency_error, 0.0] + bench.tagged(text, "levels", 4)[0]
     bench.check_point("noise", values, names, row)

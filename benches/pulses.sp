@@ -42,9 +42,11 @@ xdut inp inn outp outn vgc clk pd cal trim6 trim5 trim4 trim3 trim2 trim1 trim0 
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-* KLU for the transient: three quarters of the default solver's time, the largest npn
-* voltage within 1 mV (design notes, CPU time of a whole sign-off run)
-.options klu
+* The run starts powered down, where the npn junctions carry no current: gmin of 1e-11 S
+* stepped by factors of 10 on the default solver finds that operating point at ff, 85 C,
+* 3.0 V, where KLU and the configuration's gentler stepping fail (design notes, "Deck
+* benches' operating points at the crossings")
+.options gmin=1e-11 gminfactor=10
 
 .control
 save outp outn xdut.nap xdut.nan xdut.rep xdut.xcore.e1p xdut.xcore.e1n xdut.ctlp xdut.ctln

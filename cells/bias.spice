@@ -34,7 +34,7 @@ xr_tail_gate mirror tail_gate gnd rppd w=0.5u l=19.3u b=0 ; 10 kohm with the 5 p
 xmn_tail tail tail_gate gnd gnd sg13_hv_nmos w=960u l=1u ng=128 ; 128 fingers for 3.2 mA
 cw_tail tail gnd 50f ; wire load estimate
 xmn_fix fix_d mirror gnd gnd sg13_hv_nmos w=30.6u l=1u ng=4 ; four fingers for 100 uA
-xmn_rep rep mirror gnd gnd sg13_hv_nmos w=16.5u l=1u ng=3 ; 55 uA, with the clamp reference's 20 uA the replica carries 75 uA
+xmn_rep rep mirror gnd gnd sg13_hv_nmos w=38.5u l=1u ng=7 ; 128 uA, with the clamp reference's 20 uA the replica carries 148 uA, a quarter of the quad half
 xmn_clref iclref mirror gnd gnd sg13_hv_nmos w=6u l=1u ng=1 ; 20 uA, clamp reference level under rep
 xmn_amp amp_d mirror gnd gnd sg13_hv_nmos w=2.9u l=1u ng=1 ; 10 uA
 xmn_ctl ictl mirror gnd gnd sg13_hv_nmos w=6u l=1u ng=1 ; 20 uA, uncascoded so it starts with the reference

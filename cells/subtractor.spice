@@ -5,11 +5,11 @@ xrfd vcc sfd gnd rppd w=2u l=27.1u b=0 ; 3.5 kohm, 0.35 V at 100 uA like the out
 xmfd vgfix vgfix sfd vcc sg13_hv_pmos w=40u l=1u ng=2 ; two 20u/1u units, 0.3 V overdrive at 100 uA
 xrx vgfix ifix gnd rppd w=2u l=23.2u b=0 ; 3 kohm, puts the steering reference 0.3 V under vgfix
 
-* fixed part, 0.69 of the tail share
-xrfp vcc sfp gnd rppd w=10u l=12.1u b=0 ; 318 ohm, 0.35 V at 1.1 mA, at most 0.4 V for headroom at nap
-xmfp nap vgfix sfp vcc sg13_hv_pmos w=440u l=1u ng=22 ; 22 units, 11 times the reference
-xrfn vcc sfn gnd rppd w=10u l=12.1u b=0 ; matched
-xmfn nan vgfix sfn vcc sg13_hv_pmos w=440u l=1u ng=22 ; matched
+* fixed part, 0.44 of the tail share
+xrfp vcc sfp gnd rppd w=14u l=27.1u b=0 ; 500 ohm, seven reference widths at its length, 0.35 V at 0.7 mA
+xmfp nap vgfix sfp vcc sg13_hv_pmos w=280u l=1u ng=14 ; 14 units, 7 times the reference, leaves the quad enough for a full-scale input near 0 dB
+xrfn vcc sfn gnd rppd w=14u l=27.1u b=0 ; matched
+xmfn nan vgfix sfn vcc sg13_hv_pmos w=280u l=1u ng=14 ; matched
 
 * loop part, at most 0.22 of the tail share
 xrlp vcc slp gnd rppd w=4u l=15.3u b=0 ; 1 kohm, 0.35 V at 0.35 mA

@@ -39,7 +39,7 @@ xqdn2 vcc ctln nan gnd npn13G2 Nx=1 ; repeated instance, four a device
 xqdn3 vcc ctln nan gnd npn13G2 Nx=1 ; repeated instance, four a device
 
 * replica half quad
-xqrl vcc ctlp rep gnd npn13G2 Nx=1 ; one instance, 75 uA from the reference sink
+xqrl vcc ctlp rep gnd npn13G2 Nx=1 ; one instance, 148 uA from the reference sink
 xqrd vcc ctln rep gnd npn13G2 Nx=1 ; dump-side twin
 
 * loads

@@ -327,7 +327,7 @@ Model
 
 model/menvar.py computes the gain, the input-referred noise, the distortion and the residual offset from the design's quantities by name, following Sansen, "Optimum Design of Integrated Variable-Gain Amplifiers", section 5.7. The gain is the converter's law from vgc to the quad's base difference, loaded by the quad's base current, into the quad's steering law with its emitter resistance, times the degenerated pair's transconductance into RL, with the share of the signal current that the subtractor's output resistance leaves to the quad. The noise sums the degeneration, the pair's shot and base-resistance noise, the subtractor sources and the loads, referred to the input through the gain. The distortion is the third harmonic of the degenerated pair and the quad, computed from their large-signal laws against amplitude and gain. The offset error is the search's residual, the comparator's offset and the DAC step, and the trimmed offset's move with the gain setting.
 
-The model bench (benches/model_bench.py) derives the model's parameters at each corner instead of fitting them to the figures it is judged on: the resistances from the drawn widths and lengths with the kit's rppd sheet and end resistance, the pair, quad and replica currents and beta from dc operating points, and the converter as its own law from the follower, the degenerated converter, its loads and the degenerated control pair. What cannot be derived is fitted to dc runs of its block alone and printed beside its drawn or derived value. The model is compared with the transistors' 5 MHz gain at nine vgc points that no fit used (model_gain), and with the transistors' HD3 at 200 mVpp at every vgc point of the hd3_gain bench (model_hd3), both printed side by side in the bench's log. Its distortion holds the pair's compression with its degeneration, the quad's steering with its base resistance and the impedance of the drive at the quad bases, and the current that the blocks at nap and nan draw for the quad's emitter swing. Longer records over amplitude, gain and offset draws are in the Model records document, made by ``make records``.
+The model bench (benches/model_bench.py) derives the model's parameters at each corner instead of fitting them to the figures it is judged on: the resistances from the drawn widths and lengths with the kit's rppd sheet and end resistance, the pair, quad and replica currents and beta from dc operating points, and the converter as its own law from the follower, the degenerated converter, its loads and the degenerated control pair. What cannot be derived is fitted to dc runs of its block alone and printed beside its drawn or derived value. The model is compared with the transistors' 5 MHz gain at nine vgc points that no fit used (model_gain), and with the transistors' HD3 at 200 mVpp at every vgc point of 0.1 V steps whose gain is 0 dB or more (model_hd3), both printed side by side in the bench's log. Those transistor points, each a freshly loaded circuit, also give the rows of HD3 over the gain range, so they are run once. Its distortion holds the pair's compression with its degeneration, the quad's steering with its base resistance and the impedance of the drive at the quad bases, and the current that the blocks at nap and nan draw for the quad's emitter swing. Longer records over amplitude, gain and offset draws are in the Model records document, made by ``make records``.
 
 Where the design sits against Sansen's design equations at the three corners is tabled in the Design space document (doc/design_space.rst).
 

@@ -444,3 +444,13 @@ Third harmonic where the quad halves share their current
 --------------------------------------------------------
 
 The model bench's runs found the dc loop to be the largest part of the mid-gain HD3. The second harmonic common to both halves' emitter swings reaches the loop amplifier, which averages nap and nan, and the loop's sources answer it with an admittance of 3.6 mS at 10 MHz at the fast corner. That common current mixes back into the steering (fast, vgc = 0.7 V: -61.9 dBc on the transistors, -61.6 dBc in the model, -67.8 dBc in the model without the loop). This agrees with the hand runs of "Distortion at mid gain", where a dc current into nap, which moves the loop part's operating point, changed HD3 by 4.8 dB. Lowering the loop's common-mode admittance near 10 MHz is the lever, and it was not attempted.
+
+Deck benches' operating points at the crossings
+-----------------------------------------------
+
+At three crossings a deck bench found no first operating point: the pulses bench at ff, 85 C, 3.0 V, the overload bench at ff, 0 C, 3.6 V and the loop bench at ss, 85 C, 3.6 V. Gmin and source stepping failed and the transient fallback stopped. The loop and overload decks now run through benches/deck_start.py, which solves the deck's circuit once with the self-heating of every npn off, as the command benches' sweep does, and runs the unchanged deck with those node voltages as nodesets, refusing the transient fallback. In op-only hand runs at the overload crossing, gmin of 1e-11 S stepped by factors of 2, 3 or 10, with or without KLU, solved vgc = 0.9 V but never 0.1 V, and at the loop crossing gmin from 1e-12 to 1e-10 S with factors of 2 to 10 failed. The pulses deck starts in power-down, where even the circuit without self-heating needs the fallback on KLU, and there gmin of 1e-11 S stepped by factors of 10 on the default solver converges directly, so the deck sets that in place of KLU.
+
+Operating points at the mixed-passive crossing
+----------------------------------------------
+
+At the fast transistors with wcs passives and bcs hbt (crossing x4 of the Crossings document) the noise bench's vgc sweep failed at its first point even when started from the solution without self-heating: gmin and source stepping failed at once, after ngspice reported a NaN in the npn temperature limiting. In op-only hand runs of that run folder's deck, the solution with the self-heating at half its value converged from the cold one, and the true operating point then converged from the half-heated one, but only with the npn thermal nodes left out of the nodesets. With the thermal nodes set, from either start, it failed as before. The half-heated step at 0.75 failed in the same way with the thermal nodes set. The benches now start from the cold solution, then the half-heated one, and give the true circuit nodesets on every node but the thermal ones.

@@ -170,12 +170,12 @@ The plan was reviewed before any circuit work by reading and arithmetic alone. E
    * - E4
      - The model's HD3 (about -92 dBc) was 25 to 30 dB from the transistors', and the mid-gain distortion was not in it.
      - serious
-     - The model's distortion, and the project row model_hd3 (model.hd3_error_db at most 6 dB over the points of the hd3_gain bench).
+     - The model's distortion, and the project row model_hd3 (model.hd3_error_db at most 6 dB over the transistor points of HD3 over the gain range, which the model bench runs).
      - signoff sim of the model bench at tt, slow and fast on the same tree: model_hd3 5.39, 5.49 and 1.29 dB (at most 6), met with a thin margin at tt and slow; the model finds the dc loop's common-mode response at 10 MHz to be the largest mid-gain term (design notes).
    * - E5
      - No row judged distortion below maximum gain. The datasheet's sweep had -47 dBc at +2 dB of gain (fast), and with the comparator off the points near 6 dB were at -59.1 dBc (fast, 7.1 dB) and -59.0 dBc (slow, 5.7 dB).
      - minor
-     - The hd3_gain bench and the project rows hd3_gain_range (at most -50 dBc at every vgc of 0.1 V steps with a gain of 0 dB or more) and hd3_gain_high (at most -60 dBc where the gain is 6 dB or more). Hand runs traced what dominates (design notes, "Distortion at mid gain"): the quad base nodes' impedance at the harmonic frequencies and the subtractor's loop part at nap, not the quad's ohmic resistance. The quad base bypass went from 2.4 pF to 9.6 pF a side.
+     - A bench of freshly loaded points (first the hd3_gain bench, now part of the model bench, which compares the model with the same runs) and the project rows hd3_gain_range (at most -50 dBc at every vgc of 0.1 V steps with a gain of 0 dB or more) and hd3_gain_high (at most -60 dBc where the gain is 6 dB or more). Hand runs traced what dominates (design notes, "Distortion at mid gain"): the quad base nodes' impedance at the harmonic frequencies and the subtractor's loop part at nap, not the quad's ohmic resistance. The quad base bypass went from 2.4 pF to 9.6 pF a side.
      - hd3_gain bench in signoff sim on the working tree after 3a29068: -67.01 dBc at 8.8 dB (typical), -60.10 dBc at 5.7 dB (slow), -61.91 dBc at 7.1 dB (fast), -65.16 dBc at ff, 0 C, 3.6 V. With the 2.4 pF bypass the fast point is -59.08 dBc, which fails hd3_gain_high. Met.
    * - E6
      - At ff, 0 C and 3.6 V the ac, noise and steps benches found no operating point, the hd3 bench's transient stopped and the loop bench printed -180 degrees.

@@ -1,0 +1,58 @@
+"""Runs a transistor deck from the solution with reduced self-heating.
+
+    python3 benches/deck_start.py benches/overload.sp
+
+At some crossings of the corners the npn self-heating leaves the deck's first operating
+point ill-conditioned: gmin and source stepping fail and the transient fallback stops
+(design notes, "Deck benches' operating points at the crossings"). The command benches
+start from the operating point with the self-heating of every npn turned off, which
+converges directly, and then with it raised in steps. This does the same for a deck: it solves
+the deck's circuit that way at the sources' values at time zero, and runs the deck itself,
+unchanged, with those node voltages as nodesets. The deck's own control section decides
+what it prints, and a deck that stops prints no figure.
+"""
+
+import os
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import model_bench as bench  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+TOP = ".include cells/menvar.spice"
+
+
+def split(deck):
+    """The deck's title, its circuit and its control section."""
+    lines = deck.splitlines()
+    title, body = lines[0], lines[1:]
+    text = "\n".join(line.replace(TOP, f".include {ROOT / 'cells/menvar.spice'}") for line in body)
+    start, end = text.find("\n.control"), text.find("\n.endc")
+    if start < 0 or end < start:
+        raise bench.BenchError("the deck has no .control section")
+    circuit = text[:start]
+    control = text[start + 1:end + len("\n.endc")]
+    return title, circuit, control
+
+
+def main():
+    folder, _ = bench.run_folder()
+    deck = pathlib.Path(sys.argv[1])
+    title, circuit, control = split(deck.read_text())
+    header = os.environ["SIGNOFF_HEADER"]
+
+    nodes = bench.warm_start(title, circuit, folder)
+
+    real = "\n".join([
+        title, f".include {header}", f".include {os.environ['SIGNOFF_NETLIST']}", circuit,
+        "* started from the operating point with the self-heating at three quarters of its value",
+        *bench.nodeset_lines(nodes),
+        control, ".end", ""])
+    text = bench.run(deck.stem, real, folder)
+    for line in text.splitlines():
+        print(line)
+
+
+if __name__ == "__main__":
+    bench.run_bench(pathlib.Path(sys.argv[1]).stem, main)

@@ -2,7 +2,7 @@
 
 Menvar is a duty-cycled variable-gain amplifier for the receive channel of a wearable ultrasound patch, on IHP SG13G2. The patch powers it down between echo frames. On wake it starts its bias, forces maximum gain, nulls its own output offset with a 7-bit successive-approximation trim and raises ready, all within 2 us, and then follows the time-gain control voltage vgc.
 
-The signal path is the improved AGC amplifier (Sansen, "Optimum Design of Integrated Variable-Gain Amplifiers", section 5.7). An npn13G2 input pair with 80 ohm emitter legs, 8 repeated instances and 1.6 mA a side, drives an emitter-coupled quad through nodes nap and nan. The quad carries only 0.3 mA a side. The rest of the pair current comes from source-degenerated sg13_hv PMOS sources: a fixed part at 0.69 of the tail share, and a loop part, bounded at 0.22 of the share, that a dc loop steers until each quad half carries four times the current of a replica half quad. An overload clamp holds nap and nan within about 35 mV of the replica's emitter whenever a quad half would turn off, and on wake it pulls them to their active level before the pair's tail starts.
+The signal path is the improved AGC amplifier (Sansen, "Optimum Design of Integrated Variable-Gain Amplifiers", section 5.7). An npn13G2 input pair with 80 ohm emitter legs, 8 repeated instances and 1.6 mA a side, drives an emitter-coupled quad through nodes nap and nan. The quad carries about 0.6 mA a side, enough for 200 mVpp out at a gain near 0 dB without a quad half turning off. The rest of the pair current comes from source-degenerated sg13_hv PMOS sources: a fixed part at 0.44 of the tail share, and a loop part, bounded at 0.22 of the share, that a dc loop steers until each quad half carries four times the current of a replica half quad. An overload clamp holds nap and nan within about 35 mV of the replica's emitter whenever a quad half would turn off, and on wake it pulls them to their active level before the pair's tail starts.
 
 ```
               vgc ──► gain_control ──ctlp, ctln──┐
