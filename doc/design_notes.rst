@@ -453,4 +453,31 @@ At three crossings a deck bench found no first operating point: the pulses bench
 Operating points at the mixed-passive crossing
 ----------------------------------------------
 
-At the fast transistors with wcs passives and bcs hbt (crossing x4 of the Crossings document) the noise bench's vgc sweep failed at its first point even when started from the solution without self-heating: gmin and source stepping failed at once, after ngspice reported a NaN in the npn temperature limiting. In op-only hand runs of that run folder's deck, the solution with the self-heating at half its value converged from the cold one, and the true operating point then converged from the half-heated one, but only with the npn thermal nodes left out of the nodesets. With the thermal nodes set, from either start, it failed as before. The half-heated step at 0.75 failed in the same way with the thermal nodes set. The benches now start from the cold solution, then the half-heated one, and give the true circuit nodesets on every node but the thermal ones.
+At the fast transistors with wcs passives and bcs hbt (crossing x4 of the Crossings document) the noise bench's vgc sweep failed at its first point even when started from the solution without self-heating: gmin and source stepping failed at once, after ngspice reported a NaN in the npn temperature limiting. In op-only hand runs of that run folder's deck, the solution with the self-heating at half its value converged from the cold one, and the true operating point then converged from the half-heated one, but only with the npn thermal nodes left out of the nodesets. With the thermal nodes set, from either start, it failed as before. A freshly loaded point at vgc = 0.1 V of the steps bench then failed from the sweep's node voltages and from the half-heated solution, and converged from a further step at three quarters of the self-heating. The benches now start from the cold solution, then 0.5 and 0.75 of the self-heating, give the true circuit nodesets on every node but the thermal ones, and start a point that fails from the sweep once more that way. With the larger quad current the fast corner's vgc = 0.1 V point needed the transient fallback from the sweep's node voltages, and converged directly with gmin from 1e-11 S stepped by factors of 10, as the loop and pd decks already had, so the command benches' decks now carry that stepping too.
+
+Quad half cut off at full-scale output near 0 dB
+------------------------------------------------
+
+At ss, 0 C, 3.6 V the vgc = 0.5 V point fell at 0.82 dB of gain and gave -36.4 dBc at 200 mVpp out. For that output the input is about 180 mVpp, and the pair's signal current, about 0.5 mA peak through its degeneration, exceeded the quad half current of 0.31 mA at that corner, so a quad half cut off on every cycle (1.5 uA at its lowest). Any corner has such a gain somewhere between 0 and about 3 dB, and the 0.1 V grid of the three sign-off corners only happened to miss it. Hand runs of the sign-off tone deck at that corner, with the cells changed in a copy:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Quad half
+     - HD3 at vgc 0.5 V
+     - HD3 at the gain held near 0.7 dB
+   * - replica reference raised until the loop part reaches zero
+     - 0.38 mA
+     - -36.0 dBc (1.59 dB)
+     - not run
+   * - fixed subtractor part 14 units in place of 22, replica reference raised
+     - 0.46 to 0.61 mA
+     - -50.9 to -57.5 dBc
+     - -47.4 to -53.6 dBc
+   * - fixed part 12 units
+     - 0.69 mA
+     - -59.0 dBc (4.15 dB)
+     - -53.4 dBc
+
+The loop's own range cannot reach the current, because the fixed part and the trim's mid-code bit hold it back, so the fixed part had to shrink. The fixed part is now 14 units (0.44 of the tail share), the replica reference 148 uA, and the quad half carries about 0.6 mA. The change is static, so the current flows at maximum gain as well: the outputs sit about 0.2 V lower and the quad load devices' collector-emitter voltage falls by about the same, and the larger quad base currents drop across the gain control's load resistors, which costs 0.3 dB of maximum gain at the fast corner (16.48 dB, signoff sim of the ac bench on a copy of the tree). In signoff sim of the model bench on the same copy, the point at ss, 0 C, 3.6 V gave -57.5 dBc and the 6 dB-and-up points -79.1 dBc, and the slow corner's worst point -64.6 dBc. Noise at maximum gain in the same runs was 2.24 nV/rtHz at typical and 2.55 nV/rtHz at fast, where the cells before the change gave 2.46 nV/rtHz (signoff sim of the noise bench at fast).
