@@ -8,7 +8,8 @@ point ill-conditioned: gmin and source stepping fail and the transient fallback 
 start from the operating point with the self-heating of every npn turned off, which
 converges directly, and then with it raised in steps. This does the same for a deck: it solves
 the deck's circuit that way at the sources' values at time zero, and runs the deck itself,
-unchanged, with those node voltages as nodesets. The deck's own control section decides
+unchanged, with those node voltages as nodesets. A deck that fails from there runs once
+more from the solution at 0.9 of the self-heating, with the npn thermal nodes set too. The deck's own control section decides
 what it prints, and a deck that stops prints no figure.
 """
 
@@ -42,14 +43,21 @@ def main():
     title, circuit, control = split(deck.read_text())
     header = os.environ["SIGNOFF_HEADER"]
 
-    nodes = bench.warm_start(title, circuit, folder)
+    def real(nodes, share):
+        return "\n".join([
+            title, f".include {header}", f".include {os.environ['SIGNOFF_NETLIST']}", circuit,
+            f"* started from the operating point with the self-heating at {share} of its value",
+            *bench.nodeset_lines(nodes),
+            control, ".end", ""])
 
-    real = "\n".join([
-        title, f".include {header}", f".include {os.environ['SIGNOFF_NETLIST']}", circuit,
-        "* started from the operating point with the self-heating at three quarters of its value",
-        *bench.nodeset_lines(nodes),
-        control, ".end", ""])
-    text = bench.run(deck.stem, real, folder)
+    try:
+        text = bench.run(deck.stem, real(bench.warm_start(title, circuit, folder), "0.75"), folder)
+    except bench.BenchError as error:
+        # as for the command benches' points: from the solution at 0.9 of the self-heating,
+        # its thermal nodes included
+        print(f"{error}; started again from the solution at {bench.HEATING_CLOSE} of the self-heating")
+        nodes = bench.warm_start(title, circuit, folder, close=True)
+        text = bench.run(deck.stem, real(nodes, bench.HEATING_CLOSE), folder)
     for line in text.splitlines():
         print(line)
 

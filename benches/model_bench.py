@@ -19,6 +19,16 @@ HEATING_STEPS = [0, 0.5, 0.75]
 # gentler stepping some vgc points at the fast corner converge only through the transient
 # fallback (design notes, "Operating points at the mixed-passive crossing")
 STEPPING = ".options gmin=1e-11 gminfactor=10"
+# A deck that fails with that stepping runs once more with the configuration's own (gmin
+# from its default in factors of 3): at ff, 0 C and 3.6 V the solution without self-heating
+# converges only that way (design notes, "Operating points at the crossings with the
+# larger quad current").
+CONFIGURATION_STEPPING = "* the configuration's gmin stepping"
+# Where the true operating point does not converge from the three quarters heated one, a
+# further step at 0.9 of the self-heating gives nodesets for every node, the npn thermal
+# nodes included, from which it does (crossing x4 of the Crossings document).
+HEATING_CLOSE = 0.9
+NOMINAL_TEMPERATURE = 27.0
 STEER_SOLVED = 0.14
 STEER_STARTS = [0.0, 0.14]
 STEER_HIGH = 0.30
@@ -564,6 +574,40 @@ write reference.raw
 """])
 
 
+REFERENCE_LEVELS = [round(0.9 - 0.05 * index, 2) for index in range(17)]
+
+
+def reference_points_deck(clock, nodes):
+    """The same sweep as operating points, one after the other in one circuit, each
+    started from the nodesets. At ff, 0 C and 3.6 V the dc sweep's first point fails from
+    node voltages from which the operating point converges at once (design notes)."""
+    steps = "\n".join(f"alter vgcs dc = {level}\nop\nwrite reference_{round(level * 100):03d}_op.raw"
+                      for level in REFERENCE_LEVELS)
+    return "\n".join([
+        header("menvar model, transistor operating points against vgc, one at a time"),
+        reference_circuit(0.9, clock), *nodeset_lines(nodes),
+        f""".control
+set filetype=ascii
+{steps}
+.endc
+.end
+"""])
+
+
+def reference_points(folder):
+    """Names and rows of the operating points of reference_points_deck, with the sweep
+    variable in front, as a dc sweep writes them."""
+    rows, first = [], None
+    for level in REFERENCE_LEVELS:
+        names, table = read_raw(folder / f"reference_{round(level * 100):03d}_op.raw")
+        if first is None:
+            first = names
+        elif names != first:
+            raise BenchError(f"the operating point at vgc {level} V lists other vectors")
+        rows.append(np.concatenate([[level], table[0]]))
+    return ["v(v-sweep)"] + first, np.array(rows)
+
+
 def heating_netlist(folder, share):
     """The sign-off netlist with the self-heating of every npn scaled by share."""
     lines = []
@@ -576,39 +620,54 @@ def heating_netlist(folder, share):
     return path
 
 
-def warm_start(title, circuit, folder):
+def warm_start(title, circuit, folder, close=False):
     """Node voltages of a circuit, found with the npn self-heating off and then raised in
     steps, to start the true operating point from.
 
     Without self-heating the operating point converges directly. At the fast transistors
     with wcs passives the true one does not always converge from there, but does from the
     partly heated ones, and only if the npn thermal nodes get no nodeset (design notes,
-    "Operating points at the mixed-passive crossing").
+    "Operating points at the mixed-passive crossing"). With close, a further step at
+    HEATING_CLOSE follows, and its thermal nodes are returned too.
     """
     nodes = {}
-    for share in HEATING_STEPS:
+    steps = HEATING_STEPS + ([HEATING_CLOSE] if close else [])
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    for share in steps:
         name = f"heating_{round(share * 100):03d}"
-        deck = "\n".join([
-            f"{title}, self-heating at {share} of its value",
-            f".include {os.environ['SIGNOFF_HEADER']}",
-            f".include {heating_netlist(folder, share)}",
-            STEPPING, circuit, *nodeset_lines(nodes),
-            f""".control
+
+        def deck(starts, setting=""):
+            return "\n".join([
+                f"{title}, self-heating at {share} of its value",
+                f".include {os.environ['SIGNOFF_HEADER']}",
+                f".include {heating_netlist(folder, share)}",
+                STEPPING, setting, circuit, *nodeset_lines(starts),
+                f""".control
 set filetype=ascii
 op
 write {name}.raw
 .endc
 .end
 """])
-        run(name, deck, folder)
+        try:
+            run(name, deck(nodes), folder)
+        except BenchError as error:
+            # the solution without self-heating at ff, 0 C and 3.6 V converges only from
+            # the same circuit at 27 C (design notes)
+            if nodes or temperature == NOMINAL_TEMPERATURE:
+                raise
+            print(f"{error}; solved at {NOMINAL_TEMPERATURE:g} C first")
+            run(name, deck({}, f".temp {NOMINAL_TEMPERATURE:g}"), folder)
+            names, table = read_raw(folder / f"{name}.raw")
+            run(name, deck(nodes_at(names, table[0])), folder)
         names, table = read_raw(folder / f"{name}.raw")
-        nodes = nodes_at(names, table[0])
+        nodes = nodes_at(names, table[0], thermal=close and share == steps[-1])
     return nodes
 
 
-def cold_start(clock, folder):
+def cold_start(clock, folder, close=False):
     """Node voltages at vgc = 0.9 V, to start the true vgc sweep from."""
-    return warm_start("menvar operating point", reference_circuit(0.9, clock), folder)
+    return warm_start("menvar operating point", reference_circuit(0.9, clock), folder, close)
 
 
 def read_raw(path):
@@ -654,13 +713,13 @@ def run_bench(name, main):
         sys.exit(1)
 
 
-def nodes_at(names, row):
+def nodes_at(names, row, thermal=False):
     """Node voltages of one sweep point, for nodesets. Device-internal nodes are left out,
-    and so are the npn thermal nodes, whose nodesets stall the operating point at the
-    mixed-passive crossing (design notes)."""
+    and so are the npn thermal nodes unless thermal is set: their nodesets from a colder
+    solution stall the operating point at the mixed-passive crossing (design notes)."""
     return {name: float(value) for name, value in zip(names, row)
             if name.startswith("v(") and "#" not in name and name != "v(v-sweep)"
-            and not name.endswith(".t)")}
+            and (thermal or not name.endswith(".t)"))}
 
 
 def check_point(name, values, names, row):
@@ -675,13 +734,27 @@ def check_point(name, values, names, row):
 
 
 def run(name, deck, folder):
+    """Runs a deck; one that fails with the benches' gmin stepping runs once more with the
+    configuration's."""
+    try:
+        return run_once(name, deck, folder)
+    except BenchError as error:
+        if STEPPING not in deck:
+            raise
+        print(f"{error}; run again with the configuration's gmin stepping")
+    return run_once(name, deck.replace(STEPPING, CONFIGURATION_STEPPING), folder)
+
+
+def run_once(name, deck, folder):
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    log = folder / f"{name}.log"
-    with open(log, "w") as output:
+    # ngspice's messages go to a file of their own: written into the same file as the
+    # printed lines, a message once landed inside a line that the bench reads (design notes)
+    log, messages = folder / f"{name}.log", folder / f"{name}.err"
+    with open(log, "w") as output, open(messages, "w") as errors:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=output,
-                                stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
+                                stderr=errors)
+    text = log.read_text(errors="replace") + "\n" + messages.read_text(errors="replace")
     if result.returncode != 0:
         raise BenchError(f"{name}: ngspice exited with {result.returncode}")
     for line in text.splitlines():
@@ -776,20 +849,27 @@ def reference_sweep(folder, vdd):
     """The whole analog circuit swept in vgc, and the clock level that it needed.
 
     The npn self-heating makes the first point ill-conditioned at the fast transistors
-    (design notes), so it starts from the solution without self-heating. Should that
-    still need the transient fallback with the clock held high, the clock held low is
-    tried next.
+    (design notes), so it starts from the solution without self-heating, raised in steps.
+    Should that fail with the clock held high, it starts from the solution at
+    HEATING_CLOSE with the thermal nodes, and then the same two with the clock held low.
     """
-    for clock in REFERENCE_CLOCKS:
+    starts = [(clock, close) for clock in REFERENCE_CLOCKS for close in (False, True)]
+    for clock, close in starts:
         try:
-            run("reference", reference_deck(clock, cold_start(clock, folder)), folder)
+            nodes = cold_start(clock, folder, close)
+            try:
+                run("reference", reference_deck(clock, nodes), folder)
+                names, sweep = read_raw(folder / "reference.raw")
+            except BenchError as error:
+                print(f"{error}; swept again as single operating points")
+                run("reference_points", reference_points_deck(clock, nodes), folder)
+                names, sweep = reference_points(folder)
             break
         except BenchError as error:
-            if clock == REFERENCE_CLOCKS[-1]:
+            if (clock, close) == starts[-1]:
                 raise
-            print(f"start refused: {error}, clock {clock}")
+            print(f"start refused: {error}, clock {clock}{', heated to 0.9' if close else ''}")
     print(f"reference sweep with the clock held {'high' if clock == 'hi' else 'low'}")
-    names, sweep = read_raw(folder / "reference.raw")
     if "v(vcc)" not in names or "v(v-sweep)" not in names:
         raise BenchError("reference.raw lacks vcc or the sweep variable")
     check_supply(sweep, names.index("v(vcc)"), vdd, "reference")
@@ -810,14 +890,18 @@ def run_point(name, deck, level, clock, names, row, folder):
     At the mixed-passive crossing some points converge from neither the sweep's node
     voltages nor the transient fallback. Such a point is started once more from its own
     solution with the self-heating off and then raised in steps, as the sweep's first
-    point is.
+    point is, and failing that from its solution at HEATING_CLOSE with the thermal nodes.
     """
     try:
         return run(name, deck(nodes_at(names, row)), folder)
     except BenchError as error:
         print(f"{name}: {error}; started again from the partly heated solutions")
-    nodes = warm_start(f"menvar operating point at vgc {level} V", reference_circuit(level, clock), folder)
-    return run(name, deck(nodes), folder)
+    title, circuit = f"menvar operating point at vgc {level} V", reference_circuit(level, clock)
+    try:
+        return run(name, deck(warm_start(title, circuit, folder)), folder)
+    except BenchError as error:
+        print(f"{name}: {error}; started again from the solution at 0.9 of the self-heating")
+    return run(name, deck(warm_start(title, circuit, folder, close=True)), folder)
 
 
 def transistor_gain(level, clock, names, sweep, folder):

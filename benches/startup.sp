@@ -67,7 +67,11 @@ cloadn_ramp outn_ramp 0 1p
 * the default solver the wake at the slow corner stopped at 0.42 us on a core npn. With the
 * comparator's mirrors held off outside calibration it stopped there on KLU too, and up to
 * 200 iterations a time point with a charge tolerance of 1e-15 C carry it through.
-.options gmin=1e-11 klu itl4=200 chgtol=1e-15
+* 1 Gohm from every node to ground, in place of the configuration's 1 Tohm, gives the
+* powered-down circuit its operating point at the fast transistors with wcs passives, where
+* a gain-control resistor's internal node went singular; it adds at most 3.6 nA a node
+* beside the mA tail currents that this bench times (design notes).
+.options gmin=1e-11 klu itl4=200 chgtol=1e-15 rshunt=1e9
 
 .control
 save time i(vtail_wake) i(vtail_ramp) v(xwake.pdh) v(half_wake) v(celsius)

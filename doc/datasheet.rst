@@ -1,7 +1,7 @@
 Menvar datasheet
 ================
 
-Menvar is a variable-gain amplifier for one receive channel of a wearable ultrasound patch, on IHP SG13G2. It is powered down between echo frames, wakes and trims its own output offset within 2 us, and then follows the time-gain control voltage vgc. The signal path is the improved AGC amplifier (Sansen, "Optimum Design of Integrated Variable-Gain Amplifiers", section 5.7): an npn13G2 input pair with resistor degeneration drives an emitter-coupled quad, and a dc loop takes most of the pair's standing current through degenerated sg13_hv PMOS sources, so the quad runs at a fifth of the pair current.
+Menvar is a variable-gain amplifier for one receive channel of a wearable ultrasound patch, on IHP SG13G2. It is powered down between echo frames, wakes and trims its own output offset within 2 us, and then follows the time-gain control voltage vgc. The signal path is the improved AGC amplifier (Sansen, "Optimum Design of Integrated Variable-Gain Amplifiers", section 5.7): an npn13G2 input pair with resistor degeneration drives an emitter-coupled quad, and a dc loop takes most of the pair's standing current through degenerated sg13_hv PMOS sources, so the quad runs at about 0.4 of the pair current, enough for full-scale output near 0 dB of gain.
 
 Block diagram
 -------------
@@ -50,7 +50,7 @@ Pins
      - 200 ohm differential source, common mode vcc - 1.3 V +- 0.1 V awake, vcc - 1.4 V to vcc in power-down
    * - outp, outn
      - output
-     - 1 pF load each, common mode vcc - 0.25 V at maximum gain, rising to vcc at minimum gain
+     - 1 pF load each, common mode about vcc - 0.53 V at maximum gain (typical corner), rising to vcc at minimum gain
    * - vgc
      - input
      - gain control, 0.1 to 0.9 V from about 1 kohm, gain rises with vgc
@@ -366,7 +366,7 @@ Blocks
    * - vga_core
      - input pair (8 npn13G2 a side, 80 ohm legs), quad (4 npn a device), replica half quad (1 npn a device), 800 ohm rppd loads
    * - subtractor
-     - fixed part (1.10 mA a side, 0.35 V degeneration), loop part steered from a 0.35 mA bounded source, power-down pull-up and bleeds
+     - fixed part (0.70 mA a side, 14 units at 7 times its 100 uA reference), loop part steered from a 0.35 mA bounded source, power-down pull-up and bleeds
    * - loop_amp
      - two-stage sg13_hv amplifier, nap and nan averaged at its input gates, 0.2 pF Miller capacitor with nulling resistor
    * - gain_control

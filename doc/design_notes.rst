@@ -481,3 +481,17 @@ At ss, 0 C, 3.6 V the vgc = 0.5 V point fell at 0.82 dB of gain and gave -36.4 d
      - -53.4 dBc
 
 The loop's own range cannot reach the current, because the fixed part and the trim's mid-code bit hold it back, so the fixed part had to shrink. The fixed part is now 14 units (0.44 of the tail share), the replica reference 148 uA, and the quad half carries about 0.6 mA. The change is static, so the current flows at maximum gain as well: the outputs sit about 0.2 V lower and the quad load devices' collector-emitter voltage falls by about the same, and the larger quad base currents drop across the gain control's load resistors, which costs 0.3 dB of maximum gain at the fast corner (16.48 dB, signoff sim of the ac bench on a copy of the tree). In signoff sim of the model bench on the same copy, the point at ss, 0 C, 3.6 V gave -57.5 dBc and the 6 dB-and-up points -79.1 dBc, and the slow corner's worst point -64.6 dBc. Noise at maximum gain in the same runs was 2.24 nV/rtHz at typical and 2.55 nV/rtHz at fast, where the cells before the change gave 2.46 nV/rtHz (signoff sim of the noise bench at fast).
+
+Operating points after the quad current was raised
+--------------------------------------------------
+
+The clean-clone CI run of 15ff84a, the first on the cells with about 0.6 mA a quad half, ended SIGNOFF FAIL: no figure came from the ac, noise, steps, hd3 and overload benches at ff, 0 C, 3.6 V, from the steps and model benches and the loop bench at the fast corner, and from the overload bench at typical, and the fault loop_inputs_swapped then had no passing row to fail. Each was an operating point. Hand runs of the run folders' decks and signoff sim of the benches (on the working tree after 15ff84a) found three causes, each now a fallback that runs only where the earlier start failed:
+
+* gmin from 1e-11 S stepped by factors of 10, which the vgc = 0.1 V point at the fast corner needs, fails the solution without self-heating at ff, 0 C, 3.6 V, the fast corner's vgc = 0.2 V point (transient fallback) and the reference sweep at crossing x4, where the configuration's own stepping converges. A deck that fails with the benches' stepping runs once more with the configuration's.
+* The solution without self-heating at ff, 0 C, 3.6 V failed with either stepping and with KLU or 1 Gohm node shunts, ending in NaN node voltages. The same circuit at 27 C converged, and at 0 C from its node voltages at once. The first warm-start step now does that where it fails at a temperature other than 27 C.
+* At ff, 0 C, 3.6 V the true circuit's dc sweep in vgc then still failed at its first point from every start, with a NaN in the npn temperature limiting, while an operating point of the same deck from the same nodesets converged at once (op-only hand runs), and a chain of 17 operating points in one run, vgc stepped from 0.9 V to 0.1 V by alter, converged at every point. A sweep that fails is now run again that way.
+* The overload deck at typical and the reference sweep at x4 failed from the three-quarters heated solution without thermal nodesets. A further step at 0.9 of the self-heating, with the npn thermal nodes of that solution in the nodesets, converged by source stepping at x4 and completed the overload deck at typical (1.23 V), so a point or deck that fails from the first start is started once more that way.
+
+At crossing x4 the start-up bench's power-down operating point ended in NaN node voltages, without self-heating too, with a singular matrix at a gain-control resistor's internal node (xrs1, between vovr and vmid). Op-only hand runs failed with KLU or the default solver, gmin of 1e-10 to 1e-12 S and 100 gmin and source steps, and converged with 1 Gohm from every node to ground in place of the configuration's 1 Tohm. The start-up bench, which times mA tail currents, now sets that shunt (at most 3.6 nA a node); signoff sim of it gave 0.341 us and 8.29 us at x4, and 0.313 us and 8.30 us at typical. The pd bench measures 0.1 to 0.4 uA and cannot take such a shunt, so its two points at x4 stay on the pending list.
+
+In the crossing run at ss, 85 C, 3.0 V the hd3 bench printed no figure: "unparsed line", where an ngspice message had been written into the middle of the line that carries the ac point, because the bench sent ngspice's printed lines and its messages into one file. The benches now keep the messages in a file of their own, and still fail on an error in either.
