@@ -1,7 +1,7 @@
 Crossings
 =========
 
-Each block's shortest bench was run once, outside CI, at five crossings of the specification's ranges, on the schematic (vga_core as drawn in cells/vga_core.spice, not extracted). The decks are the project's benches with the kit's corner libraries and the configuration's numerical options, run by hand with ngspice 45, one thread each. The comparator bench ran without mismatch, so its trip point only shows that the latch decides.
+The crossings are combinations of the specification's ranges beyond the three sign-off corners: the eight of {ss, ff} x {0, 85 C} x {3.0, 3.6 V} with the passives and the hbt following the transistors, and the mixed-passive ones below. Each block's shortest bench was run once at each, outside CI, on the extracted core; the crossings where a bench once failed are project rows of signoff/menvar.toml. The comparator bench runs without mismatch, so its trip point only shows that the latch decides.
 
 .. list-table::
    :header-rows: 1
@@ -24,6 +24,158 @@ Each block's shortest bench was run once, outside CI, at five crossings of the s
    * - x5, slow and hot at low supply
      - ss, wcs, wcs
      - 3.0 V, 1.08 V, 85 C
+
+Crossings with the present cells
+--------------------------------
+
+With the quad at about 0.6 mA a side and the benches' operating-point fallbacks of the design notes ("Operating points after the quad current was raised"), every short bench was run again at the eight crossings of {ss, ff} x {0, 85 C} x {3.0, 3.6 V} (passives and hbt following the transistors, the logic rail at 1.08 V with ss and 1.32 V with ff) and at x3 and x4. The runs are signoff sim of the configuration, or of a copy of it with x3 and x4 added as corners (without the crossing rows, at x3 and x4), on the working tree of 2026-12-25 between commits 15ff84a and 29137dd, with the command benches' starts changing between runs as those notes say, several runs sharing the machine; the ss, 0 C, 3.0 V row is the slow corner and the ff, 85 C, 3.6 V row the fast corner, and the figures at ff, 0 C, 3.6 V, ss, 0 C, 3.6 V, ss, 85 C, 3.6 V (loop) and ff, 85 C, 3.0 V (pulses), where a bench once failed, are from the clean-clone CI run of 29137dd, whose rows hold them. The comparator bench was not run again (its cell has not changed since the runs below, and its bench drives it alone). HD3 over the gain range is a figure of the model bench, which takes 15 to 30 minutes a run and was run at the three corners and at ss, 0 C, 3.6 V only, all in the CI run of 29137dd. A dash marks a bench that printed no figure.
+
+.. list-table:: Small-signal and distortion benches
+   :header-rows: 1
+
+   * - Crossing
+     - ac: maximum gain (dB), bandwidth (MHz), range (dB)
+     - noise (nV/rtHz)
+     - smallest gain step (dB)
+     - HD3 at maximum gain (dBc)
+     - loop margin, smallest of three cases (deg)
+   * - ss, 0 C, 3.0 V
+     - 17.70, 178.3, 74.1
+     - 2.25
+     - 0.126
+     - -90.7
+     - 90.5
+   * - ss, 0 C, 3.6 V
+     - 17.79, 178.2, 82.1
+     - 2.25
+     - 0.283
+     - -92.5
+     - 90.4
+   * - ss, 85 C, 3.0 V
+     - 16.69, 175.4, 63.0
+     - 2.77
+     - 1.74
+     - -90.8
+     - 90.5
+   * - ss, 85 C, 3.6 V
+     - 16.25, 175.1, 68.2
+     - 2.89
+     - 2.19
+     - -91.1
+     - 90.5
+   * - ff, 0 C, 3.0 V
+     - 17.84, 217.3, 87.5
+     - 1.99
+     - 0.138
+     - -94.2
+     - 90.6
+   * - ff, 0 C, 3.6 V
+     - 17.93, 217.1, 95.6
+     - 1.99
+     - 0.324
+     - -96.1
+     - 90.5
+   * - ff, 85 C, 3.0 V
+     - 16.96, 213.6, 77.5
+     - 2.44
+     - 2.10
+     - -96.8
+     - 90.8
+   * - ff, 85 C, 3.6 V
+     - 16.48, 213.1, 83.5
+     - 2.55
+     - 2.95
+     - -95.7
+     - 91.0
+   * - x3
+     - 17.42, 215.3, 76.9
+     - 2.23
+     - 1.09
+     - -92.4
+     - 90.5
+   * - x4
+     - 17.87, 178.2, 84.1
+     - 2.28
+     - 0.334
+     - -95.9
+     - 90.5
+
+.. list-table:: Power-down, start-up, trim and large-signal benches
+   :header-rows: 1
+
+   * - Crossing
+     - pd: current (uA), largest npn voltage (V)
+     - start-up: reference (us), ramp start (us), tail (mA)
+     - trim: smaller span from mid code (mV)
+     - pulses, ramp: largest npn voltage (V)
+     - overload: largest npn voltage (V), recovery (ns)
+   * - ss, 0 C, 3.0 V
+     - 0.107, 0.94
+     - 0.366, 8.57, 2.58
+     - 125.4
+     - 1.35, 1.42
+     - 1.26, 1.28
+   * - ss, 0 C, 3.6 V
+     - 0.109, 0.98
+     - 0.338, 8.26, 2.79
+     - 128.7
+     - 1.35, 1.43
+     - 1.24, 1.28
+   * - ss, 85 C, 3.0 V
+     - 0.133, 1.19
+     - 0.380, 8.51, 3.19
+     - 134.3
+     - 1.34, 1.36
+     - 1.18, 0.28
+   * - ss, 85 C, 3.6 V
+     - 0.135, 1.19
+     - 0.350, 8.02, 3.39
+     - 129.1
+     - 1.33, 1.40
+     - 1.22, 0.28
+   * - ff, 0 C, 3.0 V
+     - 0.401, 0.92
+     - 0.283, 8.64, 3.34
+     - 133.1
+     - 1.34, 1.28
+     - 1.25, 0.28
+   * - ff, 0 C, 3.6 V
+     - 0.405, 0.97
+     - 0.265, 8.35, 3.60
+     - 136.7
+     - 1.34, 1.29
+     - 1.24, 0.28
+   * - ff, 85 C, 3.0 V
+     - 0.407, 1.22
+     - 0.302, 8.58, 4.10
+     - 143.6
+     - 1.33, 1.19
+     - 1.19, 0.28
+   * - ff, 85 C, 3.6 V
+     - 0.416, 1.22
+     - 0.279, 8.10, 4.36
+     - 137.4
+     - 1.32, 1.20
+     - 1.22, 0.28
+   * - x3
+     - 0.187, 1.00 over 29 of 30 points (see below)
+     - 0.291, 8.34, 3.72
+     - 140.2
+     - 1.35, 1.45
+     - @@OVL_X3
+   * - x4
+     - @@PD_X4
+     - 0.341, 8.29, 2.87
+     - 132.6
+     - -, 1.25
+     - @@OVL_X4
+
+Every bench printed its figures at the eight crossings. At x3 and x4 the exceptions are the pd bench, which found no power-down operating point at one of its 30 points at x3 (input at vcc - 1.2 V, vgc 0.9 V) and at @@X4PD of them at x4, and the pulses bench at x4, whose power-down operating point failed (transient fallback stopped, timestep too small on a quad npn); they stay on the pending list. x3 and x4 are not corners of the configuration, so they have no rows. In the course of these runs the following failed and were mended, each covered since by a row or by the runs above: the ac, noise, steps and hd3 benches at ff, 0 C, 3.6 V and the reference sweep at x4 (the fallbacks of the design notes, "Operating points after the quad current was raised"), the hd3 bench at ss, 85 C, 3.0 V (an ngspice message inside a printed line, the same notes), and the start-up bench at x4 (1 Gohm node shunt).
+
+Earlier rounds
+--------------
+
+The first runs, by hand with ngspice 45 on the schematic of an earlier core (not extracted), with the kit's corner libraries and the configuration's numerical options, one thread each:
 
 .. list-table::
    :header-rows: 1
@@ -79,8 +231,7 @@ Each block's shortest bench was run once, outside CI, at five crossings of the s
 
 Every block works at every crossing and meets the rows that its bench carries, with one exception. At x4 the earlier pd bench swept the input from one operating point, which only the transient fallback had found, and ngspice ran the points after it with every source at zero, so its figures (5.93 uA, with nap 0.19 V above vcc) are not real. The pd bench now solves each point from a freshly loaded circuit. Run by hand at x4 with the extracted core, it solves 28 of its 30 points (0.29 uA and 1.24 V at most over them), and the two points with the input at vcc - 0.8 V end with NaN node voltages and no operating point, so the bench prints no figure there and the case stays on the pending list. A gmin of 1e-10 S or gentler gmin stepping (factor 2, 1000 iterations) did not solve that point, while inputs 10 mV either side of it solve at 0.29 uA (hand runs of the same deck). The specification states the power-down current at 85 C on the fast corner (0.42 uA), so no row is missed. The first x4 runs of ac, pd and trim had no operating point with the earlier numerical options and were run again with the configuration's final ones, and the x1 runs of ac, loop, trim and startup used a gmin of 1e-11 S, which moves none of their figures by a visible digit.
 
-Crossings with the comparator off after calibration
----------------------------------------------------
+The runs below were made on the cells before the quad current was raised, with the comparator already off after calibration.
 
 With the comparator switched off outside calibration, the 9.6 pF quad base bypass and the command benches' start from the solution without self-heating, every short bench was run once more at the eight crossings of {ss, ff} x {0, 85 C} x {3.0, 3.6 V} (passives and hbt following the transistors, the logic rail at 1.08 V with ss and 1.32 V with ff) and at the two mixed-passive crossings x3 and x4 above. The runs are signoff sim of the configuration (the ss and ff corners with ``--at temp=0,85 --at vdd=3.0,3.6``) and of a copy of it with x3 and x4 added as corners, on the working tree of 2026-12-24 between commits 3a29068 and 9ea4aea, several benches sharing the machine. The pd, pulses, ramp, overload and comparator runs at the eight crossings used the comparator before its mirror pull-downs were added, and the loop, trim and start-up runs used the benches as repaired. The comparator bench ran without mismatch, so it shows only that the latch decides. The wake and model benches were not run at the crossings. A dash marks a bench that printed no figure.
 

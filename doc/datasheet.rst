@@ -253,7 +253,7 @@ Input-referred noise density at maximum gain with the source's noise removed, no
 
 .. image:: img/hd3.png
 
-HD3 at 5 MHz against the differential output at maximum gain, and against the gain at 200 mVpp out. At the fast corner and mid gain the input for 200 mVpp is larger, and the pair's degeneration no longer holds the distortion down. Each point is a 1.4 us transient of the analog blocks in a freshly loaded circuit; the point at vgc = 0.5 V at the fast corner is left out because it would need more than 0.2 V a side at the input. Below about 5 dB of gain the sweep is beyond the specification, which states HD3 at maximum gain only.
+HD3 at 5 MHz against the differential output at maximum gain, and against the gain at 200 mVpp out. At the fast corner and mid gain the input for 200 mVpp is larger, and the pair's degeneration no longer holds the distortion down. Each point is a 1.4 us transient of the analog blocks in a freshly loaded circuit; the point at vgc = 0.5 V at the fast corner is left out because it would need more than 0.2 V a side at the input. Below about 5 dB of gain the sweep is beyond the specification, which states HD3 at maximum gain only. This plot is from the sweep of the cells before the quad current was raised to about 0.6 mA a side (the run named under it) and was not drawn again for the present cells; their HD3 over the gain range at 200 mVpp is in the model bench's rows (at most -64.6 dBc at 0 dB of gain or more over the three corners, in the clean-clone CI run of 29137dd).
 
 .. image:: img/wake.png
 
@@ -327,7 +327,7 @@ Model
 
 model/menvar.py computes the gain, the input-referred noise, the distortion and the residual offset from the design's quantities by name, following Sansen, "Optimum Design of Integrated Variable-Gain Amplifiers", section 5.7. The gain is the converter's law from vgc to the quad's base difference, loaded by the quad's base current, into the quad's steering law with its emitter resistance, times the degenerated pair's transconductance into RL, with the share of the signal current that the subtractor's output resistance leaves to the quad. The noise sums the degeneration, the pair's shot and base-resistance noise, the subtractor sources and the loads, referred to the input through the gain. The distortion is the third harmonic of the degenerated pair and the quad, computed from their large-signal laws against amplitude and gain. The offset error is the search's residual, the comparator's offset and the DAC step, and the trimmed offset's move with the gain setting.
 
-The model bench (benches/model_bench.py) derives the model's parameters at each corner instead of fitting them to the figures it is judged on: the resistances from the drawn widths and lengths with the kit's rppd sheet and end resistance, the pair, quad and replica currents and beta from dc operating points, and the converter as its own law from the follower, the degenerated converter, its loads and the degenerated control pair. What cannot be derived is fitted to dc runs of its block alone and printed beside its drawn or derived value. The model is compared with the transistors' 5 MHz gain at nine vgc points that no fit used (model_gain), and with the transistors' HD3 at 200 mVpp at every vgc point of 0.1 V steps whose gain is 0 dB or more (model_hd3), both printed side by side in the bench's log. Those transistor points, each a freshly loaded circuit, also give the rows of HD3 over the gain range, so they are run once. Its distortion holds the pair's compression with its degeneration, the quad's steering with its base resistance and the impedance of the drive at the quad bases, and the current that the blocks at nap and nan draw for the quad's emitter swing. Longer records over amplitude, gain and offset draws are in the Model records document, made by ``make records``.
+The model bench (benches/model_bench.py) derives the model's parameters at each corner instead of fitting them to the figures it is judged on: the resistances from the drawn widths and lengths with the kit's rppd sheet and end resistance, the pair, quad and replica currents and beta from dc operating points, and the converter as its own law from the follower, the degenerated converter, its loads and the degenerated control pair. What cannot be derived is fitted to dc runs of its block alone and printed beside its drawn or derived value. The model is compared with the transistors' 5 MHz gain at nine vgc points that no fit used (model_gain), and with the transistors' HD3 at 200 mVpp at every vgc point of 0.1 V steps whose gain is 0 dB or more (model_hd3), both printed side by side in the bench's log. Those transistor points, each a freshly loaded circuit, also give the rows of HD3 over the gain range, so they are run once. Its distortion holds the pair's compression with its degeneration, the quad's steering with its base resistance and the impedance of the drive at the quad bases, and the current that the blocks at nap and nan draw for the quad's emitter swing. Longer records over amplitude, gain and offset draws are in the Model records document, made by ``make records``; the present one was written by model/records.py from the designs of the model bench runs at tt, slow and fast in the clean-clone CI run of 29137dd.
 
 Where the design sits against Sansen's design equations at the three corners is tabled in the Design space document (doc/design_space.rst).
 

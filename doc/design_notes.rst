@@ -495,3 +495,8 @@ The clean-clone CI run of 15ff84a, the first on the cells with about 0.6 mA a qu
 At crossing x4 the start-up bench's power-down operating point ended in NaN node voltages, without self-heating too, with a singular matrix at a gain-control resistor's internal node (xrs1, between vovr and vmid). Op-only hand runs failed with KLU or the default solver, gmin of 1e-10 to 1e-12 S and 100 gmin and source steps, and converged with 1 Gohm from every node to ground in place of the configuration's 1 Tohm. The start-up bench, which times mA tail currents, now sets that shunt (at most 3.6 nA a node); signoff sim of it gave 0.341 us and 8.29 us at x4, and 0.313 us and 8.30 us at typical. The pd bench measures 0.1 to 0.4 uA and cannot take such a shunt, so its two points at x4 stay on the pending list.
 
 In the crossing run at ss, 85 C, 3.0 V the hd3 bench printed no figure: "unparsed line", where an ngspice message had been written into the middle of the line that carries the ac point, because the bench sent ngspice's printed lines and its messages into one file. The benches now keep the messages in a file of their own, and still fail on an error in either.
+
+CPU time of the sign-off run after the operating-point fallbacks
+----------------------------------------------------------------
+
+The clean-clone CI run of 29137dd took 44.6 minutes (2677 s), over the 40 minutes aimed at: 2420 s in the specification's benches, 236 s in the planted faults, and crossing runs outside CI shared the machine for the last 8 minutes. The specification's runs add up to 15,390 s of wall time on 8 cores (times of the run folders): 3,680 s in the 19 wake runs, 3,350 s in the model bench, 1,820 s in the hd3 bench and 1,250 s in the steps bench, so the runs alone would fill about 1,920 s. The end was set by one run: signoff started the model bench 920 s into the run, after the benches of the rows listed before it, and its fast corner took 1,499 s, the last 5 minutes alone on the machine. About 10 of those minutes went into decks that failed with the benches' gmin stepping (1e-11 S by factors of 10) and then converged with the configuration's: the vgc = 0.2 V point and both tones at vgc = 0.9 V, each of which ran to its end but ngspice exited with 1 after a failed dynamic gmin stepping in its ac operating point. The same tone cost the hd3 bench at fast 6 minutes. Trying the configuration's stepping first would move that cost to the vgc = 0.1 V point at fast, the one deck seen to need the other stepping, and is the next lever; it was not tried, because it changes the first start of every deck and needs another sign-off run at every corner and crossing.

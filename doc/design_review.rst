@@ -156,39 +156,39 @@ The plan was reviewed before any circuit work by reading and arithmetic alone. E
      - The comparator's npn preamplifier (40 + 40 devices, undegenerated, 40 uA tail) stayed on outp and outn after calibration and set the amplifier's HD3: -64.8 dBc (typical) and -62.5 dBc (slow) at 200 mVpp and maximum gain, against -88.9 and -86.5 dBc with its inputs on a fixed 3.06 V. Its input current (0.84 uA at 5 MHz, 79 nA at 15 MHz) in the 800 ohm loads is the mechanism (design notes, "Comparator preamplifier distortion on the outputs").
      - serious
      - The comparator runs only while cal is high: its reference is cut from icmp, its inputs are switched off the outputs, every fold, tail, cascode and base node is held at vcc and its mirrors at ground, and its latch clock and output latch are held by the complement of cal. The power-down clamps are gone.
-     - hd3 bench (cal low, clock running): -89.3 dBc at typical in signoff sim on 3a29068, -91.5 dBc at ff, 0 C, 3.6 V; the 20 MHz component -163 dBc. The wake bench draws 4.527 mA after ready at typical against 4.668 mA before (0.14 mA saved), and wakes at every corner with codes 74, 75 and 73 (signoff sim on the working tree after the last comparator change). vce_wake, vce_pulses and vce_pd cover every npn of it in and out of calibration. The project row hd3_after_ready holds the hd3 bench's figure to -80 dBc, which the comparator left on the outputs (-64.8 dBc) fails. Met.
+     - hd3_after_ready (the hd3 bench with cal low and the clock running, at most -80 dBc, which the comparator left on the outputs fails at -64.8 dBc) in the clean-clone CI run of 29137dd: -92.6 dBc (typical), -90.7 dBc (slow), -95.7 dBc (fast), -96.1 dBc at ff, 0 C, 3.6 V, with the 20 MHz component below -165 dBc; met. The wake bench of the same run draws 4.46 mA after ready at typical; switching the comparator off saved 0.14 mA (signoff sim of the wake bench before and after the change). vce_wake, vce_pulses and vce_pd cover every npn of it in and out of calibration, all met.
    * - E2
      - The hd3 bench ran ac and then tran in the same circuit, refused no transient-fallback operating point and did not check its own level (203.6 mVpp at typical).
      - serious
      - benches/hd3_bench.py: each point is a freshly loaded circuit started from the vgc sweep by nodesets, a log that shows the transient fallback is refused, the tone is reset from the transient's own fundamental until the output is within 0.5 % of 200 mVpp, and a point more than 1 % off fails. The 20 MHz component is printed beside HD3.
-     - hd3 bench at tt in signoff sim on 3a29068: 200.00 mVpp, -89.34 dBc, 20 MHz at -162.9 dBc. Met.
+     - hd3 bench in the clean-clone CI run of 29137dd: every corner at 200.00 mVpp, and the crossings of the Crossings document within 0.01 mVpp of it; met.
    * - E3
      - The model's gain was fitted to the core's own 5 MHz gains at three steerings, and the converter was a simulated table, so model_gain tested interpolation.
      - serious
      - See the model section of the datasheet: the converter as its own law, RE and RL from the drawn values, currents and beta from dc operating points, each fitted value printed beside its derived one, compared at vgc points that no fit used.
-     - signoff sim of the model bench at tt, slow and fast on the working tree of 2026-12-24 (commit 9ea4aea and after): largest gain error 0.039, 0.091 and 0.106 dB over nine vgc points, met. The fitted steering ideality (1.024, 1.019, 1.034) sits beside the model card's (1.024, 1.019, 1.034).
+     - model_gain in the clean-clone CI run of 29137dd: 0.100 dB (typical), 0.098 dB (slow), 0.163 dB (fast) and 0.290 dB at ss, 0 C, 3.6 V over nine vgc points that no fit used, at most 0.5 dB; the fitted steering ideality beside the model card's is printed in each run's log and in the Model records document; met.
    * - E4
      - The model's HD3 (about -92 dBc) was 25 to 30 dB from the transistors', and the mid-gain distortion was not in it.
      - serious
      - The model's distortion, and the project row model_hd3 (model.hd3_error_db at most 6 dB over the transistor points of HD3 over the gain range, which the model bench runs).
-     - signoff sim of the model bench at tt, slow and fast on the same tree: model_hd3 5.39, 5.49 and 1.29 dB (at most 6), met with a thin margin at tt and slow; the model finds the dc loop's common-mode response at 10 MHz to be the largest mid-gain term (design notes).
+     - model_hd3 in the clean-clone CI run of 29137dd: 3.37 dB (typical), 1.51 dB (slow), 2.27 dB (fast) and 2.80 dB at ss, 0 C, 3.6 V, at most 6 dB, with both figures printed side by side in each run's log; the stretch dynamic range from this model is 85.2 to 85.9 dB; met.
    * - E5
      - No row judged distortion below maximum gain. The datasheet's sweep had -47 dBc at +2 dB of gain (fast), and with the comparator off the points near 6 dB were at -59.1 dBc (fast, 7.1 dB) and -59.0 dBc (slow, 5.7 dB).
      - minor
      - A bench of freshly loaded points (first the hd3_gain bench, now part of the model bench, which compares the model with the same runs) and the project rows hd3_gain_range (at most -50 dBc at every vgc of 0.1 V steps with a gain of 0 dB or more) and hd3_gain_high (at most -60 dBc where the gain is 6 dB or more). Hand runs traced what dominates (design notes, "Distortion at mid gain"): the quad base nodes' impedance at the harmonic frequencies and the subtractor's loop part at nap, not the quad's ohmic resistance. The quad base bypass went from 2.4 pF to 9.6 pF a side.
-     - hd3_gain bench in signoff sim on the working tree after 3a29068: -67.01 dBc at 8.8 dB (typical), -60.10 dBc at 5.7 dB (slow), -61.91 dBc at 7.1 dB (fast), -65.16 dBc at ff, 0 C, 3.6 V. With the 2.4 pF bypass the fast point is -59.08 dBc, which fails hd3_gain_high. Met.
+     - hd3_gain_range and hd3_gain_high in the clean-clone CI run of 29137dd: worst -72.96 dBc (typical), -64.56 dBc (slow), -70.57 dBc (fast) over the points of 0 dB or more, the same points being the worst of 6 dB or more, and hd3_gain_range_slow_cold -57.46 dBc at ss, 0 C, 3.6 V (-79.05 dBc from 6 dB), where a point near 0 dB of gain had cut a quad half off at -36.4 dBc before the quad current was raised (design notes, "Quad half cut off at full-scale output near 0 dB"); met.
    * - E6
      - At ff, 0 C and 3.6 V the ac, noise and steps benches found no operating point, the hd3 bench's transient stopped and the loop bench printed -180 degrees.
      - minor
      - The command benches start their vgc sweep from the solution without self-heating (design notes, "Operating point at ff, 0 C and 3.6 V"); the loop bench refuses the transient fallback. Every short bench was run at the eight crossings of {ss, ff} x {0, 85 C} x {3.0, 3.6 V} and the two mixed-passive crossings (Crossings). Project rows hold the ac, noise, steps, hd3 and loop figures at ff, 0 C, 3.6 V.
-     - At ff, 0 C, 3.6 V in signoff sim: gain 17.93 dB, range 95.5 dB, bandwidth 217 MHz, noise 2.03 nV/rtHz, smallest gain step 0.25 dB, HD3 -91.5 dBc, phase margin 91.2 degrees. The other crossings are in the Crossings document.
+     - Every short bench but the comparator's (unchanged, not run again) solved at the eight crossings and at x3 and x4 with the present cells (Crossings), except as the pending list says for x4. In the clean-clone CI run of 29137dd the rows at ff, 0 C, 3.6 V give 17.93 dB of gain, 1.99 nV/rtHz, a smallest step of 0.32 dB, -96.1 dBc and 90.5 degrees, which failed to solve in the clean-clone run of 15ff84a before the fallbacks of the design notes ("Operating points after the quad current was raised"); met.
    * - E7
      - The trim span was taken against zero at the nominal corner only; the start-up bench loaded the bias with ideal sources; the loop bench ran only at maximum gain with cal low; the minimum-gain offset was read 50 ns after the gain step.
      - minor
      - The span from the mid-code output, also over 16 mismatch samples (project row trim_span_samples); the start-up bench loaded by the blocks as menvar_analog wires them; the loop bench at maximum gain with cal high and low and at minimum gain, printing the smallest margin; the minimum-gain offset read after 0.5 us, four time constants of the loop at minimum gain (126 ns at slow).
-     - signoff sim on the working tree: trim span 136.9, 125.2 and 142.4 mV (typical, slow, fast), 129.4 to 147.5 mV over 16 samples at tt; loop margins 90.9 to 91.6 degrees over the three cases and corners; start-up reference 0.32, 0.37, 0.28 us and ramp start 8.27, 8.56, 8.07 us. Met.
+     - the clean-clone CI run of 29137dd: trim span 125.4 mV (slow) to 137.4 mV (fast) over the corners and 129.6 to 146.9 mV over the 16 mismatch samples (trim_span_samples); loop margins 90.5 to 91.0 degrees, the smallest of the three cases at each corner; start-up reference 0.28 to 0.37 us and ramp start 8.10 to 8.57 us with the blocks as loads; minimum-gain offset after 0.5 us at most 0.021 mV over the samples; met.
    * - E8
      - The empty dummy places of the core were not costed, .ci/run installed Python packages into the system interpreter, and the datasheet's trim-settling sentence and the timing constraints disagreed.
      - minor
      - The datasheet's matching table says what the empty places cost and why they are empty; .ci/run makes a virtual environment under build/ with the system's site packages; the datasheet and the SDC give the same 15 ns from trim to the falling edge with the delays deck's 6.2 and 13.0 ns.
-     - The venv part of .ci/run in a scratch copy with an empty HOME, on the pyenv python3 and on a Debian python3 that refuses system installs (both passed, and a failed install stopped the script), and the clean-clone CI runs of this revision with an empty HOME.
+     - The venv part of .ci/run in a scratch copy with an empty HOME, on the pyenv python3 and on a Debian python3 that refuses system installs (both passed, and a failed install stopped the script), and the clean-clone CI run of 29137dd with an empty HOME, SIGNOFF PASS on both configurations.
