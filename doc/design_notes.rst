@@ -499,4 +499,4 @@ In the crossing run at ss, 85 C, 3.0 V the hd3 bench printed no figure: "unparse
 CPU time of the sign-off run after the operating-point fallbacks
 ----------------------------------------------------------------
 
-The clean-clone CI run of 29137dd took 44.6 minutes (2677 s), over the 40 minutes aimed at: 2420 s in the specification's benches, 236 s in the planted faults, and crossing runs outside CI shared the machine for the last 8 minutes. The specification's runs add up to 15,390 s of wall time on 8 cores (times of the run folders): 3,680 s in the 19 wake runs, 3,350 s in the model bench, 1,820 s in the hd3 bench and 1,250 s in the steps bench, so the runs alone would fill about 1,920 s. The end was set by one run: signoff started the model bench 920 s into the run, after the benches of the rows listed before it, and its fast corner took 1,499 s, the last 5 minutes alone on the machine. About 10 of those minutes went into decks that failed with the benches' gmin stepping (1e-11 S by factors of 10) and then converged with the configuration's: the vgc = 0.2 V point and both tones at vgc = 0.9 V, each of which ran to its end but ngspice exited with 1 after a failed dynamic gmin stepping in its ac operating point. The same tone cost the hd3 bench at fast 6 minutes. Trying the configuration's stepping first would move that cost to the vgc = 0.1 V point at fast, the one deck seen to need the other stepping, and is the next lever; it was not tried, because it changes the first start of every deck and needs another sign-off run at every corner and crossing.
+The clean-clone CI run of 29137dd took 44.6 minutes (2677 s), over the 40 minutes aimed at: 2420 s in the specification's benches, 236 s in the planted faults, and crossing runs outside CI shared the machine for the last 7 minutes (the end of the model bench at fast, and the faults). The specification's runs add up to 15,390 s of wall time on 8 cores (times of the run folders): 3,680 s in the 19 wake runs, 3,350 s in the model bench, 1,820 s in the hd3 bench and 1,250 s in the steps bench, so the runs alone would fill about 1,920 s. The end was set by one run: signoff started the model bench 920 s into the run, after the benches of the rows listed before it, and its fast corner took 1,499 s, the last 5 minutes alone on the machine. About 10 of those minutes went into decks that failed with the benches' gmin stepping (1e-11 S by factors of 10) and then converged with the configuration's: the vgc = 0.2 V point and both tones at vgc = 0.9 V, each of which ran to its end but ngspice exited with 1 after a failed dynamic gmin stepping in its ac operating point. The same tone cost the hd3 bench at fast 6 minutes. Trying the configuration's stepping first would move that cost to the vgc = 0.1 V point at fast, the one deck seen to need the other stepping, and is the next lever; it was not tried, because it changes the first start of every deck and needs another sign-off run at every corner and crossing.

@@ -18,7 +18,7 @@ The signal path is the improved AGC amplifier (Sansen, "Optimum Design of Integr
 
 ## Results
 
-The table is spec/table.md as written by `signoff run signoff/menvar.toml` in a clean clone of commit 29137dd (`CI=true bash .ci/run` with the shared folder beside it and an empty HOME, ngspice 45, 8 cores, 2026-12-25). Both configurations ended SIGNOFF PASS. The whole CI run took 44.6 minutes (2677 s wall, from the script's start and end times), 40.3 minutes of it in the specification's benches and 3.9 minutes in the planted faults; for its last 8 minutes, while the faults ran, crossing runs outside CI shared the machine. Worst is the worst figure over the typical, slow and fast corners, with the corner that gave it, and Least and Greatest span the corners or mismatch samples; the rows that name a temperature and supply are crossings of the specification's ranges where a bench once failed. The core (vga_core) is simulated from its extracted layout (capacitance only) in every bench that contains it, and every other block from its schematic, although the tool's status column says "on the schematic" for all. The model, logic, reset and flow rows come from the model bench, Icarus and OpenROAD, as the datasheet's electrical characteristics say.
+The table is spec/table.md as written by `signoff run signoff/menvar.toml` in a clean clone of commit 29137dd (`CI=true bash .ci/run` with the shared folder beside it and an empty HOME, ngspice 45, 8 cores, 2026-12-25). Both configurations ended SIGNOFF PASS. The whole CI run took 44.6 minutes (2677 s wall, from the script's start and end times), 40.3 minutes of it in the specification's benches and 3.9 minutes in the planted faults; for its last 7 minutes (the end of the model bench at the fast corner, and the faults), crossing runs outside CI shared the machine. Worst is the worst figure over the typical, slow and fast corners, with the corner that gave it, and Least and Greatest span the corners or mismatch samples; the rows that name a temperature and supply are crossings of the specification's ranges where a bench once failed. The core (vga_core) is simulated from its extracted layout (capacitance only) in every bench that contains it, and every other block from its schematic, although the tool's status column says "on the schematic" for all. The model, logic, reset and flow rows come from the model bench, Icarus and OpenROAD, as the datasheet's electrical characteristics say.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
