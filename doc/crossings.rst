@@ -170,7 +170,7 @@ With the quad at about 0.6 mA a side and the benches' operating-point fallbacks 
      - -, 1.25
      - -
 
-Every bench printed its figures at the eight crossings. At x3 and x4 the exceptions are the pd bench, which found no power-down operating point at one of its 30 points at x3 (input at vcc - 1.2 V, vgc 0.9 V) and at every one of the first 18 at x4 (the run was stopped there), the pulses bench at x4, whose power-down operating point failed (transient fallback stopped, timestep too small on a quad npn), and the overload bench at x4, whose deck failed from the three-quarters heated start and whose step at 0.9 of the self-heating then failed too; they stay on the pending list. x3 and x4 are not corners of the configuration, so they have no rows. In the course of these runs the following failed and were mended, each covered since by a row or by the runs above: the ac, noise, steps and hd3 benches at ff, 0 C, 3.6 V and the reference sweep at x4 (the fallbacks of the design notes, "Operating points after the quad current was raised"), the hd3 bench at ss, 85 C, 3.0 V (an ngspice message inside a printed line, the same notes), and the start-up bench at x4 (1 Gohm node shunt).
+Every bench printed its figures at the eight crossings. At x3 and x4 the exceptions are the pd bench, which found no power-down operating point at one of its 30 points at x3 (input at vcc - 1.2 V, vgc 0.9 V) and at every one of the first 18 at x4 (the run was stopped there), the pulses bench at x4, whose power-down operating point failed (transient fallback stopped, timestep too small on a quad npn), (a copy of the deck with the start-up bench's 1 Gohm node shunt solved there, at 1.337 V), and the overload bench at x4, whose deck failed from the three-quarters heated start and whose step at 0.9 of the self-heating then failed too; they stay on the pending list. x3 and x4 are not corners of the configuration, so they have no rows. In the course of these runs the following failed and were mended, each covered since by a row or by the runs above: the ac, noise, steps and hd3 benches at ff, 0 C, 3.6 V and the reference sweep at x4 (the fallbacks of the design notes, "Operating points after the quad current was raised"), the hd3 bench at ss, 85 C, 3.0 V (an ngspice message inside a printed line, the same notes), and the start-up bench at x4 (1 Gohm node shunt).
 
 Earlier rounds
 --------------
