@@ -9,8 +9,9 @@ start from the operating point with the self-heating of every npn turned off, wh
 converges directly, and then with it raised in steps. This does the same for a deck: it solves
 the deck's circuit that way at the sources' values at time zero, and runs the deck itself,
 unchanged, with those node voltages as nodesets. A deck that fails from there runs once
-more from the solution at 0.9 of the self-heating, with the npn thermal nodes set too. The deck's own control section decides
-what it prints, and a deck that stops prints no figure.
+more from the solution at 0.9 of the self-heating, with the npn thermal nodes set too.
+The deck's own control section decides what it prints, and a deck that stops prints no
+figure.
 """
 
 import os

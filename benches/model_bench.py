@@ -21,8 +21,8 @@ HEATING_STEPS = [0, 0.5, 0.75]
 STEPPING = ".options gmin=1e-11 gminfactor=10"
 # A deck that fails with that stepping runs once more with the configuration's own (gmin
 # from its default in factors of 3): at ff, 0 C and 3.6 V the solution without self-heating
-# converges only that way (design notes, "Operating points at the crossings with the
-# larger quad current").
+# converges only that way (design notes, "Operating points after the quad current was
+# raised").
 CONFIGURATION_STEPPING = "* the configuration's gmin stepping"
 # Where the true operating point does not converge from the three quarters heated one, a
 # further step at 0.9 of the self-heating gives nodesets for every node, the npn thermal
@@ -868,7 +868,7 @@ def reference_sweep(folder, vdd):
         except BenchError as error:
             if (clock, close) == starts[-1]:
                 raise
-            print(f"start refused: {error}, clock {clock}{', heated to 0.9' if close else ''}")
+            print(f"start refused: {error}, clock {clock}{f', heated to {HEATING_CLOSE}' if close else ''}")
     print(f"reference sweep with the clock held {'high' if clock == 'hi' else 'low'}")
     if "v(vcc)" not in names or "v(v-sweep)" not in names:
         raise BenchError("reference.raw lacks vcc or the sweep variable")
@@ -900,7 +900,7 @@ def run_point(name, deck, level, clock, names, row, folder):
     try:
         return run(name, deck(warm_start(title, circuit, folder)), folder)
     except BenchError as error:
-        print(f"{name}: {error}; started again from the solution at 0.9 of the self-heating")
+        print(f"{name}: {error}; started again from the solution at {HEATING_CLOSE} of the self-heating")
     return run(name, deck(warm_start(title, circuit, folder, close=True)), folder)
 
 
