@@ -30,8 +30,8 @@ The plan was reviewed before any circuit work by reading and arithmetic alone. E
    * - R4
      - The dc loop could drive the subtracted current past the tail's share on wake and starve the quad.
      - serious
-     - Split subtractor: a fixed part at 0.69 of the tail share and a loop part steered by a PMOS pair from a source bounded at 0.22, so the subtractor alone cannot pass 0.91. With the trim DAC at mid code (0.05 of the share) the sources into nap reach at most 0.96. The loop amplifier holds gate at vcc and resets its Miller capacitor in power-down.
-     - vce_wake over the whole wake, loop_stability. In the clean-clone run of 9c3d4f9: loop_stability 91.0 to 91.5 degrees over the corners, and the wake bench's largest npn voltage 1.33 to 1.34 V. In power-down the loop part is held off, and with the loop amplifier's inputs swapped (the planted fault, caught in the same run) the loop part sits at its 0.35 mA bound. Met.
+     - Split subtractor: a fixed part, first at 0.69 of the tail share and now at 0.44 so that the quad carries about 0.6 mA a side (design notes, "Quad half cut off at full-scale output near 0 dB"), and a loop part steered by a PMOS pair from a source bounded at 0.22, so the subtractor alone cannot pass 0.66 of the share (0.91 before). With the trim DAC at mid code (0.05 of the share) the sources into nap reach at most 0.71. The loop amplifier holds gate at vcc and resets its Miller capacitor in power-down.
+     - vce_wake over the whole wake, loop_stability. In the clean-clone run of 9c3d4f9: loop_stability 91.0 to 91.5 degrees over the corners, and the wake bench's largest npn voltage 1.33 to 1.34 V. In power-down the loop part is held off, and with the loop amplifier's inputs swapped (the planted fault, caught in the same run) the loop part sits at its 0.35 mA bound. With the present cells, in the clean-clone CI run of 29137dd: loop_stability 90.5 to 91.0 degrees, vce_wake 1.23 to 1.26 V, and the fault loop_inputs_swapped caught. Met.
    * - R5
      - A falling-edge read of the comparator raced the latch's reset, so the search would end at code 0 or 127.
      - serious
