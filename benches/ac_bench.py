@@ -13,8 +13,8 @@ import model_bench as bench  # noqa: E402
 
 
 def response_deck(circuit, nodes):
-    """The response from 100 kHz to 2 GHz and the subtractor's operating point, started
-    from the sweep by nodesets."""
+    """The response from 100 kHz to 2 GHz and the subtractor's operating point, in a
+    freshly loaded circuit (model_bench.run_point)."""
     return "\n".join([
         bench.header("menvar ac response at maximum gain"), circuit, *bench.nodeset_lines(nodes),
         """.options keepopinfo
@@ -47,9 +47,9 @@ def main():
     # maximum gain and bandwidth
     row = bench.sweep_point(0.9, names, sweep)
     text = bench.run_point("response", lambda nodes: response_deck(bench.reference_circuit(0.9, clock), nodes),
-                           0.9, clock, names, row, folder)
+                           0.9, clock, names, row, folder,
+                           lambda log: bench.check_point("response", bench.tagged(log, "point", 7)[0], names, row))
     values = bench.tagged(text, "point", 7)[0]
-    bench.check_point("response", values, names, row)
     gain_max, bandwidth = values[0], values[1]
     for line in text.splitlines():
         if line.startswith("subtractor operating point"):

@@ -1,13 +1,15 @@
-"""Runs a transistor deck from the solution with reduced self-heating.
+"""Runs a transistor deck from no start, and failing that from the solution with reduced
+self-heating.
 
     python3 benches/deck_start.py benches/overload.sp
 
 At some crossings of the corners the npn self-heating leaves the deck's first operating
 point ill-conditioned: gmin and source stepping fail and the transient fallback stops
-(design notes, "Deck benches' operating points at the crossings"). The command benches
-start from the operating point with the self-heating of every npn turned off, which
-converges directly, and then with it raised in steps. This does the same for a deck: it solves
-the deck's circuit that way at the sources' values at time zero, and runs the deck itself,
+(design notes, "Deck benches' operating points at the crossings"). The deck is run first
+as it is, from no start and by gmin stepping straight away. Failing that, as the command
+benches do, it starts from the operating point with the self-heating of every npn turned
+off, which converges directly, and then with it raised in steps: the deck's circuit is
+solved that way at the sources' values at time zero, and the deck itself runs,
 unchanged, with those node voltages as nodesets. A deck that fails from there runs once
 more from the solution at 0.9 of the self-heating, with the npn thermal nodes set too.
 The deck's own control section decides what it prints, and a deck that stops prints no
@@ -51,8 +53,18 @@ def main():
             *bench.nodeset_lines(nodes),
             control, ".end", ""])
 
+    cold = "\n".join([
+        title, f".include {header}", f".include {os.environ['SIGNOFF_NETLIST']}", circuit,
+        "* solved from no start, by gmin stepping straight away", bench.COLD_START,
+        control, ".end", ""])
     try:
-        text = bench.run(deck.stem, real(bench.warm_start(title, circuit, folder), "0.75"), folder)
+        text = bench.run_once(deck.stem, cold, folder)
+    except bench.BenchError as error:
+        print(f"{error}; started again from the partly heated solutions")
+        text = None
+    try:
+        if text is None:
+            text = bench.run(deck.stem, real(bench.warm_start(title, circuit, folder), "0.75"), folder)
     except bench.BenchError as error:
         # as for the command benches' points: from the solution at 0.9 of the self-heating,
         # its thermal nodes included

@@ -5,10 +5,11 @@ range.
 
 The part runs as after ready: cal low, mid code, and the 20 MHz clock running, so the
 20 MHz component at the output is printed beside HD3. Each point is a freshly loaded
-circuit started from the continued vgc sweep by nodesets; a point whose operating point
-needs the transient fallback is refused. The tone is set from the ac gain, then reset
-from the transient's own fundamental until the output is within 0.5 % of 200 mVpp, and
-a point more than 1 % off fails.
+circuit solved from no start or started from the continued vgc sweep by nodesets, and
+kept only if it lies on the sweep; a point whose operating point needs the transient
+fallback is refused. The tone is set from the ac gain, then reset from the transient's
+own fundamental until the output is within 0.5 % of 200 mVpp, and a point more than 1 %
+off fails.
 """
 
 import math
@@ -110,9 +111,9 @@ def transistor_hd3(level, clock, names, sweep, folder, correction=1.0):
     for attempt in range(TRIES):
         name = f"tone_{round(level * 100):03d}_{attempt}"
         text = bench.run_point(name, lambda nodes: tone_deck(level, clock, nodes, amplitude, correction),
-                               level, clock, names, row, folder)
+                               level, clock, names, row, folder,
+                               lambda log: bench.check_point(name, bench.tagged(log, "point", 7)[0], names, row))
         point = bench.tagged(text, "point", 7)[0]
-        bench.check_point(name, point, names, row)
         amplitude, first, third, fourth = bench.tagged(text, "wave", 4)[0]
         if first <= 0 or third <= 0 or fourth < 0:
             raise bench.BenchError(f"{name}: no harmonic content")

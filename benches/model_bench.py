@@ -28,6 +28,15 @@ CONFIGURATION_STEPPING = "* the configuration's gmin stepping"
 # further step at 0.9 of the self-heating gives nodesets for every node, the npn thermal
 # nodes included, from which it does (crossing x4 of the Crossings document).
 HEATING_CLOSE = 0.9
+# A freshly loaded circuit is first solved from no start at all, without nodesets and by
+# gmin stepping straight away (noopiter). At the typical and fast corners Newton's method
+# from a sweep's node voltages fails after its 400 iterations, and gmin stepping with those
+# nodesets then takes 16 to 30 s a point, against 2 to 9 s from no start; without
+# noopiter, the failed first Newton solve from no start left the point at vgc = 0.1 V at
+# typical to the transient fallback (design notes, "Operating points from no start"). A
+# solution found that way is kept only if it lies on the sweep; otherwise the nodesets,
+# and after them the partly heated starts, are tried as before.
+COLD_START = ".options noopiter"
 NOMINAL_TEMPERATURE = 27.0
 STEER_SOLVED = 0.14
 STEER_STARTS = [0.0, 0.14]
@@ -403,12 +412,11 @@ write core_{side}.raw
 
 
 def point_deck(title, circuit, nodes, sense):
-    """One ac analysis at 5 MHz in a freshly loaded circuit, its operating point started
-    from a continued sweep's solution by nodesets.
+    """One ac analysis at 5 MHz in a freshly loaded circuit, its operating point solved
+    from no start or from a continued sweep's solution by nodesets (run_point).
 
     An operating point that only the transient fallback finds gives a wrong ac result
-    (design notes), so the nodesets let Newton converge directly, and a run that still
-    falls back is refused.
+    (design notes), so a run that falls back is refused.
     """
     first, second = sense
     return "\n".join([
@@ -692,6 +700,14 @@ def read_raw(path):
     return names, table
 
 
+def cold(deck):
+    """The deck solved from no start: its nodesets taken out, gmin stepping straight away."""
+    if STEPPING not in deck:
+        raise BenchError("the deck has no gmin stepping line to follow")
+    lines = [line for line in deck.splitlines() if not line.startswith(".nodeset")]
+    return "\n".join(lines).replace(STEPPING, f"{STEPPING}\n{COLD_START}", 1) + "\n"
+
+
 def nodeset_lines(nodes):
     """.nodeset lines that start a freshly loaded circuit from a sweep point's node voltages."""
     return [f".nodeset {name}={value!r}" for name, value in nodes.items()]
@@ -848,12 +864,24 @@ def fit_steering(difference, share, current, temperature, uncertainty=None):
 def reference_sweep(folder, vdd):
     """The whole analog circuit swept in vgc, and the clock level that it needed.
 
-    The npn self-heating makes the first point ill-conditioned at the fast transistors
-    (design notes), so it starts from the solution without self-heating, raised in steps.
-    Should that fail with the clock held high, it starts from the solution at
-    HEATING_CLOSE with the thermal nodes, and then the same two with the clock held low.
+    It is swept first from no start (cold) with the clock held high. The npn
+    self-heating makes the first point ill-conditioned at some crossings (design notes), so
+    failing that it starts from the solution without self-heating, raised in steps, and is
+    swept from there, or failing that solved as single operating points in one circuit
+    (reference_points_deck). Should that fail with the clock held high, it starts from the
+    solution at HEATING_CLOSE with the thermal nodes, and then the same two with the clock
+    held low. At the fast corner the single points need the transient fallback at the
+    first and then take 25 s each, so they come after the dc sweep, which converges there
+    (signoff sim, 2026-12-25).
     """
     starts = [(clock, close) for clock in REFERENCE_CLOCKS for close in (False, True)]
+    clock = REFERENCE_CLOCKS[0]
+    try:
+        run_once("reference", cold(reference_deck(clock)), folder)
+        names, sweep = read_raw(folder / "reference.raw")
+        starts = []
+    except BenchError as error:
+        print(f"start refused: {error}, from no start, clock {clock}")
     for clock, close in starts:
         try:
             nodes = cold_start(clock, folder, close)
@@ -884,24 +912,38 @@ def sweep_point(level, names, sweep):
     return sweep[index]
 
 
-def run_point(name, deck, level, clock, names, row, folder):
-    """Runs a freshly loaded point deck, deck(nodes), started from the sweep's node voltages.
+def run_point(name, deck, level, clock, names, row, folder, check):
+    """Runs a freshly loaded point deck, deck(nodes), and returns its log once check(log)
+    finds the point on the sweep.
 
-    At the mixed-passive crossing some points converge from neither the sweep's node
-    voltages nor the transient fallback. Such a point is started once more from its own
-    solution with the self-heating off and then raised in steps, as the sweep's first
-    point is, and failing that from its solution at HEATING_CLOSE with the thermal nodes.
+    It is solved first from no start (cold), then from the sweep's node voltages. At
+    the mixed-passive crossing some points converge from neither the sweep's node voltages
+    nor the transient fallback. Such a point is started once more from its own solution
+    with the self-heating off and then raised in steps, as the sweep's first point is, and
+    failing that from its solution at HEATING_CLOSE with the thermal nodes.
     """
     try:
-        return run(name, deck(nodes_at(names, row)), folder)
+        text = run_once(name, cold(deck({})), folder)
+        check(text)
+        return text
+    except BenchError as error:
+        print(f"{name}: {error}; started again from the sweep's node voltages")
+    try:
+        text = run(name, deck(nodes_at(names, row)), folder)
+        check(text)
+        return text
     except BenchError as error:
         print(f"{name}: {error}; started again from the partly heated solutions")
     title, circuit = f"menvar operating point at vgc {level} V", reference_circuit(level, clock)
     try:
-        return run(name, deck(warm_start(title, circuit, folder)), folder)
+        text = run(name, deck(warm_start(title, circuit, folder)), folder)
+        check(text)
+        return text
     except BenchError as error:
         print(f"{name}: {error}; started again from the solution at {HEATING_CLOSE} of the self-heating")
-    return run(name, deck(warm_start(title, circuit, folder, close=True)), folder)
+    text = run(name, deck(warm_start(title, circuit, folder, close=True)), folder)
+    check(text)
+    return text
 
 
 def transistor_gain(level, clock, names, sweep, folder):
@@ -911,9 +953,9 @@ def transistor_gain(level, clock, names, sweep, folder):
     name = f"reference_{round(level * 100):03d}"
     text = run_point(name, lambda nodes: point_deck("menvar model, transistor gain at one vgc",
                                                    reference_circuit(level, clock), nodes, ("ctlp", "ctln")),
-                     level, clock, names, row, folder)
+                     level, clock, names, row, folder,
+                     lambda log: check_point(name, tagged(log, "point", 7)[0], names, row))
     values = tagged(text, "point", 7)[0]
-    check_point(name, values, names, row)
     return complex(values[0], values[1]), values[2]
 
 

@@ -500,3 +500,14 @@ CPU time of the sign-off run after the operating-point fallbacks
 ----------------------------------------------------------------
 
 The clean-clone CI run of 29137dd took 44.6 minutes (2677 s), over the 40 minutes aimed at: 2420 s in the specification's benches, 236 s in the planted faults, and crossing runs outside CI shared the machine for the last 7 minutes (the end of the model bench at fast, and the faults). The specification's runs add up to 15,390 s of wall time on 8 cores (times of the run folders): 3,680 s in the 19 wake runs, 3,350 s in the model bench, 1,820 s in the hd3 bench and 1,250 s in the steps bench, so the runs alone would fill about 1,920 s. The end was set by one run: signoff started the model bench 920 s into the run, after the benches of the rows listed before it, and its fast corner took 1,499 s, the last 5 minutes alone on the machine. About 10 of those minutes went into decks that failed with the benches' gmin stepping (1e-11 S by factors of 10) and then converged with the configuration's: the vgc = 0.2 V point and both tones at vgc = 0.9 V, each of which ran to its end but ngspice exited with 1 after a failed dynamic gmin stepping in its ac operating point. The same tone cost the hd3 bench at fast 6 minutes. Trying the configuration's stepping first would move that cost to the vgc = 0.1 V point at fast, the one deck seen to need the other stepping, and is the next lever; it was not tried, because it changes the first start of every deck and needs another sign-off run at every corner and crossing.
+
+Operating points from no start
+------------------------------
+
+Every fresh circuit of the command benches was started from a sweep's node voltages by nodesets. At the typical and fast corners that start was the cost of most points: Newton's method from the nodesets failed after its 400 iterations, and gmin stepping with the nodesets held then took 16 to 30 s a point, against about 1 s at the slow corner, where Newton converged at once. Hand runs of the model bench's vgc = 0.5 V point from the run folder of the clean-clone run of ccf7cd8 at fast (user seconds, /usr/bin/time): 34 s from the nodesets; 34 s with the npn thermal nodes added to them; 24 s with the self-heating off, so the thermal nodes are not the cause; 11 s from no nodesets at all, with the same printed point. ngspice ignores nodesets on device-internal nodes ("Nodeset on non-existent node"), so a complete start cannot be given. KLU took 18 s and moved the ac gain by 1 %, and is not used.
+
+Nine points (vgc 0.1, 0.5 and 0.9 V at typical, slow and fast, eight hand runs sharing the machine) were then run from no start with gmin stepping straight away (noopiter): 4.6 to 9.3 s at typical and fast and 2.0 to 4.0 s at slow, against 27 to 31 s and 1.2 s from the nodesets, each with the same printed point to the last digit. From no start but with a short first Newton solve (itl1 = 30) two of the nine needed the transient fallback (typical at 0.1 V, fast at 0.9 V), so the first solve is skipped. The benches now solve every fresh circuit from no start first and keep it only if its outputs and nap and nan lie within 1 mV of the sweep, and the sweep itself and the loop and overload decks are also run from no start first; each falls back to the earlier starts when that fails, which it does at ff, 0 C, 3.6 V for most points and at fast for the sweep.
+
+A first version tried the sweep as single operating points before the dc sweep, because at ff, 0 C, 3.6 V the single points converge where the dc sweep's first point does not. At fast the single points needed the transient fallback at their first point and then took about 25 s each (420 s a bench), so the dc sweep stays first.
+
+signoff sim of the ac, noise, steps, hd3, loop, overload and model benches at the three corners and the configuration's at points (2026-12-25, eight runs sharing the machine) printed every figure of the clean-clone run of ccf7cd8 to its last digit, except the 20 MHz component (within 0.04 dB) and the typical HD3 over the gain range (0.001 dB). Run times against that CI run: ac at typical 181 to 17 s and at slow 56 to 13 s, noise at typical 201 to 20 s, steps at typical 426 to 52 s, hd3 at typical 377 to 97 s, model at typical 1,243 to 456 s and at slow 542 to 415 s, overload at typical 358 to 45 s; at fast the model bench took 928 s, of which about 420 s went into the single points of the first version, against 1,797 s. At ff, 0 C, 3.6 V, where the starts from no start fail, each bench still took less time than before (ac 492 to 472 s, noise 506 to 376 s, hd3 619 to 430 s). Laid out in the CI run's order of starts on 8 cores, these times would end the specification's runs at about 1,710 s in place of 2,834 s.
