@@ -30,8 +30,13 @@ cloadp outp 0 1p
 cloadn outn 0 1p
 
 * the npn junctions at zero current need a gmin of 1e-11 S for the power-down operating
-* point at the fast corner; it adds at most 40 pA a junction to the measured current
-.options gmin=1e-11
+* point at the fast corner; it adds at most 40 pA a junction to the measured current.
+* 100 Gohm from every node to ground in place of the configuration's 1 Tohm solves the
+* points at the fast transistors with wcs passives and bcs hbt, where no stepping and no
+* transient fallback did (design notes, "Power-down points at the mixed-passive
+* crossings"); the shunts' current, about 0.06 uA in all at 3.3 V, is measured with the
+* rest, so the figure errs high.
+.options gmin=1e-11 rshunt=1e11
 
 .control
 save vcc cm vgcs outp outn xdut.nap xdut.nan xdut.rep xdut.ctlp xdut.ctln xdut.xcore.e1p xdut.xcore.e1n xdut.xgain.ea xdut.xgain.eb i(vcc)

@@ -45,8 +45,11 @@ cloadn outn 0 1p
 * The run starts powered down, where the npn junctions carry no current: gmin of 1e-11 S
 * stepped by factors of 10 on the default solver finds that operating point at ff, 85 C,
 * 3.0 V, where KLU and the configuration's gentler stepping fail (design notes, "Deck
-* benches' operating points at the crossings")
-.options gmin=1e-11 gminfactor=10
+* benches' operating points at the crossings"). 1 Gohm from every node to ground, as in
+* the start-up bench, solves it at the fast transistors with wcs passives, where 1 Tohm
+* leaves it to the transient fallback, which stops; it adds at most 3.6 nA a node beside
+* the uA to mA currents that set the npn voltages this bench measures.
+.options gmin=1e-11 gminfactor=10 rshunt=1e9
 
 .control
 save outp outn xdut.nap xdut.nan xdut.rep xdut.xcore.e1p xdut.xcore.e1n xdut.ctlp xdut.ctln

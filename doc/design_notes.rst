@@ -511,3 +511,12 @@ Nine points (vgc 0.1, 0.5 and 0.9 V at typical, slow and fast, eight hand runs s
 A first version tried the sweep as single operating points before the dc sweep, because at ff, 0 C, 3.6 V the single points converge where the dc sweep's first point does not. At fast the single points needed the transient fallback at their first point and then took about 25 s each (420 s a bench), so the dc sweep stays first.
 
 signoff sim of the ac, noise, steps, hd3, loop, overload and model benches at the three corners and the configuration's at points (2026-12-25, eight runs sharing the machine) printed every figure of the clean-clone run of ccf7cd8 to its last digit, except the 20 MHz component (within 0.04 dB) and the typical HD3 over the gain range (0.001 dB). Run times against that CI run: ac at typical 181 to 17 s and at slow 56 to 13 s, noise at typical 201 to 20 s, steps at typical 426 to 52 s, hd3 at typical 377 to 97 s, model at typical 1,243 to 456 s and at slow 542 to 415 s, overload at typical 358 to 45 s; at fast the model bench took 928 s, of which about 420 s went into the single points of the first version, against 1,797 s. At ff, 0 C, 3.6 V, where the starts from no start fail, each bench still took less time than before (ac 492 to 472 s, noise 506 to 376 s, hd3 619 to 430 s). Laid out in the CI run's order of starts on 8 cores, these times would end the specification's runs at about 1,710 s in place of 2,834 s.
+
+Power-down points at the mixed-passive crossings
+------------------------------------------------
+
+At crossing x4 (ff, wcs passives, bcs hbt) the pd bench found no power-down operating point, and the pulses bench lost its power-down start. Hand runs of one pd point there (input at vcc - 1.2 V, vgc 0.9 V, the run folder's netlist) failed with the configuration's stepping, with gmin stepped by factors of 10 or 2, with gmin stepping straight away (noopiter) and with the self-heating of every npn off, each after 65 to 77 s of CPU time and each ending in the transient fallback stopping on a quad npn. With 1 Gohm, 10 Gohm and 100 Gohm from every node to ground in place of the configuration's 1 Tohm the same point converged in about 5 s and drew 5.81, 0.833 and 0.333 uA. The current of the shunts themselves is their node voltages over their resistance; from the two larger shunts it is about 0.056 uA at 100 Gohm (the node voltages add up to about 5,600 V).
+
+The pd bench now runs with 100 Gohm, and its figure includes that current, so it errs high. It solves all 30 points at x3 (0.237 uA, 1.229 V) and at x4 (0.334 uA, 1.221 V). At the three corners the current rose from 0.229 to 0.279 uA (typical), 0.107 to 0.153 uA (slow) and 0.416 to 0.473 uA (fast, the row's 2 uA limit), and the largest npn voltage from 1.015 to 1.225 V, 0.937 to 1.247 V and 1.218 to 1.231 V: it comes from the points with the input at vcc - 1.4 V, where the input pair's emitters, which only leakage holds in power-down, sit lower with the stronger shunt (1.78 V under vcc at x3, against the input 1.4 V under it). The bench keeps the higher reading. The pulses bench, which measures npn voltages across wake and power-down at uA to mA currents, now runs with 1 Gohm, as the start-up bench does: it solves at x3 (1.344 V) and x4 (1.337 V), and at the corners it gave 1.341, 1.349 and 1.326 V (typical, slow, fast) and 1.329 V at ff, 85 C, 3.0 V, against 1.338, 1.353, 1.322 and 1.330 V before, in about 70 s a run instead of 120 s (signoff sim of both benches at the three corners, the eight crossings and x3 and x4, 2026-12-25).
+
+The overload deck at x4 still finds no operating point for its transient, from no start, from the partly heated starts, and in a trial copy with 1 Gohm node shunts, and stays on the pending list.
