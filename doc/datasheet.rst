@@ -164,7 +164,7 @@ The logic sets each trial code on a rising edge. The comparator evaluates it on 
 Electrical characteristics
 --------------------------
 
-Every row of the specification, over the three corners and the mismatch samples. Typical is the typical corner alone, and Minimum and Maximum span the corners, or the samples where the source names them. The core (vga_core) is simulated from its extracted layout (capacitance only) in every bench that contains it, and every other block from its schematic with estimated wire loads.
+Every row of the specification, over the three corners and the mismatch samples. Typical is the typical corner alone, and Minimum and Maximum span the corners, or the samples where the source names them. The core (vga_core) is simulated from its extracted layout (capacitance only) in every bench that contains it, and every other block from its schematic with estimated wire loads. The power-down current is measured with 100 Gohm from every node to ground, which the operating point at the fast transistors with wcs passives needs; the shunts' own current, about 0.05 uA, is included, so the figure errs high (design notes, "Power-down points at the mixed-passive crossings").
 
 .. include:: characteristics.rst
 
