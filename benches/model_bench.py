@@ -37,6 +37,11 @@ HEATING_CLOSE = 0.9
 # solution found that way is kept only if it lies on the sweep; otherwise the nodesets,
 # and after them the partly heated starts, are tried as before.
 COLD_START = ".options noopiter"
+# Once a point of a run has failed from no start, the run's later points start from the
+# sweep's nodesets straight away: at ff, 0 C, 3.6 V every point failed from no start, each
+# after 80 to 130 s of gmin stepping, where the nodesets converge in about 2 s (design
+# notes, "Operating points from no start").
+cold_failed = False
 NOMINAL_TEMPERATURE = 27.0
 STEER_SOLVED = 0.14
 STEER_STARTS = [0.0, 0.14]
@@ -916,18 +921,21 @@ def run_point(name, deck, level, clock, names, row, folder, check):
     """Runs a freshly loaded point deck, deck(nodes), and returns its log once check(log)
     finds the point on the sweep.
 
-    It is solved first from no start (cold), then from the sweep's node voltages. At
-    the mixed-passive crossing some points converge from neither the sweep's node voltages
-    nor the transient fallback. Such a point is started once more from its own solution
+    It is solved first from no start (cold), unless a point of the same run failed that
+    way (cold_failed), then from the sweep's node voltages. At the mixed-passive crossing
+    some points converge from neither the sweep's node voltages nor the transient fallback. Such a point is started once more from its own solution
     with the self-heating off and then raised in steps, as the sweep's first point is, and
     failing that from its solution at HEATING_CLOSE with the thermal nodes.
     """
-    try:
-        text = run_once(name, cold(deck({})), folder)
-        check(text)
-        return text
-    except BenchError as error:
-        print(f"{name}: {error}; started again from the sweep's node voltages")
+    global cold_failed
+    if not cold_failed:
+        try:
+            text = run_once(name, cold(deck({})), folder)
+            check(text)
+            return text
+        except BenchError as error:
+            cold_failed = True
+            print(f"{name}: {error}; started again from the sweep's node voltages, as the later points are")
     try:
         text = run(name, deck(nodes_at(names, row)), folder)
         check(text)

@@ -25,6 +25,61 @@ The crossings are combinations of the specification's ranges beyond the three si
      - ss, wcs, wcs
      - 3.0 V, 1.08 V, 85 C
 
+Crossings after the starts from no start and the node shunts
+-------------------------------------------------------------
+
+The command benches now solve each fresh circuit from no start first (design notes, "Operating points from no start"), and the pd and pulses benches run with node shunts of 100 Gohm and 1 Gohm (design notes, "Power-down points at the mixed-passive crossings"). signoff sim of the ac, noise, steps, hd3, loop, overload and model benches at the three corners and at the configuration's crossing rows printed the figures of the clean-clone CI run of ccf7cd8 to their last digit (within 0.04 dB for the 20 MHz component and 0.001 dB for one HD3 figure), so the tables of the next section stand for those benches. The pd and pulses benches were run again at the eight crossings and at x3 and x4, and the model bench, which gives HD3 over the gain range, at the eight crossings and at x3 and x4 (signoff sim of the configuration, or of a copy of it with x3 and x4 added as corners and without the crossing rows, on the working tree of 2026-12-25 after commit e4fb328, several runs sharing the machine). The ss, 0 C, 3.0 V row is the slow corner and the ff, 85 C, 3.6 V row the fast corner. A dash marks a bench that printed no figure.
+
+.. list-table:: Power-down, pulses and HD3 over the gain range
+   :header-rows: 1
+
+   * - Crossing
+     - pd: current (uA), largest npn voltage (V)
+     - pulses: largest npn voltage (V)
+     - model: worst HD3 at 0 dB and up, at 6 dB and up (dBc), model_gain (dB), model.hd3_error_db (dB)
+   * - ss, 0 C, 3.0 V
+     - 0.153, 1.25
+     - 1.349
+     - -64.6, -64.6, 0.098, 1.51
+   * - ss, 0 C, 3.6 V
+     - 0.165, 1.26
+     - 1.349
+     - -57.5, -79.0, 0.290, 2.80
+   * - ss, 85 C, 3.0 V
+     - 0.181, 1.22
+     - 1.335
+     - -53.2, -68.2, 0.103, 2.18
+   * - ss, 85 C, 3.6 V
+     - 0.191, 1.23
+     - 1.334
+     - -62.9, -78.5, 0.217, 2.37
+   * - ff, 0 C, 3.0 V
+     - 0.447, 1.22
+     - 1.344
+     - -57.2, -79.2, 0.115, 5.72
+   * - ff, 0 C, 3.6 V
+     - 0.461, 1.23
+     - 1.342
+     - -73.1, -73.1, 0.228, 3.67
+   * - ff, 85 C, 3.0 V
+     - 0.454, 1.22
+     - 1.329
+     - - (the run had not ended after the bench's 60 minutes, sharing the machine with a CI run)
+   * - ff, 85 C, 3.6 V
+     - 0.473, 1.23
+     - 1.326
+     - -70.6, -70.6, 0.163, 2.27
+   * - x3
+     - 0.237, 1.23
+     - 1.344
+     - -50.2, -70.2, 0.092, 4.53
+   * - x4
+     - 0.334, 1.22
+     - 1.337
+     - -74.3, -74.3, 0.088, 3.58
+
+The power-down current includes the shunts' own current, about 0.05 uA, so it reads 0.04 to 0.06 uA above the runs of the next section, and the largest npn voltage in power-down reads higher as well (the design notes give both). Every pd and pulses run solved, x3 and x4 included. HD3 over the gain range meets its rows (-50 dBc from 0 dB of gain, -60 dBc from 6 dB) at every crossing where the model bench ended, x3 at -50.2 dBc with the least margin (a point just above 0 dB of gain), and model_gain and model.hd3_error_db meet theirs (0.5 dB and 6 dB; 5.72 dB at ff, 0 C, 3.0 V). The model run at ff, 85 C, 3.0 V did not end and stays on the pending list. The overload bench at x4 still prints no figure and stays on the pending list with the four starts tried.
+
 Crossings with the present cells
 --------------------------------
 

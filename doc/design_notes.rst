@@ -520,3 +520,10 @@ At crossing x4 (ff, wcs passives, bcs hbt) the pd bench found no power-down oper
 The pd bench now runs with 100 Gohm, and its figure includes that current, so it errs high. It solves all 30 points at x3 (0.237 uA, 1.229 V) and at x4 (0.334 uA, 1.221 V). At the three corners the current rose from 0.229 to 0.279 uA (typical), 0.107 to 0.153 uA (slow) and 0.416 to 0.473 uA (fast, the row's 2 uA limit), and the largest npn voltage from 1.015 to 1.225 V, 0.937 to 1.247 V and 1.218 to 1.231 V: it comes from the points with the input at vcc - 1.4 V, where the input pair's emitters, which only leakage holds in power-down, sit lower with the stronger shunt (1.78 V under vcc at x3, against the input 1.4 V under it). The bench keeps the higher reading. The pulses bench, which measures npn voltages across wake and power-down at uA to mA currents, now runs with 1 Gohm, as the start-up bench does: it solves at x3 (1.344 V) and x4 (1.337 V), and at the corners it gave 1.341, 1.349 and 1.326 V (typical, slow, fast) and 1.329 V at ff, 85 C, 3.0 V, against 1.338, 1.353, 1.322 and 1.330 V before, in about 70 s a run instead of 120 s (signoff sim of both benches at the three corners, the eight crossings and x3 and x4, 2026-12-25).
 
 The overload deck at x4 still finds no operating point for its transient, from no start, from the partly heated starts, and in a trial copy with 1 Gohm node shunts, and stays on the pending list.
+
+In the clean-clone CI run of 4c6aa7d, the first with these starts, the runs at ff, 0 C, 3.6 V became the longest of the sign-off: every point there failed from no start, each after 80 to 130 s of gmin stepping (the steps bench was still at its sixth point 2,900 s into the run, against about 2 s a point from the nodesets), and that run was stopped there. A run now gives up the start from no start once one of its points has failed that way, and starts its later points from the sweep's nodesets.
+
+Order of the crossing rows
+--------------------------
+
+In the sign-off runs the benches start in the order of the rows that call them, the locked rows first: in the clean-clone run of 4c6aa7d the runs of the crossing rows at ff, 0 C, 3.6 V started 1,614 s into the run, after every bench of the specification's own rows and of the project's other rows, and they were the longest runs of the configuration. The crossing rows now stand first among the project's rows, so that they start before the short pulses, ramp and overload runs and the steps runs at the corners.
