@@ -18,7 +18,7 @@ The signal path is the improved AGC amplifier (Sansen, "Optimum Design of Integr
 
 ## Results
 
-The table is spec/table.md as written by `signoff run signoff/menvar.toml` in a clean clone of commit 29137dd (`CI=true bash .ci/run` with the shared folder beside it and an empty HOME, ngspice 45, 8 cores, 2026-12-25). Both configurations ended SIGNOFF PASS. The whole CI run took 44.6 minutes (2677 s wall, from the script's start and end times), 40.3 minutes of it in the specification's benches and 3.9 minutes in the planted faults; for its last 7 minutes (the end of the model bench at the fast corner, and the faults), crossing runs outside CI shared the machine. Worst is the worst figure over the typical, slow and fast corners, with the corner that gave it, and Least and Greatest span the corners or mismatch samples; the rows that name a temperature and supply are crossings of the specification's ranges where a bench once failed. The core (vga_core) is simulated from its extracted layout (capacitance only) in every bench that contains it, and every other block from its schematic, although the tool's status column says "on the schematic" for all. The model, logic, reset and flow rows come from the model bench, Icarus and OpenROAD, as the datasheet's electrical characteristics say.
+The table is spec/table.md as written by `signoff run signoff/menvar.toml` in a clean clone of commit ac77af6 (`CI=true bash .ci/run` with the shared folder beside it and an empty HOME, ngspice 45, 8 cores, 2026-12-25, nothing else running on the machine). Both configurations ended SIGNOFF PASS. The whole CI run took 41.4 minutes (2483 s wall, from the script's start and end times), 40.4 minutes of it in the specification's benches and 40 s in the planted faults; its end was set by the model bench at the fast corner, which started 887 s into the run and ran about 1,550 s. Worst is the worst figure over the typical, slow and fast corners, with the corner that gave it, and Least and Greatest span the corners or mismatch samples; the rows that name a temperature and supply are crossings of the specification's ranges where a bench once failed. The core (vga_core) is simulated from its extracted layout (capacitance only) in every bench that contains it, and every other block from its schematic, although the tool's status column says "on the schematic" for all. The model, logic, reset and flow rows come from the model bench, Icarus and OpenROAD, as the datasheet's electrical characteristics say.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -34,9 +34,9 @@ The table is spec/table.md as written by `signoff run signoff/menvar.toml` in a 
 | output offset before the trim, maximum gain, reported | no limit | 11.408 | mV | tt sample 1 | 0.65052 | 46.955 | measured on the schematic (stretch) |
 | output offset after the trim at minimum gain, reported | no limit | 0.01006 | mV | tt sample 1 | 4.9282e-05 | 0.021007 | measured on the schematic (stretch) |
 | active supply current, both rails | at most 6 | 4.4606 | mA | tt | 4.4606 | 4.4606 | met on the schematic |
-| power-down current on the analog rail | at most 2 | 0.41613 | uA | fast | 0.41613 | 0.41613 | met on the schematic |
+| power-down current on the analog rail | at most 2 | 0.47297 | uA | fast | 0.47297 | 0.47297 | met on the schematic |
 | largest npn collector-emitter voltage through wake, calibration and gain steps | at most 1.5 | 1.2578 | V | slow | 1.2329 | 1.2578 | met on the schematic |
-| largest npn collector-emitter voltage in power-down | at most 1.5 | 1.2179 | V | fast | 0.93715 | 1.2179 | met on the schematic |
+| largest npn collector-emitter voltage in power-down | at most 1.5 | 1.2473 | V | slow | 1.2246 | 1.2473 | met on the schematic |
 | comparator input offset, one sigma | at most 1 | 0.68661 | mV | tt, sigma of 30 samples | 0.68661 | 0.68661 | met on the schematic |
 | smaller of the two trim extremes at the output, maximum gain | at least 100 | 125.39 | mV | slow | 125.39 | 137.37 | met on the schematic |
 | phase margin of the dc loop | at least 45 | 90.476 | deg | tt | 90.476 | 90.979 | met on the schematic |
@@ -48,26 +48,26 @@ The table is spec/table.md as written by `signoff run signoff/menvar.toml` in a 
 | routing and DRC violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst slack at the slow corner with 5% derate | at least 0 | 0.368 | ns | tt | 0.368 | 0.368 | met |
 | worst slack at the fast corner with 5% derate | at least 0 | 0.094 | ns | tt | 0.094 | 0.094 | met |
-| smallest rise of the 5 MHz gain between vgc steps of 0.1 V from 0.1 V to 0.9 V | at least 0.005 | 0.1255 | dB | slow | 0.1255 | 2.9532 | met on the schematic |
-| smaller of the two trim spans from the mid-code output at maximum gain, worst mismatch sample | at least 100 | 129.58 | mV | tt sample 10 | 129.58 | 146.85 | met on the schematic |
-| HD3 at 5 MHz, 200 mVpp differential output, maximum gain, with the comparator off the outputs after ready | at most -80 | -90.718 | dBc | slow | -95.724 | -90.718 | met on the schematic |
-| largest difference between the model's and the transistors' HD3 at 200 mVpp over the vgc points of 0.1 V steps whose gain is 0 dB or more | at most 6 | 3.371 | dB | tt | 1.509 | 3.371 | met on the schematic |
-| largest HD3 at 5 MHz and 200 mVpp differential output over the vgc points of 0.1 V steps whose gain is 0 dB or more | at most -50 | -64.558 | dBc | slow | -72.964 | -64.558 | met on the schematic |
-| largest HD3 at 5 MHz and 200 mVpp differential output over the vgc points of 0.1 V steps whose gain is 6 dB or more | at most -60 | -64.558 | dBc | slow | -72.964 | -64.558 | met on the schematic |
-| PTAT reference within 5% of its final current, from the start of a 10 us supply ramp with pd low | at most 10 | 8.5747 | us | slow | 8.1013 | 8.5747 | met on the schematic |
-| largest npn collector-emitter voltage through pd pulses of 20 to 500 ns at maximum gain and wakes at both ends of the input common mode | at most 1.5 | 1.3534 | V | slow | 1.3218 | 1.3534 | met on the schematic |
-| largest npn collector-emitter voltage through a 5 us supply ramp from 0 V with pd low, maximum gain | at most 1.5 | 1.417 | V | slow | 1.2045 | 1.417 | met on the schematic |
-| largest npn collector-emitter voltage through a 120 mV peak differential burst at 5 MHz, maximum and minimum gain | at most 1.5 | 1.2622 | V | slow | 1.2174 | 1.2622 | met on the schematic |
-| output back within 10 mV of its value before the burst, reported | no limit | 0.28 | ns | tt | 0.28 | 1.28 | measured on the schematic (stretch) |
 | maximum gain at 5 MHz at ff, 0 C, 3.6 V | at least 16 | 17.927 | dB | fast temp=0 vdd=3.6 | 17.927 | 17.927 | met on the schematic |
 | input-referred noise at 5 MHz, maximum gain, at ff, 0 C, 3.6 V | at most 5 | 1.9934 | nV/rtHz | fast temp=0 vdd=3.6 | 1.9934 | 1.9934 | met on the schematic |
 | smallest rise of the 5 MHz gain between vgc steps of 0.1 V, at ff, 0 C, 3.6 V | at least 0.005 | 0.3242 | dB | fast temp=0 vdd=3.6 | 0.3242 | 0.3242 | met on the schematic |
 | HD3 at 5 MHz, 200 mVpp differential output, maximum gain, at ff, 0 C, 3.6 V | at most -50 | -96.09 | dBc | fast temp=0 vdd=3.6 | -96.09 | -96.09 | met on the schematic |
 | phase margin of the dc loop at ff, 0 C, 3.6 V | at least 45 | 90.499 | deg | fast temp=0 vdd=3.6 | 90.499 | 90.499 | met on the schematic |
 | largest HD3 at 200 mVpp over the vgc points whose gain is 0 dB or more, at ss, 0 C, 3.6 V | at most -50 | -57.462 | dBc | slow temp=0 vdd=3.6 | -57.462 | -57.462 | met on the schematic |
-| largest npn collector-emitter voltage through pd pulses, at ff, 85 C, 3.0 V | at most 1.5 | 1.3303 | V | fast temp=85 vdd=3.0 | 1.3303 | 1.3303 | met on the schematic |
+| largest npn collector-emitter voltage through pd pulses, at ff, 85 C, 3.0 V | at most 1.5 | 1.3293 | V | fast temp=85 vdd=3.0 | 1.3293 | 1.3293 | met on the schematic |
 | largest npn collector-emitter voltage through a 120 mV burst, at ff, 0 C, 3.6 V | at most 1.5 | 1.2354 | V | fast temp=0 vdd=3.6 | 1.2354 | 1.2354 | met on the schematic |
 | phase margin of the dc loop at ss, 85 C, 3.6 V | at least 45 | 90.541 | deg | slow temp=85 vdd=3.6 | 90.541 | 90.541 | met on the schematic |
+| smallest rise of the 5 MHz gain between vgc steps of 0.1 V from 0.1 V to 0.9 V | at least 0.005 | 0.1255 | dB | slow | 0.1255 | 2.9532 | met on the schematic |
+| smaller of the two trim spans from the mid-code output at maximum gain, worst mismatch sample | at least 100 | 129.58 | mV | tt sample 10 | 129.58 | 146.85 | met on the schematic |
+| HD3 at 5 MHz, 200 mVpp differential output, maximum gain, with the comparator off the outputs after ready | at most -80 | -90.718 | dBc | slow | -95.724 | -90.718 | met on the schematic |
+| largest difference between the model's and the transistors' HD3 at 200 mVpp over the vgc points of 0.1 V steps whose gain is 0 dB or more | at most 6 | 3.371 | dB | tt | 1.509 | 3.371 | met on the schematic |
+| largest HD3 at 5 MHz and 200 mVpp differential output over the vgc points of 0.1 V steps whose gain is 0 dB or more | at most -50 | -64.558 | dBc | slow | -72.965 | -64.558 | met on the schematic |
+| largest HD3 at 5 MHz and 200 mVpp differential output over the vgc points of 0.1 V steps whose gain is 6 dB or more | at most -60 | -64.558 | dBc | slow | -72.965 | -64.558 | met on the schematic |
+| PTAT reference within 5% of its final current, from the start of a 10 us supply ramp with pd low | at most 10 | 8.5747 | us | slow | 8.1013 | 8.5747 | met on the schematic |
+| largest npn collector-emitter voltage through pd pulses of 20 to 500 ns at maximum gain and wakes at both ends of the input common mode | at most 1.5 | 1.3491 | V | slow | 1.3264 | 1.3491 | met on the schematic |
+| largest npn collector-emitter voltage through a 5 us supply ramp from 0 V with pd low, maximum gain | at most 1.5 | 1.417 | V | slow | 1.2045 | 1.417 | met on the schematic |
+| largest npn collector-emitter voltage through a 120 mV peak differential burst at 5 MHz, maximum and minimum gain | at most 1.5 | 1.2622 | V | slow | 1.2174 | 1.2622 | met on the schematic |
+| output back within 10 mV of its value before the burst, reported | no limit | 0.28 | ns | tt | 0.28 | 1.28 | measured on the schematic (stretch) |
 
 The core alone, from `signoff run signoff/vga_core.toml` in the same run (drawn, DRC clean, LVS matched, capacitance extracted):
 
