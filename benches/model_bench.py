@@ -923,9 +923,10 @@ def run_point(name, deck, level, clock, names, row, folder, check):
 
     It is solved first from no start (cold), unless a point of the same run failed that
     way (cold_failed), then from the sweep's node voltages. At the mixed-passive crossing
-    some points converge from neither the sweep's node voltages nor the transient fallback. Such a point is started once more from its own solution
-    with the self-heating off and then raised in steps, as the sweep's first point is, and
-    failing that from its solution at HEATING_CLOSE with the thermal nodes.
+    some points converge from neither the sweep's node voltages nor the transient
+    fallback. Such a point is started once more from its own solution with the
+    self-heating off and then raised in steps, as the sweep's first point is, and failing
+    that from its solution at HEATING_CLOSE with the thermal nodes.
     """
     global cold_failed
     if not cold_failed:

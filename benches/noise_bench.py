@@ -48,6 +48,7 @@ def main():
     if bench.INPUT not in bench.reference_circuit(0.9, clock):
         raise bench.BenchError("the reference circuit's input is not where the noise input goes")
     circuit = bench.reference_circuit(0.9, clock).replace(bench.INPUT, NOISE_INPUT)
+
     def check(log):
         bench.check_point("noise", [0.0, 0.0, 0.0] + bench.tagged(log, "levels", 4)[0], names, row)
 

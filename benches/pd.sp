@@ -34,8 +34,8 @@ cloadn outn 0 1p
 * 100 Gohm from every node to ground in place of the configuration's 1 Tohm solves the
 * points at the fast transistors with wcs passives and bcs hbt, where no stepping and no
 * transient fallback did (design notes, "Power-down points at the mixed-passive
-* crossings"); the shunts' current, about 0.06 uA in all at 3.3 V, is measured with the
-* rest, so the figure errs high.
+* crossings"); the shunts' own current, 0.05 to 0.06 uA in all, is measured with the
+* rest, so the current errs high.
 .options gmin=1e-11 rshunt=1e11
 
 .control
