@@ -18,7 +18,7 @@ The signal path is the improved AGC amplifier (Sansen, "Optimum Design of Integr
 
 ## Results
 
-The table is spec/table.md as written by `signoff run signoff/menvar.toml` in a clean clone of commit ac77af6 (`CI=true bash .ci/run` with the shared folder beside it and an empty HOME, ngspice 45, 8 cores, 2026-12-25, nothing else running on the machine). Both configurations ended SIGNOFF PASS. The whole CI run took 41.4 minutes (2483 s wall, from the script's start and end times), 40.4 minutes of it in the specification's benches and 40 s in the planted faults; its end was set by the model bench at the fast corner, which started 887 s into the run and ran about 1,550 s. Worst is the worst figure over the typical, slow and fast corners, with the corner that gave it, and Least and Greatest span the corners or mismatch samples; the rows that name a temperature and supply are crossings of the specification's ranges where a bench once failed. The core (vga_core) is simulated from its extracted layout (capacitance only) in every bench that contains it, and every other block from its schematic, although the tool's status column says "on the schematic" for all. The model, logic, reset and flow rows come from the model bench, Icarus and OpenROAD, as the datasheet's electrical characteristics say.
+The table is spec/table.md as written by `signoff run signoff/menvar.toml` in a clean clone of commit c505a50 (`CI=true bash .ci/run` with the shared folder beside it and an empty HOME, ngspice 45, 8 cores, 2026-12-25, nothing else running on the machine). Both configurations ended SIGNOFF PASS. The whole CI run took 48.4 minutes (2901 s wall, from the script's start and end times), 47.1 minutes of it in the specification's benches and 51 s in the planted faults; its end was set by the model bench at the fast corner, which started 889 s into the run and ran about 1,950 s. The run of ac77af6 before it, with the same benches apart from comments, gave the same table in 41.4 minutes. Worst is the worst figure over the typical, slow and fast corners, with the corner that gave it, and Least and Greatest span the corners or mismatch samples; the rows that name a temperature and supply are crossings of the specification's ranges where a bench once failed. The core (vga_core) is simulated from its extracted layout (capacitance only) in every bench that contains it, and every other block from its schematic, although the tool's status column says "on the schematic" for all. The model, logic, reset and flow rows come from the model bench, Icarus and OpenROAD, as the datasheet's electrical characteristics say.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
