@@ -530,4 +530,4 @@ In the sign-off runs the benches start in the order of the rows that call them, 
 
 The clean-clone CI run of ac77af6, with the give-up rule and the crossing rows first, took 41.4 minutes (2483 s): 2424 s in the specification's benches and 40 s in the planted faults, against 51.6 minutes for ccf7cd8, with every row met and every figure of the corners as before apart from the pd and pulses benches' shunts. The runs at ff, 0 C, 3.6 V started about 1,000 s into the run and ended before 2,000 s. The end was set by the model bench at the fast corner, which started 887 s in and ran 1,548 s, alone on the machine for its last 5 minutes: its six tone decks took about 110 s each, and two of them about 330 s, where the start from the nodesets, which the run used after one point had failed from no start, failed with the benches' gmin stepping and then converged with the configuration's. That is the next lever: in the runs before the give-up rule, four of the six tone decks at the fast corner converged from no start (the two at vgc = 0.8 V did not), so a give-up rule for each kind of deck, or the configuration's stepping first for the tones, could shorten the critical path; neither was run here.
 
-The clean-clone CI run of c505a50, whose benches differ from those of ac77af6 only in comments, printed the same table and took 48.4 minutes (2901 s): the model bench at the fast corner ran 1,950 s instead of 1,548 s, because there both tone decks at vgc = 0.9 V, not one at 0.8 V and one at 0.9 V, first failed with the benches' gmin stepping and ran again with the configuration's. Which tone deck needs the second stepping thus varies from run to run, and the CI time with it, by about 7 minutes.
+The clean-clone CI run of c505a50, whose benches differ from those of ac77af6 only in comments and a blank line, printed the same table and took 48.4 minutes (2901 s): the model bench at the fast corner ran 1,950 s instead of 1,548 s. Its log shows both tone decks at vgc = 0.9 V failing first with the benches' gmin stepping and running again with the configuration's; in the run of ac77af6 the slow tone decks were one at 0.8 V (about 330 s) and one at 0.9 V, whose log was not kept. How long these decks take thus varies from run to run, and the CI time with it, by about 7 minutes.
