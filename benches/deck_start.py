@@ -11,13 +11,15 @@ benches do, it starts from the operating point with the self-heating of every np
 off, which converges directly, and then with it raised in steps: the deck's circuit is
 solved that way at the sources' values at time zero, and the deck itself runs,
 unchanged, with those node voltages as nodesets. A deck that fails from there runs once
-more from the solution at 0.9 of the self-heating, with the npn thermal nodes set too.
+more from the solution at 0.9 of the self-heating, with the npn thermal nodes set too,
+and last from the state at the end of a supply ramp, every node and thermal node set.
 The deck's own control section decides what it prints, and a deck that stops prints no
 figure.
 """
 
 import os
 import pathlib
+import re
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
@@ -25,6 +27,11 @@ import model_bench as bench  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TOP = ".include cells/menvar.spice"
+# every source rises from zero over the ramp, and the circuit then settles for as long as
+# the ramp bench gives its staged bias starts and dc loop
+RAMP = "5u"
+SETTLED = "8u"
+SOURCE = re.compile(r"^(v\S*)\s+(\S+)\s+(\S+)\s+(.*)$", re.I)
 
 
 def split(deck):
@@ -40,17 +47,64 @@ def split(deck):
     return title, circuit, control
 
 
+def start_value(value):
+    """A voltage source's value at time zero: its dc value, a sine's offset, a pwl's first."""
+    text = value.strip()
+    shape = re.match(r"(sin|pwl|pulse)\s*\(\s*(\S+?)[\s,)]", text, re.I)
+    if shape:
+        return shape.group(2) if shape.group(1).lower() != "pwl" else text.split()[1]
+    text = re.sub(r"\bac\s+\S+", "", text, flags=re.I)
+    return re.sub(r"^dc\s+", "", text.strip(), flags=re.I).split()[0]
+
+
+def ramped(circuit):
+    """The circuit with each voltage source rising from zero to its value at time zero."""
+    lines, replaced = [], False
+    for line in circuit.splitlines():
+        if replaced and line.startswith("+"):
+            continue
+        source = SOURCE.match(line)
+        replaced = bool(source)
+        if source:
+            name, plus, minus, value = source.groups()
+            line = f"{name} {plus} {minus} pwl(0 0 {RAMP} {start_value(value)})"
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def ramp_start(title, circuit, folder):
+    """Node voltages, thermal nodes included, at the end of a supply ramp from zero.
+
+    At crossing x4 the overload deck's operating point fails from every solved start,
+    while the ramp bench powers the same circuit up there by a transient from zero
+    (design notes, "Overload deck at the mixed-passive crossing"). The deck's own
+    operating point then converges from the state the ramp settles in.
+    """
+    deck = "\n".join([
+        f"{title}, powered up by a supply ramp", f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}", ramped(circuit), ".options klu",
+        f""".control
+set filetype=ascii
+tran 5n {SETTLED} {bench.spice_number(SETTLED) * 0.9975:g} uic
+write ramp.raw
+.endc
+.end
+"""])
+    bench.run_once("ramp", deck, folder)
+    names, table = bench.read_raw(folder / "ramp.raw")
+    return bench.nodes_at(names, table[-1], thermal=True)
+
+
 def main():
     folder, _ = bench.run_folder()
     deck = pathlib.Path(sys.argv[1])
     title, circuit, control = split(deck.read_text())
     header = os.environ["SIGNOFF_HEADER"]
 
-    def real(nodes, share):
+    def real(nodes, start):
         return "\n".join([
             title, f".include {header}", f".include {os.environ['SIGNOFF_NETLIST']}", circuit,
-            f"* started from the operating point with the self-heating at {share} of its value",
-            *bench.nodeset_lines(nodes),
+            f"* started from {start}", *bench.nodeset_lines(nodes),
             control, ".end", ""])
 
     cold = "\n".join([
@@ -64,13 +118,21 @@ def main():
         text = None
     try:
         if text is None:
-            text = bench.run(deck.stem, real(bench.warm_start(title, circuit, folder), "0.75"), folder)
+            nodes = bench.warm_start(title, circuit, folder)
+            start = "the operating point with the self-heating at 0.75 of its value"
+            text = bench.run(deck.stem, real(nodes, start), folder)
     except bench.BenchError as error:
         # as for the command benches' points: from the solution at 0.9 of the self-heating,
         # its thermal nodes included
         print(f"{error}; started again from the solution at {bench.HEATING_CLOSE} of the self-heating")
-        nodes = bench.warm_start(title, circuit, folder, close=True)
-        text = bench.run(deck.stem, real(nodes, bench.HEATING_CLOSE), folder)
+        try:
+            nodes = bench.warm_start(title, circuit, folder, close=True)
+            start = f"the operating point with the self-heating at {bench.HEATING_CLOSE} of its value"
+            text = bench.run(deck.stem, real(nodes, start), folder)
+        except bench.BenchError as error:
+            print(f"{error}; started again from the end of a supply ramp")
+            nodes = ramp_start(title, circuit, folder)
+            text = bench.run_once(deck.stem, real(nodes, "the end of a supply ramp"), folder)
     for line in text.splitlines():
         print(line)
 
