@@ -25,6 +25,11 @@ The crossings are combinations of the specification's ranges beyond the three si
      - ss, wcs, wcs
      - 3.0 V, 1.08 V, 85 C
 
+Overload at x4 after the supply-ramp start
+------------------------------------------
+
+The overload deck now takes a last start from the state at the end of a supply ramp (design notes, "Overload deck at the mixed-passive crossing"). signoff sim of the overload bench at x4, on a copy of the configuration with x4 as a corner (working tree after commit 39611f7, 2026-12-25), solved both levels at dc from that start and printed a largest npn voltage of 1.2415 V and a recovery of 1.28 ns, so every short bench now prints its figures at x4. The corners take one of the earlier starts and are unchanged.
+
 Crossings after the starts from no start and the node shunts
 -------------------------------------------------------------
 
@@ -78,7 +83,7 @@ The command benches now solve each fresh circuit from no start first (design not
      - 1.337
      - -74.3, -74.3, 0.088, 3.58
 
-The power-down current includes the shunts' own current, about 0.05 uA, so it reads 0.04 to 0.06 uA above the runs of the next section, and the largest npn voltage in power-down reads higher as well (the design notes give both). Every pd and pulses run solved, x3 and x4 included. HD3 over the gain range meets its rows (-50 dBc from 0 dB of gain, -60 dBc from 6 dB) at every crossing where the model bench ended, x3 at -50.2 dBc with the least margin (a point just above 0 dB of gain), and model_gain and model.hd3_error_db meet theirs (0.5 dB and 6 dB; 5.72 dB at ff, 0 C, 3.0 V). The model run at ff, 85 C, 3.0 V did not end and stays on the pending list. The overload bench at x4 still prints no figure and stays on the pending list with the four starts tried.
+The power-down current includes the shunts' own current, about 0.05 uA, so it reads 0.04 to 0.06 uA above the runs of the next section, and the largest npn voltage in power-down reads higher as well (the design notes give both). Every pd and pulses run solved, x3 and x4 included. HD3 over the gain range meets its rows (-50 dBc from 0 dB of gain, -60 dBc from 6 dB) at every crossing where the model bench ended, x3 at -50.2 dBc with the least margin (a point just above 0 dB of gain), and model_gain and model.hd3_error_db meet theirs (0.5 dB and 6 dB; 5.72 dB at ff, 0 C, 3.0 V). The model run at ff, 85 C, 3.0 V did not end and stays on the pending list. The overload bench at x4 still printed no figure with the four starts tried (see the section above for its fifth).
 
 Crossings with the present cells
 --------------------------------

@@ -531,3 +531,8 @@ In the sign-off runs the benches start in the order of the rows that call them, 
 The clean-clone CI run of ac77af6, with the give-up rule and the crossing rows first, took 41.4 minutes (2483 s): 2424 s in the specification's benches and 40 s in the planted faults, against 51.6 minutes for ccf7cd8, with every row met and every figure of the corners as before apart from the pd and pulses benches' shunts. The runs at ff, 0 C, 3.6 V started about 1,000 s into the run and ended before 2,000 s. The end was set by the model bench at the fast corner, which started 887 s in and ran 1,548 s, alone on the machine for its last 5 minutes: its six tone decks took about 110 s each, and two of them about 330 s, where the start from the nodesets, which the run used after one point had failed from no start, failed with the benches' gmin stepping and then converged with the configuration's. That is the next lever: in the runs before the give-up rule, four of the six tone decks at the fast corner converged from no start (the two at vgc = 0.8 V did not), so a give-up rule for each kind of deck, or the configuration's stepping first for the tones, could shorten the critical path; neither was run here.
 
 The clean-clone CI run of c505a50, whose benches differ from those of ac77af6 only in comments and a blank line, printed the same table and took 48.4 minutes (2901 s): the model bench at the fast corner ran 1,950 s instead of 1,548 s. Its log shows both tone decks at vgc = 0.9 V failing first with the benches' gmin stepping and running again with the configuration's; in the run of ac77af6 the slow tone decks were one at 0.8 V (about 330 s) and one at 0.9 V, whose log was not kept. How long these decks take thus varies from run to run, and the CI time with it, by about 7 minutes.
+
+Overload deck at the mixed-passive crossing
+-------------------------------------------
+
+At crossing x4 (ff, wcs passives, bcs hbt, 27 C, 3.3 V) the overload deck found no operating point from any of its starts: from no start, from the three-quarters heated solution, and from the solution at 0.9 of the self-heating with its thermal nodes, each ending in the transient fallback stopping with the timestep too small. The ramp bench powers the same circuit up at x4 without trouble, because its transient starts from zero with every source and needs no operating point. In hand runs of the deck's circuit at x4, a transient with every source rising from zero over 5 us and 3 us more to settle (KLU, 150 s of CPU time) ended with the outputs at 2.7745 V, and the deck's own operating point, started from that state with every node and thermal node as nodesets, failed Newton and gmin stepping and then converged by source stepping to the same outputs (70 s). The vgc = 0.1 V operating point from the same nodesets converged by gmin stepping. benches/deck_start.py now takes that start last, after the three others have failed, so the corners' runs are unchanged. signoff sim of the overload bench at x4 (a copy of the configuration with x4 as a corner, 2026-12-25) then printed 1.2415 V and a recovery of 1.28 ns, both levels solved at dc, in 18 minutes, most of them in the three starts that fail; at typical the bench printed 1.2283 V from no start, as before (signoff sim of the bench with --corner tt, which also ran its crossing row at the typical transistors, 0 C and 3.6 V: 1.2396 V, from the three-quarters heated start).
