@@ -536,3 +536,8 @@ Overload deck at the mixed-passive crossing
 -------------------------------------------
 
 At crossing x4 (ff, wcs passives, bcs hbt, 27 C, 3.3 V) the overload deck found no operating point from any of its starts: from no start, from the three-quarters heated solution, and from the solution at 0.9 of the self-heating with its thermal nodes, each ending in the transient fallback stopping with the timestep too small. The ramp bench powers the same circuit up at x4 without trouble, because its transient starts from zero with every source and needs no operating point. In hand runs of the deck's circuit at x4, a transient with every source rising from zero over 5 us and 3 us more to settle (KLU, 150 s of CPU time) ended with the outputs at 2.7745 V, and the deck's own operating point, started from that state with every node and thermal node as nodesets, failed Newton and gmin stepping and then converged by source stepping to the same outputs (70 s). The vgc = 0.1 V operating point from the same nodesets converged by gmin stepping. benches/deck_start.py now takes that start last, after the three others have failed, so the corners' runs are unchanged. signoff sim of the overload bench at x4 (a copy of the configuration with x4 as a corner, 2026-12-25) then printed 1.2415 V and a recovery of 1.28 ns, both levels solved at dc, in 18 minutes, most of them in the three starts that fail; at typical the bench printed 1.2283 V from no start, as before (signoff sim of the bench with --corner tt, which also ran its crossing row at the typical transistors, 0 C and 3.6 V: 1.2396 V, from the three-quarters heated start).
+
+CPU time of the sign-off run on a slower host
+---------------------------------------------
+
+The clean-clone CI run of 110500b, the first with the model's rows first in the lock, ended SIGNOFF PASS on both configurations in 66.2 minutes (3970 s, 3874 s of it in the specification's benches). The host was slower than the one of the earlier records: one wake run alone at typical took 240.7 s of CPU time (signoff sim of the wake bench, /usr/bin/time, 2026-12-25), against 112 s for the same run on 2026-12-24, a factor of 2.15, so this run stands for about 1,850 s (31 minutes) on the earlier host, against 2,901 s for c505a50. Eight runs were busy from 200 s to 3,700 s, so the whole run was bound by its CPU work, not by one long run. The model bench at the fast corner started first and ended after 54 minutes, 6 minutes inside its 60-minute time-out: its two tone decks at vgc = 0.9 V failed with the benches' gmin stepping after about 8 minutes each and then converged with the configuration's in about 4. The time-out is now 90 minutes, so a slower host cannot stop that run, and the configuration's stepping first for the tone decks stays the lever for its length.
