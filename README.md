@@ -18,12 +18,14 @@ The signal path is the improved AGC amplifier (Sansen, "Optimum Design of Integr
 
 ## Results
 
-The table is spec/table.md as written by `signoff run signoff/menvar.toml` in a clean clone of commit c505a50 (`CI=true bash .ci/run` with the shared folder beside it and an empty HOME, ngspice 45, 8 cores, 2026-12-25, nothing else running on the machine). Both configurations ended SIGNOFF PASS. The whole CI run took 48.4 minutes (2901 s wall, from the script's start and end times), 47.1 minutes of it in the specification's benches and 51 s in the planted faults; its end was set by the model bench at the fast corner, which started 889 s into the run and ran about 1,950 s. The run of ac77af6 before it, with the same benches apart from comments, gave the same table in 41.4 minutes. Worst is the worst figure over the typical, slow and fast corners, with the corner that gave it, and Least and Greatest span the corners or mismatch samples; the rows that name a temperature and supply are crossings of the specification's ranges where a bench once failed. The core (vga_core) is simulated from its extracted layout (capacitance only) in every bench that contains it, and every other block from its schematic, although the tool's status column says "on the schematic" for all. The model, logic, reset and flow rows come from the model bench, Icarus and OpenROAD, as the datasheet's electrical characteristics say.
+The table is spec/table.md as written by `signoff run signoff/menvar.toml` in a clean clone of commit a5ff86d (`CI=true bash .ci/run` with the shared folder beside it and an empty HOME, ngspice 45, 8 cores, 2026-12-25). Both configurations ended SIGNOFF PASS. The whole CI run took 61.5 minutes (3690 s wall, from the script's start and end times), 60.1 minutes of it in the specification's benches and 53 s in the planted faults, with one model run at a crossing sharing the machine. The host was slower than that of the earlier runs: one wake run alone at typical took 240.7 s of CPU time against 112 s on 2026-12-24, a factor of 2.15, and eight runs were busy for nearly the whole run, so it stands for about 29 minutes on the earlier host. The clean-clone run of 110500b on the same host, which shared the machine with a model run at a crossing for its first 48 minutes, took 66.2 minutes and printed the same table, as did the run of c505a50 before them in 48.4 minutes on the earlier host (design notes, "CPU time of the sign-off run on a slower host"). Worst is the worst figure over the typical, slow and fast corners, with the corner that gave it, and Least and Greatest span the corners or mismatch samples; the rows that name a temperature and supply are crossings of the specification's ranges where a bench once failed. The core (vga_core) is simulated from its extracted layout (capacitance only) in every bench that contains it, and every other block from its schematic, although the tool's status column says "on the schematic" for all. The model, logic, reset and flow rows come from the model bench, Icarus and OpenROAD, as the datasheet's electrical characteristics say.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | wakes, calibrates and amplifies, typical corner | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | wakes, calibrates and amplifies, every corner | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| model gain against the transistors across the control range | at most 0.5 | 0.1632 | dB | fast | 0.0983 | 0.1632 | met on the schematic |
+| dynamic range in a 5 MHz band at 1% distortion, from the model | at least 50 | 85.211 | dB | slow | 85.211 | 85.884 | met on the schematic (stretch) |
 | maximum gain at 5 MHz | at least 16 | 16.476 | dB | fast | 16.476 | 17.713 | met on the schematic |
 | gain range at 5 MHz | at least 36 | 74.064 | dB | slow | 74.064 | 83.504 | met on the schematic |
 | -3 dB bandwidth at maximum gain, 1 pF loads | at least 40 | 178.31 | MHz | slow | 178.31 | 213.12 | met on the schematic |
@@ -41,8 +43,6 @@ The table is spec/table.md as written by `signoff run signoff/menvar.toml` in a 
 | smaller of the two trim extremes at the output, maximum gain | at least 100 | 125.39 | mV | slow | 125.39 | 137.37 | met on the schematic |
 | phase margin of the dc loop | at least 45 | 90.476 | deg | tt | 90.476 | 90.979 | met on the schematic |
 | PTAT reference within 5% of its final current after pd falls | at most 1 | 0.36617 | us | slow | 0.27924 | 0.36617 | met on the schematic |
-| model gain against the transistors across the control range | at most 0.5 | 0.1632 | dB | fast | 0.0983 | 0.1632 | met on the schematic |
-| dynamic range in a 5 MHz band at 1% distortion, from the model | at least 50 | 85.211 | dB | slow | 85.211 | 85.884 | met on the schematic (stretch) |
 | failures of the self-checking calibration bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | routing and DRC violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -77,7 +77,7 @@ The core alone, from `signoff run signoff/vga_core.toml` in the same run (drawn,
 
 Every whole-circuit wake run completes, at the three corners and in the 16 mismatch samples. The wake ends on code 74, 75 and 73 (typical, slow, fast) with 0.53, 0.49 and 0.65 mV of offset, ready 1.276 us after pd falls, and the mismatch samples trim to 1.75 mV or less (sample 14) from 0.65 to 47.0 mV before the trim, which includes the 3 mV input-referred offset that the bench's source carries on purpose. The part draws 4.46, 3.66 and 5.81 mA from both rails after ready (typical, slow, fast), and the logic rail 0.34 uA (typical), 0.23 uA (slow) and 1.26 uA (fast) in power-down with the clock running, through the logic's clock gate (wake bench logs of the same run). The four planted faults (the loop's inputs swapped, a gain-control degeneration leg drawn ten times too long, the SAR's bit position one clock off, and an emitter leg of the drawn pair at half width) are each caught by their row in the same run.
 
-One wake run alone at the typical corner took 527 s of CPU time before the corners and mismatch work (`time signoff sim signoff/menvar.toml wake --corner tt --samples 0`, 3.9 us of transient), 464 s as recorded after the corner and mismatch fixes, 320 s when that circuit was run again alone before the last change, and 112 s after it (user seconds from /usr/bin/time, 2026-12-24). The cut came from a profile, which put three quarters of the time in the MOS model: the trim DAC now draws each bit as one device with its units' area, and the wake bench runs at reltol 1e-3, with the same codes, ready time and offsets. In the CI run of 29137dd the 19 wake runs took 3683 s of wall time together, 194 s each on average with eight runs at a time. The measured effect of each lever is in the design notes, sections "CPU time of the wake and pulse benches", "CPU time of a whole sign-off run" and "CPU time of the wake bench from a profile".
+One wake run alone at the typical corner took 527 s of CPU time before the corners and mismatch work (`time signoff sim signoff/menvar.toml wake --corner tt --samples 0`, 3.9 us of transient), 464 s as recorded after the corner and mismatch fixes, 320 s when that circuit was run again alone before the last change, and 112 s after it (user seconds from /usr/bin/time, 2026-12-24); the same run took 240.7 s on the slower host of 2026-12-25. The cut came from a profile, which put three quarters of the time in the MOS model: the trim DAC now draws each bit as one device with its units' area, and the wake bench runs at reltol 1e-3, with the same codes, ready time and offsets. In the CI run of 29137dd the 19 wake runs took 3683 s of wall time together, 194 s each on average with eight runs at a time. The measured effect of each lever is in the design notes, sections "CPU time of the wake and pulse benches", "CPU time of a whole sign-off run" and "CPU time of the wake bench from a profile".
 
 Every figure comes from a transistor-level simulation with the kit's models and junction areas, except the model's rows. The logic runs as the kit's standard-cell transistors in the wake bench. Rows that are not met, and open items, are listed in `signoff/pending`, which CI prints. The crossings of the specification's ranges are recorded in the Crossings document.
 
