@@ -69,7 +69,7 @@ The command benches now solve each fresh circuit from no start first (design not
    * - ff, 85 C, 3.0 V
      - 0.454, 1.22
      - 1.329
-     - - (the run had not ended after the bench's 60 minutes, sharing the machine with a CI run)
+     - -57.6, -77.6, 0.123, 3.48 (see below)
    * - ff, 85 C, 3.6 V
      - 0.473, 1.23
      - 1.326
@@ -83,7 +83,7 @@ The command benches now solve each fresh circuit from no start first (design not
      - 1.337
      - -74.3, -74.3, 0.088, 3.58
 
-The power-down current includes the shunts' own current, about 0.05 uA, so it reads 0.04 to 0.06 uA above the runs of the next section, and the largest npn voltage in power-down reads higher as well (the design notes give both). Every pd and pulses run solved, x3 and x4 included. HD3 over the gain range meets its rows (-50 dBc from 0 dB of gain, -60 dBc from 6 dB) at every crossing where the model bench ended, x3 at -50.2 dBc with the least margin (a point just above 0 dB of gain), and model_gain and model.hd3_error_db meet theirs (0.5 dB and 6 dB; 5.72 dB at ff, 0 C, 3.0 V). The model run at ff, 85 C, 3.0 V did not end and stays on the pending list. The overload bench at x4 still printed no figure with the four starts tried (see the section above for its fifth).
+The power-down current includes the shunts' own current, about 0.05 uA, so it reads 0.04 to 0.06 uA above the runs of the next section, and the largest npn voltage in power-down reads higher as well (the design notes give both). Every pd and pulses run solved, x3 and x4 included. HD3 over the gain range meets its rows (-50 dBc from 0 dB of gain, -60 dBc from 6 dB) at every crossing where the model bench ended, x3 at -50.2 dBc with the least margin (a point just above 0 dB of gain), and model_gain and model.hd3_error_db meet theirs (0.5 dB and 6 dB; 5.72 dB at ff, 0 C, 3.0 V). The model run at ff, 85 C, 3.0 V did not end within the bench's 60 minutes, sharing the machine with a CI run, and again did not end within them beside two shorter hand runs (signoff sim, 2026-12-25, stopped at the last of its four tone points); signoff sim of a copy of the configuration with a 180-minute time-out on commit a5ff86d ended after 78 minutes beside a CI run and gave the figures of the table, so HD3 over the gain range meets its rows at every crossing. That case was a run time, not a failure of the circuit, so it has no row: a row there would add a run of over an hour to every sign-off. The overload bench at x4 still printed no figure with the four starts tried (see the section above for its fifth).
 
 Crossings with the present cells
 --------------------------------

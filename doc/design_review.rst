@@ -181,7 +181,7 @@ The plan was reviewed before any circuit work by reading and arithmetic alone. E
      - At ff, 0 C and 3.6 V the ac, noise and steps benches found no operating point, the hd3 bench's transient stopped and the loop bench printed -180 degrees.
      - minor
      - The command benches start their vgc sweep from the solution without self-heating (design notes, "Operating point at ff, 0 C and 3.6 V"); the loop bench refuses the transient fallback. Every short bench was run at the eight crossings of {ss, ff} x {0, 85 C} x {3.0, 3.6 V} and the two mixed-passive crossings (Crossings). Project rows hold the ac, noise, steps, hd3 and loop figures at ff, 0 C, 3.6 V.
-     - Every short bench but the comparator's (unchanged, not run again) solved at the eight crossings and at x3 and x4 with the present cells (Crossings), except the pd bench at x3 (one of 30 points) and at x4 and the pulses and overload benches at x4, which stay on the pending list (x3 and x4 are not corners of the configuration). In the clean-clone CI run of 29137dd the rows at ff, 0 C, 3.6 V give 17.93 dB of gain, 1.99 nV/rtHz, a smallest step of 0.32 dB, -96.1 dBc and 90.5 degrees, which failed to solve in the clean-clone run of 15ff84a before the fallbacks of the design notes ("Operating points after the quad current was raised"). With the pd and pulses benches' node shunts (design notes, "Power-down points at the mixed-passive crossings") both solve at x3 and x4 (pd 0.237 and 0.334 uA, pulses 1.344 and 1.337 V, signoff sim of a copy of the configuration with x3 and x4 as corners, 2026-12-25), and the clean-clone CI run of ac77af6 gives the same figures at ff, 0 C, 3.6 V with the benches' starts from no start. The overload deck's last start, from the end of a supply ramp (design notes, "Overload deck at the mixed-passive crossing"), solves it at x4 too: 1.2415 V and 1.28 ns (signoff sim of a copy of the configuration with x4 as a corner, after commit 39611f7). Met at the eight crossings and at x3 and x4.
+     - Every short bench but the comparator's (unchanged, not run again) solved at the eight crossings and at x3 and x4 with the present cells (Crossings), except the pd bench at x3 (one of 30 points) and at x4 and the pulses and overload benches at x4, which stay on the pending list (x3 and x4 are not corners of the configuration). In the clean-clone CI run of 29137dd the rows at ff, 0 C, 3.6 V give 17.93 dB of gain, 1.99 nV/rtHz, a smallest step of 0.32 dB, -96.1 dBc and 90.5 degrees, which failed to solve in the clean-clone run of 15ff84a before the fallbacks of the design notes ("Operating points after the quad current was raised"). With the pd and pulses benches' node shunts (design notes, "Power-down points at the mixed-passive crossings") both solve at x3 and x4 (pd 0.237 and 0.334 uA, pulses 1.344 and 1.337 V, signoff sim of a copy of the configuration with x3 and x4 as corners, 2026-12-25), and the clean-clone CI run of ac77af6 gives the same figures at ff, 0 C, 3.6 V with the benches' starts from no start. The overload deck's last start, from the end of a supply ramp (design notes, "Overload deck at the mixed-passive crossing"), solves it at x4 too: 1.2415 V and 1.28 ns (signoff sim of a copy of the configuration with x4 as a corner, after commit 39611f7). HD3 over the gain range at ff, 85 C, 3.0 V, the one crossing whose model run had not ended, gave -57.6 dBc from 0 dB of gain and -77.6 dBc from 6 dB, model_gain 0.123 dB and model.hd3_error_db 3.48 dB (signoff sim on a5ff86d with a longer time-out, 78 minutes). Met at the eight crossings and at x3 and x4.
    * - E7
      - The trim span was taken against zero at the nominal corner only; the start-up bench loaded the bias with ideal sources; the loop bench ran only at maximum gain with cal low; the minimum-gain offset was read 50 ns after the gain step.
      - minor
