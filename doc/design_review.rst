@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit work by reading and arithmetic alone. Each finding below has its failing case, its severity, the fix taken into the circuit, and the run that covers it with its result. A second reading of the plan and the specification raised cases C1 to C5, which were taken into this table as they were simulated. Figures name the run that made them (a ``signoff sim`` bench at a corner, or a hand-run deck on the same cells).
+The plan was reviewed before any circuit work by reading and arithmetic alone. Each finding below has its failing case, its severity, the fix taken into the circuit, and the run that covers it with its result. A second reading of the plan and the specification raised cases C1 to C5, which were taken into this table as they were simulated. The later reviews of the built circuit added D1 to D8, E1 to E8 and F1 to F9; the F cases are not mended yet and stand on the pending list. Figures name the run that made them (a ``signoff sim`` bench at a corner, or a hand-run deck on the same cells).
 
 .. list-table::
    :header-rows: 1
@@ -192,3 +192,48 @@ The plan was reviewed before any circuit work by reading and arithmetic alone. E
      - minor
      - The datasheet's matching table says what the empty places cost and why they are empty; .ci/run makes a virtual environment under build/ with the system's site packages; the datasheet and the SDC give the same 15 ns from trim to the falling edge with the delays deck's 6.2 and 13.0 ns.
      - The venv part of .ci/run in a scratch copy with an empty HOME, on the pyenv python3 and on a Debian python3 that refuses system installs (both passed, and a failed install stopped the script), and the clean-clone CI run of 29137dd with an empty HOME, SIGNOFF PASS on both configurations.
+   * - F1
+     - A deck bench prints figures from ngspice's transient-fallback operating point: the pd bench's first point at the fast corner (input at vcc - 1.4 V, vgc 0.9 V) sets the power-down row (0.47297 uA), the wake run of mismatch sample 10 starts from the fallback, and the pulses deck checks only that its transient reached its end. At a mixed-passive crossing with fast transistors and wcs passives, and at the fast corner with vgc held at 0.1 V, the wake's power-down operating point fails.
+     - serious
+     - Not mended yet: no bench may print a figure from a fallback point, and the power-down points must start from a solution that converges on its own.
+     - Open, on the pending list (fallback_figures). The clean-clone CI run of a5ff86d still notes the fallback in the pd bench at fast and in the wake run of sample 10.
+   * - F2
+     - ngspice's ac analysis gives the npn13G2 self-heating term the wrong sign (191.4 ohm in ac, 152.7 ohm from the dc slope, 170.4 ohm with selft = 0, one device at 200 uA), so the 5 MHz ac gain differs from a transient tone's by -0.15 dB at maximum gain and +0.45 to +0.78 dB at vgc 0.4 to 0.5 V, and model_gain agrees with the analysis's error.
+     - serious
+     - Not mended yet: the model is to be compared with transient gains, and the ac-based rows listed as a tool limitation with the ac-minus-transient difference at each corner.
+     - Open, on the pending list (ac_self_heating).
+   * - F3
+     - The datasheet's HD3 curves and block figures come from runs of 662a2a6, before the comparator was switched off and the quad current raised (-62 to -65 dBc at maximum gain where the product gives -90.7 to -95.7 dBc).
+     - minor
+     - Not mended yet: every curve and figure drawn again from the final run of the present cells.
+     - Open, on the pending list (datasheet_curves). The characteristics table is from the clean-clone CI run of a5ff86d.
+   * - F4
+     - benches/hd3.sp is named by no configuration and keeps the old conditions (tone from the ac gain, no level check).
+     - minor
+     - Not mended yet: the deck is to be removed.
+     - Open, on the pending list (stale_hd3_deck).
+   * - F5
+     - The comparator bench drives its inputs at vcc - 0.28 V, while the outputs sit at about vcc - 0.53 V at maximum gain, and measures the offset at the typical corner only.
+     - minor
+     - Not mended yet: the offset at the outputs' own level at each corner.
+     - Open, on the pending list (comparator_common_mode).
+   * - F6
+     - cal rises one or two clocks after pd falls, while the comparator's reference flows only once the bias's staged start is through, about 200 ns later, so its fold, tail and cascode nodes are held by nothing until then.
+     - minor
+     - Not mended yet: hold those nodes until the reference flows, or raise cal later.
+     - Open, on the pending list (comparator_start).
+   * - F7
+     - benches/model_bench.py has 1,224 lines and a 250-line main, the ac, noise, steps and hd3 benches and benches/deck_start.py import it for its operating-point starts, and it imports the hd3 bench back.
+     - minor
+     - Not mended yet: the starts in a module of their own, the model bench reading as extraction then comparison.
+     - Open, on the pending list (bench_structure). The supply-ramp start added to benches/deck_start.py uses the same imports.
+   * - F8
+     - The pending item comparator_fold_state (a zero-current state of the hand-run deck's comparator after the fallback) is untraced; reading the netlist, it needs the enable switch off or the reference sink starved.
+     - minor
+     - Not mended yet: trace it from the deck's cal and icmp levels, or show by a bench case that the product cannot enter it.
+     - Open, on the pending list (comparator_fold_state).
+   * - F9
+     - In a fresh clone with an empty HOME, `make wake` stops at once (no build/layout/vga_core.gds) and `make test` stops with "No module named pytest"; CI passes because .ci/run builds the layout and installs the packages itself.
+     - minor
+     - Not mended yet: each target builds what it needs, and the test target installs its packages as .ci/run does.
+     - Open, on the pending list (readme_commands).

@@ -18,7 +18,7 @@ The signal path is the improved AGC amplifier (Sansen, "Optimum Design of Integr
 
 ## Results
 
-The table is spec/table.md as written by `signoff run signoff/menvar.toml` in a clean clone of commit a5ff86d (`CI=true bash .ci/run` with the shared folder beside it and an empty HOME, ngspice 45, 8 cores, 2026-12-25). Both configurations ended SIGNOFF PASS. The whole CI run took 61.5 minutes (3690 s wall, from the script's start and end times), 60.1 minutes of it in the specification's benches and 53 s in the planted faults, with one model run at a crossing sharing the machine. The host was slower than that of the earlier runs: one wake run alone at typical took 240.7 s of CPU time against 112 s on 2026-12-24, a factor of 2.15, and eight runs were busy for nearly the whole run, so it stands for about 29 minutes on the earlier host. The clean-clone run of 110500b on the same host, which shared the machine with a model run at a crossing for its first 48 minutes, took 66.2 minutes and printed the same table, as did the run of c505a50 before them in 48.4 minutes on the earlier host (design notes, "CPU time of the sign-off run on a slower host"). Worst is the worst figure over the typical, slow and fast corners, with the corner that gave it, and Least and Greatest span the corners or mismatch samples; the rows that name a temperature and supply are crossings of the specification's ranges where a bench once failed. The core (vga_core) is simulated from its extracted layout (capacitance only) in every bench that contains it, and every other block from its schematic, although the tool's status column says "on the schematic" for all. The model, logic, reset and flow rows come from the model bench, Icarus and OpenROAD, as the datasheet's electrical characteristics say.
+The table is spec/table.md as written by `signoff run signoff/menvar.toml` in a clean clone of commit a5ff86d (`CI=true bash .ci/run` with the shared folder beside it and an empty HOME, ngspice 45, 8 cores, 2026-12-25). Both configurations ended SIGNOFF PASS. The whole CI run took 61.5 minutes (3690 s wall, from the script's start and end times), 60.1 minutes of it in the specification's benches and 53 s in the planted faults, with one model run at a crossing sharing the machine. The host was slower than that of the earlier runs: one wake run alone at typical took 240.7 s of CPU time against 112 s on 2026-12-24, a factor of 2.15, and eight runs were busy for nearly the whole run; scaled by that factor, the run would take about 29 minutes on the earlier host (an estimate, not a run there). The clean-clone run of 110500b on the same host, which shared the machine with a model run at a crossing for its first 48 minutes, took 66.2 minutes and printed the same table, as did the run of c505a50 before them in 48.4 minutes on the earlier host (design notes, "CPU time of the sign-off run on a slower host"). Worst is the worst figure over the typical, slow and fast corners, with the corner that gave it, and Least and Greatest span the corners or mismatch samples; the rows that name a temperature and supply are crossings of the specification's ranges where a bench once failed. The core (vga_core) is simulated from its extracted layout (capacitance only) in every bench that contains it, and every other block from its schematic, although the tool's status column says "on the schematic" for all. The model, logic, reset and flow rows come from the model bench, Icarus and OpenROAD, as the datasheet's electrical characteristics say.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -79,7 +79,7 @@ Every whole-circuit wake run completes, at the three corners and in the 16 misma
 
 One wake run alone at the typical corner took 527 s of CPU time before the corners and mismatch work (`time signoff sim signoff/menvar.toml wake --corner tt --samples 0`, 3.9 us of transient), 464 s as recorded after the corner and mismatch fixes, 320 s when that circuit was run again alone before the last change, and 112 s after it (user seconds from /usr/bin/time, 2026-12-24); the same run took 240.7 s on the slower host of 2026-12-25. The cut came from a profile, which put three quarters of the time in the MOS model: the trim DAC now draws each bit as one device with its units' area, and the wake bench runs at reltol 1e-3, with the same codes, ready time and offsets. In the CI run of 29137dd the 19 wake runs took 3683 s of wall time together, 194 s each on average with eight runs at a time. The measured effect of each lever is in the design notes, sections "CPU time of the wake and pulse benches", "CPU time of a whole sign-off run" and "CPU time of the wake bench from a profile".
 
-Every figure comes from a transistor-level simulation with the kit's models and junction areas, except the model's rows. The logic runs as the kit's standard-cell transistors in the wake bench. Rows that are not met, and open items, are listed in `signoff/pending`, which CI prints. The crossings of the specification's ranges are recorded in the Crossings document.
+Every figure comes from a transistor-level simulation with the kit's models and junction areas, except the model's rows. Two operating points of this run converged only through ngspice's transient fallback, which signoff notes: the pd bench's point at the fast corner that gives the power-down row's 0.47297 uA, and the start of the wake run of mismatch sample 10; neither is a dc solution, and both stand on the pending list (fallback_figures). The logic runs as the kit's standard-cell transistors in the wake bench. Rows that are not met, and open items, are listed in `signoff/pending`, which CI prints. The crossings of the specification's ranges are recorded in the Crossings document.
 
 ## Getting started
 
