@@ -48,28 +48,39 @@ def split(deck):
 
 
 def start_value(value):
-    """A voltage source's value at time zero: its dc value, a sine's offset, a pwl's first."""
+    """A voltage source's value at time zero: its dc value, a sine's or pulse's first
+    argument, a pwl's first value."""
     text = value.strip()
-    shape = re.match(r"(sin|pwl|pulse)\s*\(\s*(\S+?)[\s,)]", text, re.I)
+    shape = re.match(r"(\w+)\s*\((.*)\)", text)
     if shape:
-        return shape.group(2) if shape.group(1).lower() != "pwl" else text.split()[1]
-    text = re.sub(r"\bac\s+\S+", "", text, flags=re.I)
-    return re.sub(r"^dc\s+", "", text.strip(), flags=re.I).split()[0]
+        kind, arguments = shape.group(1).lower(), shape.group(2).replace(",", " ").split()
+        place = {"sin": 0, "pulse": 0, "pwl": 1}.get(kind)
+        if place is None or len(arguments) <= place:
+            raise bench.BenchError(f"no value at time zero in the source value '{text}'")
+        return arguments[place]
+    words = re.sub(r"\bac\s+\S+", "", text, flags=re.I).split()
+    if words[:1] and words[0].lower() == "dc":
+        words = words[1:]
+    if not words:
+        raise bench.BenchError(f"no dc value in the source value '{text}'")
+    return words[0]
 
 
 def ramped(circuit):
     """The circuit with each voltage source rising from zero to its value at time zero."""
-    lines, replaced = [], False
+    lines = []
     for line in circuit.splitlines():
-        if replaced and line.startswith("+"):
+        if line.startswith("+") and lines and lines[-1][1]:
+            lines[-1][0] += " " + line[1:].strip()
             continue
-        source = SOURCE.match(line)
-        replaced = bool(source)
+        lines.append([line, bool(SOURCE.match(line))])
+    ramps = []
+    for line, source in lines:
         if source:
-            name, plus, minus, value = source.groups()
+            name, plus, minus, value = SOURCE.match(line).groups()
             line = f"{name} {plus} {minus} pwl(0 0 {RAMP} {start_value(value)})"
-        lines.append(line)
-    return "\n".join(lines)
+        ramps.append(line)
+    return "\n".join(ramps)
 
 
 def ramp_start(title, circuit, folder):
