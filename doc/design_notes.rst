@@ -542,4 +542,4 @@ CPU time of the sign-off run on a slower host
 
 The clean-clone CI run of 110500b, the first with the model's rows first in the lock, ended SIGNOFF PASS on both configurations in 66.2 minutes (3970 s, 3874 s of it in the specification's benches), with one model run at a crossing sharing the machine for its first 48 minutes. The host was slower than the one of the earlier records: one wake run alone at typical took 240.7 s of CPU time (signoff sim of the wake bench, /usr/bin/time, 2026-12-25), against 112 s for the same run on 2026-12-24, a factor of 2.15, so this run stands for about 1,850 s (31 minutes) on the earlier host, against 2,901 s for c505a50. Eight runs were busy from 200 s to 3,700 s, so the whole run was bound by its CPU work, not by one long run. The model bench at the fast corner started first and ended after 54 minutes, 6 minutes inside its 60-minute time-out: its two tone decks at vgc = 0.9 V failed with the benches' gmin stepping after about 8 minutes each and then converged with the configuration's in about 4. The time-out is now 90 minutes, so a slower host cannot stop that run, and the configuration's stepping first for the tone decks stays the lever for its length.
 
-The clean-clone CI run of a5ff86d, with the 90-minute time-out, on the same host and with a model run at a crossing beside it throughout, ended SIGNOFF PASS in 61.5 minutes (3690 s) with the same table; its model bench at the fast corner took 50 minutes.
+The clean-clone CI run of a5ff86d, with the 90-minute time-out, on the same host and with a model run at a crossing beside it throughout, ended SIGNOFF PASS in 61.5 minutes (3690 s) with the same table; its model bench at the fast corner took 50 minutes. The clean-clone CI run of df15f87, alone on the same host, ended SIGNOFF PASS in 54.4 minutes (3263 s) with the same table; its model bench at the fast corner took 43 minutes.

@@ -196,7 +196,7 @@ The plan was reviewed before any circuit work by reading and arithmetic alone. E
      - A deck bench prints figures from ngspice's transient-fallback operating point: the pd bench's first point at the fast corner (input at vcc - 1.4 V, vgc 0.9 V) sets the power-down row (0.47297 uA), the wake run of mismatch sample 10 starts from the fallback, and the pulses deck checks only that its transient reached its end. At a mixed-passive crossing with fast transistors and wcs passives, and at the fast corner with vgc held at 0.1 V, the wake's power-down operating point fails.
      - serious
      - Not mended yet: no bench may print a figure from a fallback point, and the power-down points must start from a solution that converges on its own.
-     - Open, on the pending list (fallback_figures). The clean-clone CI run of a5ff86d still notes the fallback in the pd bench at fast and in the wake run of sample 10.
+     - Open, on the pending list (fallback_figures). The clean-clone CI runs of a5ff86d and df15f87 still note the fallback in the pd bench at fast and in the wake run of sample 10.
    * - F2
      - ngspice's ac analysis gives the npn13G2 self-heating term the wrong sign (191.4 ohm in ac, 152.7 ohm from the dc slope, 170.4 ohm with selft = 0, one device at 200 uA), so the 5 MHz ac gain differs from a transient tone's by -0.15 dB at maximum gain and +0.45 to +0.78 dB at vgc 0.4 to 0.5 V, and model_gain agrees with the analysis's error.
      - serious
@@ -206,7 +206,7 @@ The plan was reviewed before any circuit work by reading and arithmetic alone. E
      - The datasheet's HD3 curves and block figures come from runs of 662a2a6, before the comparator was switched off and the quad current raised (-62 to -65 dBc at maximum gain where the product gives -90.7 to -95.7 dBc).
      - minor
      - Not mended yet: every curve and figure drawn again from the final run of the present cells.
-     - Open, on the pending list (datasheet_curves). The characteristics table is from the clean-clone CI run of a5ff86d.
+     - Open, on the pending list (datasheet_curves). The characteristics table is from the clean-clone CI run of df15f87.
    * - F4
      - benches/hd3.sp is named by no configuration and keeps the old conditions (tone from the ac gain, no level check).
      - minor

@@ -18,7 +18,7 @@ The signal path is the improved AGC amplifier (Sansen, "Optimum Design of Integr
 
 ## Results
 
-The table is spec/table.md as written by `signoff run signoff/menvar.toml` in a clean clone of commit a5ff86d (`CI=true bash .ci/run` with the shared folder beside it and an empty HOME, ngspice 45, 8 cores, 2026-12-25). Both configurations ended SIGNOFF PASS. The whole CI run took 61.5 minutes (3690 s wall, from the script's start and end times), 60.1 minutes of it in the specification's benches and 53 s in the planted faults, with one model run at a crossing sharing the machine. The host was slower than that of the earlier runs: one wake run alone at typical took 240.7 s of CPU time against 112 s on 2026-12-24, a factor of 2.15, and eight runs were busy for nearly the whole run; scaled by that factor, the run would take about 29 minutes on the earlier host (an estimate, not a run there). The clean-clone run of 110500b on the same host, which shared the machine with a model run at a crossing for its first 48 minutes, took 66.2 minutes and printed the same table, as did the run of c505a50 before them in 48.4 minutes on the earlier host (design notes, "CPU time of the sign-off run on a slower host"). Worst is the worst figure over the typical, slow and fast corners, with the corner that gave it, and Least and Greatest span the corners or mismatch samples; the rows that name a temperature and supply are crossings of the specification's ranges where a bench once failed. The core (vga_core) is simulated from its extracted layout (capacitance only) in every bench that contains it, and every other block from its schematic, although the tool's status column says "on the schematic" for all. The model, logic, reset and flow rows come from the model bench, Icarus and OpenROAD, as the datasheet's electrical characteristics say.
+The table is spec/table.md as written by `signoff run signoff/menvar.toml` in a clean clone of commit df15f87 (`CI=true bash .ci/run` with the shared folder beside it, ngspice 45, 8 cores, 2026-12-25, nothing else running on the machine). Both configurations ended SIGNOFF PASS. The whole CI run took 54.4 minutes (3263 s wall, from the script's start and end times), 53.0 minutes of it in the specification's benches and 54 s in the planted faults; the model bench at the fast corner, which starts first, ran 43 minutes. The host was slower than that of the earlier runs: one wake run alone at typical took 240.7 s of CPU time against 112 s on 2026-12-24, a factor of 2.15, and eight runs were busy for nearly the whole run; scaled by that factor, the run would take about 25 minutes on the earlier host (an estimate, not a run there). The clean-clone runs of 110500b and a5ff86d on the same host, each sharing the machine with a model run at a crossing, took 66.2 and 61.5 minutes, and the run of c505a50 took 48.4 minutes on the earlier host; all four printed this table figure for figure (design notes, "CPU time of the sign-off run on a slower host"). Worst is the worst figure over the typical, slow and fast corners, with the corner that gave it, and Least and Greatest span the corners or mismatch samples; the rows that name a temperature and supply are crossings of the specification's ranges where a bench once failed. The core (vga_core) is simulated from its extracted layout (capacitance only) in every bench that contains it, and every other block from its schematic, although the tool's status column says "on the schematic" for all. The model, logic, reset and flow rows come from the model bench, Icarus and OpenROAD, as the datasheet's electrical characteristics say.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
