@@ -12,8 +12,8 @@ $(BUILD)/calibration.v: calibration.sv synth.tcl
 	mkdir -p $(BUILD)
 	TMPDIR=/tmp SYNTH_OUTPUT=$@ yosys -q -l $(BUILD)/synth.log -c synth.tcl
 
-$(BUILD)/calibration.spice: $(BUILD)/calibration.v spice_netlist.py
-	python3 spice_netlist.py --top calibration --cells $(STDCELL)/spice/sg13g2_stdcell.spice $< $@
+$(BUILD)/calibration.spice: $(BUILD)/calibration.v spice.tcl
+	yosys -q -l $(BUILD)/spice.log -c spice.tcl -- calibration $(STDCELL)/spice/sg13g2_stdcell.spice $< $@
 
 clean:
 	rm -rf $(BUILD)
