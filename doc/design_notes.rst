@@ -543,3 +543,12 @@ CPU time of the sign-off run on a slower host
 The clean-clone CI run of 110500b, the first with the model's rows first in the lock, ended SIGNOFF PASS on both configurations in 66.2 minutes (3970 s, 3874 s of it in the specification's benches), with one model run at a crossing sharing the machine for its first 48 minutes. The host was slower than the one of the earlier records: one wake run alone at typical took 240.7 s of CPU time (signoff sim of the wake bench, /usr/bin/time, 2026-12-25), against 112 s for the same run on 2026-12-24, a factor of 2.15, so this run stands for about 1,850 s (31 minutes) on the earlier host, against 2,901 s for c505a50. Eight runs were busy from 200 s to 3,700 s, so the whole run was bound by its CPU work, not by one long run. The model bench at the fast corner started first and ended after 54 minutes, 6 minutes inside its 60-minute time-out: its two tone decks at vgc = 0.9 V failed with the benches' gmin stepping after about 8 minutes each and then converged with the configuration's in about 4. The time-out is now 90 minutes, so a slower host cannot stop that run, and the configuration's stepping first for the tone decks stays the lever for its length.
 
 The clean-clone CI run of a5ff86d, with the 90-minute time-out, on the same host and with a model run at a crossing beside it throughout, ended SIGNOFF PASS in 61.5 minutes (3690 s) with the same table; its model bench at the fast corner took 50 minutes. The clean-clone CI run of df15f87, alone on the same host, ended SIGNOFF PASS in 54.4 minutes (3263 s) with the same table; its model bench at the fast corner took 43 minutes.
+
+Logic netlist written by Yosys
+------------------------------
+
+The logic's transistor netlist was first written by a Python reader of the gate-level Verilog, which bound each instance to the kit's subcircuit and copied the definitions into build/logic/calibration.spice. It is now written by Yosys's own write_spice (rtl/spice.tcl). The script declares every subcircuit of the kit's standard-cell SPICE file as a black box with the same port order, so each instance lists its nodes in the order the subcircuit expects. The VDD and VSS pins of every cell are joined by add -global_input and renamed vddd and gnd, which places them after the module's own ports, in the module's order. Bus bits are written most significant first (trim.6 to trim.0), as cells/menvar.spice connects them. The netlist includes the kit's file instead of copying the cells, and signoff supplies the cells in its own runs.
+
+write_spice passes on silently what the reader refused. An unconnected pin becomes a node of its own, a constant becomes a node named Vss or Vdd that nothing drives, a port of the wrong width is truncated, pins given by position bind in the black box's order, and nets whose names differ only in case share a node. The script checks for each of these before writing and stops with a message that names the cell and pin or the net. Single bits of a bus that alias another net (sync[1] and released) would be written as 0 V sources, so the buses are split and the aliases merged first.
+
+Both netlists have the same 70 instances on the same nets. The wake bench at the typical corner (`signoff sim signoff/menvar.toml wake --corner tt --samples 0`) gave code 74 and t_ready_us 1.27612 with the reader's netlist on ff0f932 and with write_spice's on d008068. Every other printed figure matched as well, apart from the last digit of offset_min_gain_mv (4.12627e-05 against 4.12626e-05).

@@ -8,7 +8,7 @@ lassign $argv top library netlist output
 set supplies {VDD VSS}
 set rails {vddd gnd}
 
-# black boxes in the port order of the kit's subcircuits
+# black boxes in the port order of the kit's subcircuits, supplies as inputs for add -global_input
 set handle [open $library]
 set text [read $handle]
 close $handle
@@ -32,45 +32,84 @@ set handle [open $stub_file w]
 puts -nonewline $handle $stubs
 close $handle
 
-# a cell port left at another width than the kit's is an error, not a truncation
-logger -werror {Resizing cell port}
 read_verilog $stub_file
 file delete $stub_file
-read_verilog $netlist
-hierarchy -check -top $top
+
+# flat netlist of kit cells
+# a cell port of another width than the kit's would be truncated, so it is an error
+logger -werror {Resizing cell port}
+read_verilog -noautowire $netlist
+hierarchy -check -keep_positionals -top $top
 select -assert-none =* =A:blackbox =A:top %u %d
+
+# opt_clean drops a cell whose outputs it cannot see (pins given by position), so every
+# cell is kept. Buses are split so that aliases of single bits (sync[1] and released) are
+# merged instead of written as 0 V sources.
+setattr -set keep 1 $top/t:*
 splitnets
 opt_clean -purge
 
-# pins left open, tied to a constant or given a supply
+# what write_spice would pass on silently
 proc unescape {name} {
     return [string trimleft $name \\]
 }
 set errors {}
+set nodes [dict create]
+foreach name [concat $supplies $rails 0] {
+    dict set nodes [string tolower $name] "supply $name"
+}
 set cell ""
 foreach line [split [tee -q -s result.string dump $top] \n] {
-    if {[regexp {^\s*cell (\S+) (\S+)$} $line -> type name]} {
+    set line [string trim $line]
+    if {[regexp {^wire (.*)\\(\S+)$} $line -> options name]} {
+        # write_spice maps these characters to _, and SPICE ignores case
+        set node [string tolower [regsub -all {[][$()<>=\\]} $name _]]
+        set width 1
+        regexp {width (\d+)} $options -> width
+        for {set bit 0} {$bit < $width} {incr bit} {
+            set bit_node [expr {$width > 1 ? "$node.$bit" : $node}]
+            if {[dict exists $nodes $bit_node]} {
+                lappend errors "net '$name' and [dict get $nodes $bit_node] both map to node '$bit_node'"
+            }
+            dict set nodes $bit_node "net '$name'"
+        }
+    } elseif {[regexp {^cell (\S+) (\S+)$} $line -> type name]} {
         set cell [unescape $name]
         set type [unescape $type]
         set connected {}
-    } elseif {$cell eq "" && [regexp {^\s*connect (.*)$} $line -> connection]} {
-        if {[regexp {(^|[ \{])\d+'} $connection]} {
-            lappend errors "'connect $connection' drives a net from a constant; constants must be tie cells"
+        set positional 0
+        if {![dict exists $ports $type]} {
+            lappend errors "cell '$type' of '$cell' is not in the cell library"
         }
-    } elseif {[regexp {^\s*connect \\(\S+) (.*)$} $line -> pin signal]} {
+    } elseif {[regexp {^connect (\S+) (.*)$} $line -> pin signal]} {
         set constant [regexp {(^|[ \{])\d+'} $signal]
+        if {$cell eq ""} {
+            if {$constant} {
+                lappend errors "constant $signal drives [unescape $pin]; constants must be tie cells"
+            } else {
+                lappend errors "ports [unescape $pin] and [unescape $signal] are joined"
+            }
+            continue
+        }
+        set pin [unescape $pin]
         lappend connected $pin
-        if {$pin in $supplies} {
+        if {[string match {$*} $pin]} {
+            set positional 1
+        } elseif {$pin in $supplies} {
             lappend errors "supply pin $pin of '$cell' is connected in the netlist"
         } elseif {$signal eq "{ }"} {
             lappend errors "pin '$pin' of '$cell' is unconnected"
         } elseif {$constant} {
             lappend errors "pin '$pin' of '$cell' is tied to constant $signal; constants must be tie cells"
         }
-    } elseif {$cell ne "" && [regexp {^\s*end$} $line]} {
-        foreach pin [dict get $ports $type] {
-            if {$pin ni $supplies && $pin ni $connected} {
-                lappend errors "pin '$pin' of '$cell' is unconnected"
+    } elseif {$cell ne "" && $line eq "end"} {
+        if {$positional} {
+            lappend errors "'$cell' connects its pins by position"
+        } elseif {[dict exists $ports $type]} {
+            foreach pin [dict get $ports $type] {
+                if {$pin ni $supplies && $pin ni $connected} {
+                    lappend errors "pin '$pin' of '$cell' is unconnected"
+                }
             }
         }
         set cell ""
@@ -81,10 +120,10 @@ if {[llength $errors]} {
     exit 1
 }
 
-# supplies tied to the rails, appended to the module's own ports
+# supplies tied to the rails, after the module's own ports
+# add -global_input skips black boxes, so the cells are plain modules meanwhile
 setattr -mod -unset blackbox =A:blackbox
 foreach supply $supplies rail $rails {
-    select -assert-none $top/w:$supply $top/w:$rail
     add -global_input $supply 1
     yosys cd $top
     yosys rename $supply $rail

@@ -87,7 +87,7 @@ The kit (`PDK_ROOT`, default `/opt/pdk`), ngspice, Yosys with read_slang, Icarus
 
 ```
 make wake           # whole-circuit wake at the typical corner, printing its figures
-make test           # the netlist writer's, the model's and the design equations' tests
+make test           # the logic netlist's, the model's and the design equations' tests
 make logic          # the calibration logic's testbench and reset test in Icarus
 make flow           # the calibration logic through the stock OpenROAD flow (about 50 s)
 make records        # the model's long records, written to doc/model_records.rst
@@ -106,7 +106,7 @@ CI (`.ci/run`) installs pytest, numpy and klayout into a virtual environment und
 | Folder | Contents |
 |---|---|
 | cells | one SPICE subcircuit a block, and menvar.spice, which wires them with the logic |
-| rtl | calibration.sv, its Yosys script and the SPICE netlist writer |
+| rtl | calibration.sv, its Yosys synthesis script, and spice.tcl, the Yosys script that writes its SPICE netlist |
 | benches | ngspice decks, one a bench of the sign-off configuration, the model bench, and the logic's testbench and reset test (benches/logic) |
 | model | menvar.py, the model of gain, noise, distortion and offset, and records.py, its long records |
 | layout | vga_core.py, the KLayout script that draws the core from the kit's PCells |
