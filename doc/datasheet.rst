@@ -59,7 +59,7 @@ Pins
      - 20 MHz, logic rail
    * - pd
      - input
-     - 1 powers the amplifier down and resets the calibration
+     - 1 powers the amplifier down and resets the calibration. Hold pd high while the supplies ramp, or pulse it high once afterwards. The logic has no power-on reset, so ready and trim are undefined until pd has been high.
    * - ready
      - output
      - 1 once the trim is set
