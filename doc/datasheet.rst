@@ -171,7 +171,7 @@ Every row of the specification, over the three corners and the mismatch samples.
 Block characteristics
 ---------------------
 
-Further figures of the blocks, each from the bench or deck named beside it; the bench figures are from the clean-clone run of 662a2a6.
+Further figures of the blocks, each from the bench or deck named beside it. The gain row is from the clean-clone run of 433238c, and the other bench figures are from that of 662a2a6.
 
 .. list-table::
    :header-rows: 1
@@ -222,9 +222,9 @@ Further figures of the blocks, each from the bench or deck named beside it; the 
      - 5.2 to 5.6 ns
      - flow/delays.sp, hand run at 0 °C and 85 °C
    * - gain at vgc 0.1, 0.3, 0.5, 0.7, 0.9 V
-     - -67.3, -35.7, -3.3, 15.1, 17.7 dB
-     - -61.5, -26.5, 5.7, 17.0, 17.7 dB
-     - -70.6, -45.0, -17.6, 7.0, 16.7 dB
+     - -63.4, -31.6, -0.5, 14.7, 17.7 dB
+     - -56.4, -21.5, 7.2, 16.7, 17.7 dB
+     - -67.0, -41.0, -13.9, 7.9, 16.5 dB
      - steps bench
    * - output back within 10 mV after a 120 mV burst
      - 1.26 ns

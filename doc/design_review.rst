@@ -203,7 +203,7 @@ The plan was reviewed before any circuit work by reading and arithmetic alone. E
      - Not mended yet: the model is to be compared with transient gains, and the ac-based rows listed as a tool limitation with the ac-minus-transient difference at each corner.
      - Open, on the pending list (ac_self_heating).
    * - F3
-     - The datasheet's HD3 curves and block figures come from runs of 662a2a6, before the comparator was switched off and the quad current raised (-62 to -65 dBc at maximum gain where the product gives -90.7 to -95.7 dBc).
+     - The datasheet's HD3 curves and its block figures other than the gain against vgc come from runs of 662a2a6, before the comparator was switched off and the quad current raised (-62 to -65 dBc at maximum gain where the product gives -90.7 to -95.7 dBc).
      - minor
      - Not mended yet: every curve and figure drawn again from the final run of the present cells.
      - Open, on the pending list (datasheet_curves). The characteristics table is from the clean-clone CI run of df15f87.
