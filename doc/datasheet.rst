@@ -225,7 +225,7 @@ Further figures of the blocks, each from the bench or deck named beside it. The 
      - -63.4, -31.6, -0.5, 14.7, 17.7 dB
      - -56.4, -21.5, 7.2, 16.7, 17.7 dB
      - -67.0, -41.0, -13.9, 7.9, 16.5 dB
-     - steps bench
+     - steps bench, ac analysis at 5 MHz
    * - output back within 10 mV after a 120 mV burst
      - 1.26 ns
      - 1.47 ns

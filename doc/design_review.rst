@@ -206,7 +206,7 @@ The plan was reviewed before any circuit work by reading and arithmetic alone. E
      - The datasheet's HD3 curves and its block figures other than the gain against vgc come from runs of 662a2a6, before the comparator was switched off and the quad current raised (-62 to -65 dBc at maximum gain where the product gives -90.7 to -95.7 dBc).
      - minor
      - Not mended yet: every curve and figure drawn again from the final run of the present cells.
-     - Open, on the pending list (datasheet_curves). The characteristics table is from the clean-clone CI run of df15f87.
+     - Open, on the pending list (datasheet_curves). The characteristics table is from the clean-clone CI run of df15f87, and the block table's gain row from the steps bench of the clean-clone CI run of 433238c.
    * - F4
      - benches/hd3.sp is named by no configuration and keeps the old conditions (tone from the ac gain, no level check).
      - minor
